@@ -1,0 +1,346 @@
+# ============================================================================
+# slice.drc    slice template rules for hedgerail cells
+# ============================================================================
+
+require 'yaml'
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+
+raise 'slice.drc: no input GDS given (-rd input=FILE)'       unless $input
+raise 'slice.drc: no report file given (-rd report=FILE)'    unless $report
+raise 'slice.drc: no template given (-rd template=FILE)'     unless $template
+raise "slice.drc: input GDS #{$input} not found"             unless File.file?($input)
+raise "slice.drc: template #{$template} not found"           unless File.file?($template)
+
+begin
+  template = YAML.safe_load(File.read($template))
+rescue StandardError => error
+  raise "slice.drc: template #{$template} unreadable: #{error.message}"
+end
+raise "slice.drc: template #{$template} is not a mapping" unless template.is_a?(Hash)
+
+def setting(table, *keys)
+  keys.reduce(table) do |node, key|
+    raise "slice.drc: template lacks #{keys.join('.')}" unless node.is_a?(Hash) && node.key?(key)
+    node[key]
+  end
+end
+
+cell_name = $topcell || File.basename($input).sub(/\.gds\z/i, '')
+
+checked_layout = RBA::Layout.new
+begin
+  checked_layout.read($input)
+rescue StandardError => error
+  raise "slice.drc: #{$input} is not a readable GDS: #{error.message}"
+end
+top_cell = checked_layout.cell(cell_name)
+raise "slice.drc: #{$input} has no cell #{cell_name}" unless top_cell
+raise "slice.drc: #{cell_name} in #{$input} is not a top cell" unless top_cell.is_top?
+
+kind = $kind || (cell_name =~ /\Ahr_(tdpl|sabl)_/ ? 'slice' : 'row')
+raise "slice.drc: kind #{kind} is neither slice nor row" unless %w[slice row].include?(kind)
+
+# ----------------------------------------------------------------------------
+# Template values
+# ----------------------------------------------------------------------------
+
+dbu = checked_layout.dbu
+to_dbu = lambda do |value|
+  raise "slice.drc: template value #{value.inspect} is not a number" unless value.is_a?(Numeric)
+  (value / dbu).round
+end
+
+site_width      = to_dbu.call(setting(template, 'site', 'width'))
+bit_pitch       = to_dbu.call(setting(template, 'slice', 'bit_pitch'))
+bit_pitch_sites = setting(template, 'slice', 'bit_pitch_sites')
+cell_height     = to_dbu.call(setting(template, 'slice', 'height'))
+edge_strip      = to_dbu.call(setting(template, 'slice', 'edge_strip'))
+
+rail_width      = to_dbu.call(setting(template, 'rails', 'width'))
+rail_y          = { 'VSS' => to_dbu.call(setting(template, 'rails', 'vss_y')),
+                    'VDD' => to_dbu.call(setting(template, 'rails', 'vdd_y')) }
+
+tie_vss_activ   = setting(template, 'ties', 'vss_activ').map(&to_dbu)
+tie_vdd_activ   = setting(template, 'ties', 'vdd_activ').map(&to_dbu)
+tie_vss_psd     = setting(template, 'ties', 'vss_psd').map(&to_dbu)
+tie_overhang    = to_dbu.call(setting(template, 'ties', 'psd_overhang'))
+
+nwell_y         = setting(template, 'nwell', 'y').map(&to_dbu)
+nwell_overhang  = to_dbu.call(setting(template, 'nwell', 'overhang'))
+psd_y           = setting(template, 'psd', 'y').map(&to_dbu)
+psd_overhang    = to_dbu.call(setting(template, 'psd', 'overhang'))
+
+pin_width       = to_dbu.call(setting(template, 'pins', 'width'))
+pin_x0          = to_dbu.call(setting(template, 'pins', 'track_x0'))
+pin_pitch       = to_dbu.call(setting(template, 'pins', 'track_pitch'))
+
+phase_width     = to_dbu.call(setting(template, 'phase', 'width'))
+phase_y0        = to_dbu.call(setting(template, 'phase', 'track_y0'))
+phase_pitch     = to_dbu.call(setting(template, 'phase', 'track_pitch'))
+phase_inset     = to_dbu.call(setting(template, 'phase', 'end_inset'))
+phase_tracks    = setting(template, 'phase', 'tracks')
+
+layer_table     = setting(template, 'layers')
+
+unless bit_pitch == bit_pitch_sites * site_width
+  raise 'slice.drc: template bit_pitch is not bit_pitch_sites site widths'
+end
+
+width_pitch = kind == 'slice' ? bit_pitch : site_width
+um = ->(value) { (value * dbu).round(6) }
+
+# ----------------------------------------------------------------------------
+# Rule table
+# ----------------------------------------------------------------------------
+# One entry per rule: the value quoted in its message, then the message.
+
+rules = {
+  'SL.a' => [nil,
+             'one prBoundary rectangle with its lower left corner at the origin'],
+  'SL.b' => [um.(width_pitch),
+             "cell width is a multiple of #{um.(width_pitch)} um (#{kind} cell)"],
+  'SL.c' => [um.(cell_height),
+             "cell height is #{um.(cell_height)} um"],
+  'SL.d' => [um.(rail_width),
+             "VSS and VDD rails are Metal1 #{um.(rail_width)} um wide on " \
+             "y = #{um.(rail_y['VSS'])} and #{um.(rail_y['VDD'])} um across the full width"],
+  'SL.e' => [um.(rail_width),
+             'rails carry a Metal1 pin copy and their own label, Metal1 pin shapes are ' \
+             'rails only, and no other label sits on a rail'],
+  'SL.f' => [um.(tie_vss_activ[1] - tie_vss_activ[0]),
+             "tie Activ strips span y #{tie_vss_activ.map(&um).join('..')} and " \
+             "#{tie_vdd_activ.map(&um).join('..')} um across the full width"],
+  'SL.g' => [um.(tie_overhang),
+             "VSS tie pSD spans y #{tie_vss_psd.map(&um).join('..')} um and overhangs " \
+             "each side by #{um.(tie_overhang)} um"],
+  'SL.h' => [um.(nwell_overhang),
+             "NWell spans y #{nwell_y.map(&um).join('..')} um and overhangs each side " \
+             "by #{um.(nwell_overhang)} um, with no other NWell in the edge strip"],
+  'SL.i' => [um.(psd_overhang),
+             "pSD spans y #{psd_y.map(&um).join('..')} um and overhangs each side " \
+             "by #{um.(psd_overhang)} um, with no other pSD in the edge strip"],
+  'SL.j' => [um.(pin_pitch),
+             "Metal2 pins are centred on x = #{um.(pin_x0)} + #{um.(pin_pitch)} k um"],
+  'SL.k' => [um.(pin_width),
+             "Metal2 pins are rectangles #{um.(pin_width)} um wide"],
+  'SL.l' => [um.(pin_x0),
+             "Metal2 pins keep off the first and last track (x = #{um.(pin_x0)} um from a side)"],
+  'SL.m' => [nil,
+             'each Metal2 pin is its own Metal2 rectangle with a label inside, ' \
+             'and every Metal2 label sits on a pin'],
+  'SL.n' => [um.(phase_width),
+             "phase lines are Metal3 #{um.(phase_width)} um wide on y = #{um.(phase_y0)} + " \
+             "#{um.(phase_pitch)} k um (#{phase_tracks.map { |name, k| "#{name} k=#{k}" }.join(', ')}), " \
+             "from #{um.(phase_inset)} um inside each side"],
+  'SL.o' => [um.(phase_inset),
+             "Metal3 stays #{um.(phase_inset)} um inside each side"],
+  'SL.p' => [nil,
+             'phase lines carry a Metal3 pin copy and their own label, Metal3 pin shapes ' \
+             'are phase lines only, and no other label sits on a phase track'],
+  'SL.q' => [nil,
+             'hr_sabl_* cells have no DISCHARGE line'],
+  'SL.r' => [um.(edge_strip),
+             "the #{um.(edge_strip)} um edge strip holds only rails, ties, NWell, pSD and phase lines"]
+}
+
+# ----------------------------------------------------------------------------
+# Source and helpers
+# ----------------------------------------------------------------------------
+
+source($input, cell_name)
+report("hedgerail slice rules of #{cell_name}", $report)
+flat
+verbose(false)
+
+write_rule = lambda do |marker, id|
+  marker.output(id, "#{id}: #{rules.fetch(id)[1]}")
+end
+
+region_of = lambda do |*boxes|
+  layer = polygon_layer
+  boxes.each { |box| layer.insert(box) }
+  layer
+end
+
+drawn = ->(name) { polygons(*setting(layer_table, name)) }
+texts = ->(name) { labels(*setting(layer_table, name)) }
+
+# ----------------------------------------------------------------------------
+# SL.a to SL.c  boundary, width, height
+# ----------------------------------------------------------------------------
+
+boundary       = drawn.('prBoundary')
+boundary_shapes = boundary.data.each.to_a
+boundary_box    = boundary_shapes.size == 1 && boundary_shapes[0].is_box? ? boundary_shapes[0].bbox : nil
+
+# Without a boundary at the origin no other rule has a frame to work in, so
+# the run reports SL.a alone and the cell fails on it.
+boundary_usable = boundary_box && boundary_box.left == 0 && boundary_box.bottom == 0
+write_rule.(boundary_usable ? polygon_layer : (boundary_shapes.empty? ? extent : boundary), 'SL.a')
+
+if boundary_usable
+  width  = boundary_box.width
+  height = boundary_box.height
+
+  write_rule.(width > 0 && width % width_pitch == 0 ? polygon_layer : boundary, 'SL.b')
+  write_rule.(height == cell_height ? polygon_layer : boundary, 'SL.c')
+
+  # --------------------------------------------------------------------------
+  # Frames
+  # --------------------------------------------------------------------------
+
+  frame = top_cell.bbox
+  frame_bottom = [frame.bottom, 0].min - 1
+  frame_top    = [frame.top, height].max + 1
+  frame_left   = [frame.left, 0].min - 1
+  frame_right  = [frame.right, width].max + 1
+
+  box = ->(left, bottom, right, top) { RBA::Box.new(left, bottom, right, top) }
+
+  edge_zone = region_of.(box.(frame_left, frame_bottom, edge_strip, frame_top),
+                         box.(width - edge_strip, frame_bottom, frame_right, frame_top))
+
+  # --------------------------------------------------------------------------
+  # SL.d, SL.e  rails
+  # --------------------------------------------------------------------------
+
+  metal1 = drawn.('Metal1')
+  rail_bands = rail_y.to_h do |name, y|
+    [name, region_of.(box.(0, y - rail_width / 2, width, y + rail_width - rail_width / 2))]
+  end
+  rails = rail_bands.values.reduce(:+)
+
+  rail_short  = rails - metal1
+  rail_excess = ((metal1 & edge_zone) - rails).interacting(rails)
+  write_rule.(rail_short + rail_excess, 'SL.d')
+
+  metal1_pin    = drawn.('Metal1_pin')
+  metal1_labels = texts.('Metal1_lbl')
+  rail_pin_errors = (rails - metal1_pin) + (metal1_pin - rails)
+  rail_bands.each do |name, band|
+    named = metal1_labels.texts(name)
+    rail_pin_errors += named.not_interacting(band).extents
+    rail_pin_errors += band.not_interacting(named)
+    rail_pin_errors += metal1_labels.texts_not(name).interacting(band).extents
+  end
+  write_rule.(rail_pin_errors, 'SL.e')
+
+  # --------------------------------------------------------------------------
+  # SL.f, SL.g  tie strips
+  # --------------------------------------------------------------------------
+
+  activ = drawn.('Activ')
+  ties  = region_of.(box.(0, tie_vss_activ[0], width, tie_vss_activ[1]),
+                     box.(0, tie_vdd_activ[0], width, tie_vdd_activ[1]))
+  write_rule.((ties - activ) + ((activ & edge_zone) - ties).interacting(ties), 'SL.f')
+
+  psd          = drawn.('pSD')
+  tie_psd      = region_of.(box.(-tie_overhang, tie_vss_psd[0], width + tie_overhang, tie_vss_psd[1]))
+  well_psd     = region_of.(box.(-psd_overhang, psd_y[0], width + psd_overhang, psd_y[1]))
+  psd_excess   = (psd & edge_zone) - (tie_psd + well_psd)
+  write_rule.((tie_psd - psd) + psd_excess.interacting(tie_psd), 'SL.g')
+
+  # --------------------------------------------------------------------------
+  # SL.h, SL.i  NWell and pSD edges
+  # --------------------------------------------------------------------------
+
+  nwell      = drawn.('NWell')
+  well_nwell = region_of.(box.(-nwell_overhang, nwell_y[0], width + nwell_overhang, nwell_y[1]))
+  write_rule.((well_nwell - nwell) + ((nwell & edge_zone) - well_nwell), 'SL.h')
+
+  write_rule.((well_psd - psd) + psd_excess.not_interacting(tie_psd), 'SL.i')
+
+  # --------------------------------------------------------------------------
+  # SL.j to SL.m  Metal2 pins
+  # --------------------------------------------------------------------------
+
+  metal2     = drawn.('Metal2')
+  metal2_pin = drawn.('Metal2_pin').merged
+
+  off_track  = polygon_layer
+  off_width  = polygon_layer
+  end_track  = polygon_layer
+  metal2_pin.data.each do |pin|
+    pin_box = pin.bbox
+    centre2 = pin_box.left + pin_box.right
+    off_width.insert(pin) unless pin.is_box? && pin_box.width == pin_width
+    if (centre2 - 2 * pin_x0) % (2 * pin_pitch) != 0
+      off_track.insert(pin)
+    elsif centre2 <= 2 * pin_x0 || centre2 >= 2 * (width - pin_x0)
+      end_track.insert(pin)
+    end
+  end
+  write_rule.(off_track, 'SL.j')
+  write_rule.(off_width, 'SL.k')
+  write_rule.(end_track, 'SL.l')
+
+  metal2_labels = texts.('Metal2_lbl')
+  pin_errors = (metal2_pin - metal2) +
+               (metal2.merged.interacting(metal2_pin) - metal2_pin) +
+               metal2_pin.not_interacting(metal2_labels) +
+               metal2_labels.not_interacting(metal2_pin).extents
+  write_rule.(pin_errors, 'SL.m')
+
+  # --------------------------------------------------------------------------
+  # SL.n to SL.q  Metal3 phase lines
+  # --------------------------------------------------------------------------
+
+  metal3        = drawn.('Metal3')
+  metal3_pin    = drawn.('Metal3_pin')
+  metal3_labels = texts.('Metal3_lbl')
+
+  phase_band = lambda do |track, left, right|
+    centre = phase_y0 + phase_pitch * track
+    region_of.(box.(left, centre - phase_width / 2, right, centre + phase_width - phase_width / 2))
+  end
+
+  phase_lines = polygon_layer
+  phase_label_errors = polygon_layer
+  phase_tracks.each do |name, track|
+    named = metal3_labels.texts(name)
+    phase_label_errors += metal3_labels.texts_not(name).interacting(phase_band.(track, 0, width)).extents
+    next if named.data.count == 0
+
+    line = phase_band.(track, phase_inset, width - phase_inset)
+    phase_lines += line
+    phase_label_errors += named.not_interacting(line).extents
+  end
+
+  phase_zone = edge_zone & region_of.(box.(phase_inset, frame_bottom, width - phase_inset, frame_top))
+  phase_excess = ((metal3 & phase_zone) - phase_lines).interacting(phase_lines)
+  write_rule.((phase_lines - metal3) + phase_excess, 'SL.n')
+
+  write_rule.(metal3 - region_of.(box.(phase_inset, frame_bottom, width - phase_inset, frame_top)), 'SL.o')
+
+  write_rule.((phase_lines - metal3_pin) + (metal3_pin - phase_lines) + phase_label_errors, 'SL.p')
+
+  discharge = polygon_layer
+  if cell_name.start_with?('hr_sabl_')
+    discharge_band = phase_band.(phase_tracks.fetch('DISCHARGE'), 0, width)
+    discharge = (metal3 & edge_zone).interacting(discharge_band) + metal3_labels.texts('DISCHARGE').extents
+  end
+  write_rule.(discharge, 'SL.q')
+
+  # --------------------------------------------------------------------------
+  # SL.r  edge strip content
+  # --------------------------------------------------------------------------
+
+  edge_errors = ((metal1 & edge_zone) - rails).not_interacting(rails) +
+                ((activ & edge_zone) - ties).not_interacting(ties) +
+                ((drawn.('Cont') & edge_zone) - ties) +
+                ((metal3 & edge_zone) - phase_lines).not_interacting(phase_lines)
+  %w[GatPoly Via1 Metal2 Metal2_pin Via2].each do |name|
+    edge_errors += drawn.(name) & edge_zone
+  end
+
+  known_layers = layer_table.values.map { |layer, datatype| [layer, datatype] }
+  checked_layout.layer_infos.each do |info|
+    next if known_layers.include?([info.layer, info.datatype])
+
+    edge_errors += polygons(info.layer, info.datatype) & edge_zone
+  end
+  write_rule.(edge_errors, 'SL.r')
+end
