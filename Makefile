@@ -58,7 +58,7 @@ views: lef
 	cp build/lef/hedgerail.lef lef/hedgerail.lef
 
 figures: $(GDS)
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/figure.py \
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/figure.rb \
 	    -rd gds=build/gds/hr_tdpl_inv_1.gds -rd png=doc/figures/hr_tdpl_inv_1.png
 
 # ----------------------------------------------------------------------------

@@ -65,7 +65,8 @@ the test or run that covers each finding.
        this landing. The characteriser's run count, not built yet.
    * - R4
      - A TDPL scan flip-flop with reset needs about 34 sites in one row,
-       more than the 28-site bit pitch.
+       more than the provisional 28-site bit pitch. The pitch is now 35
+       sites, set by the XOR2 (slice template, section 1.1).
      - high
      - Register slices two rows high on a 0.48 x 7.56 um site, confirmed
        by release 2's own review before any flip-flop is drawn.
@@ -188,9 +189,10 @@ the architecture it lies, and its status in this landing.
        a cell on one generator's EVAL beside a cell on another's shorts the
        two generators' outputs.
      - fixed in this landing
-     - The slice rule deck's phase-line extent rule, and signoff's
-       abutment check, which places cells side by side. Section 2.3 gives
-       the change.
+     - The slice rule deck's phase-line extent rule, with a case in
+       tests/cases whose phase line runs to the cell side. signoff's
+       abutment check shows that the inset lines keep the kit's spacing.
+       Section 2.3 gives the change.
    * - 4
      - budgets, release 3
      - By the plan's own cost one full-adder draw takes about 141 s, so 20
@@ -243,5 +245,5 @@ The change has its own review row.
      - Phase pins end 0.12 um inside each cell side, leaving 0.24 um of
        Metal3 between abutting cells against a spacing of 0.21 um. The
        router joins cells of one phase net.
-     - The slice rule deck's phase-line extent rule, and signoff's
-       abutment check.
+     - The slice rule deck's phase-line extent rule and its case in
+       tests/cases, and signoff's abutment check for the spacing.

@@ -59,6 +59,7 @@ bit_pitch_sites = setting(template, 'slice', 'bit_pitch_sites')
 cell_height     = to_dbu.call(setting(template, 'slice', 'height'))
 edge_strip      = to_dbu.call(setting(template, 'slice', 'edge_strip'))
 
+rail_layer      = setting(template, 'rails', 'layer')
 rail_width      = to_dbu.call(setting(template, 'rails', 'width'))
 rail_y          = { 'VSS' => to_dbu.call(setting(template, 'rails', 'vss_y')),
                     'VDD' => to_dbu.call(setting(template, 'rails', 'vdd_y')) }
@@ -73,10 +74,12 @@ nwell_overhang  = to_dbu.call(setting(template, 'nwell', 'overhang'))
 psd_y           = setting(template, 'psd', 'y').map(&to_dbu)
 psd_overhang    = to_dbu.call(setting(template, 'psd', 'overhang'))
 
+pin_layer       = setting(template, 'pins', 'layer')
 pin_width       = to_dbu.call(setting(template, 'pins', 'width'))
 pin_x0          = to_dbu.call(setting(template, 'pins', 'track_x0'))
 pin_pitch       = to_dbu.call(setting(template, 'pins', 'track_pitch'))
 
+phase_layer     = setting(template, 'phase', 'layer')
 phase_width     = to_dbu.call(setting(template, 'phase', 'width'))
 phase_y0        = to_dbu.call(setting(template, 'phase', 'track_y0'))
 phase_pitch     = to_dbu.call(setting(template, 'phase', 'track_pitch'))
@@ -95,55 +98,42 @@ um = ->(value) { (value * dbu).round(6) }
 # ----------------------------------------------------------------------------
 # Rule table
 # ----------------------------------------------------------------------------
-# One entry per rule: the value quoted in its message, then the message.
+# Every limit comes from the template; each message quotes the values its
+# rule checks against.
+
+span   = ->(pair) { pair.map(&um).join('..') }
+tracks = phase_tracks.map { |name, track| "#{name} k=#{track}" }.join(', ')
 
 rules = {
-  'SL.a' => [nil,
-             'one prBoundary rectangle with its lower left corner at the origin'],
-  'SL.b' => [um.(width_pitch),
-             "cell width is a multiple of #{um.(width_pitch)} um (#{kind} cell)"],
-  'SL.c' => [um.(cell_height),
-             "cell height is #{um.(cell_height)} um"],
-  'SL.d' => [um.(rail_width),
-             "VSS and VDD rails are Metal1 #{um.(rail_width)} um wide on " \
-             "y = #{um.(rail_y['VSS'])} and #{um.(rail_y['VDD'])} um across the full width"],
-  'SL.e' => [um.(rail_width),
-             'rails carry a Metal1 pin copy and their own label, Metal1 pin shapes are ' \
-             'rails only, and no other label sits on a rail'],
-  'SL.f' => [um.(tie_vss_activ[1] - tie_vss_activ[0]),
-             "tie Activ strips span y #{tie_vss_activ.map(&um).join('..')} and " \
-             "#{tie_vdd_activ.map(&um).join('..')} um across the full width"],
-  'SL.g' => [um.(tie_overhang),
-             "VSS tie pSD spans y #{tie_vss_psd.map(&um).join('..')} um and overhangs " \
-             "each side by #{um.(tie_overhang)} um"],
-  'SL.h' => [um.(nwell_overhang),
-             "NWell spans y #{nwell_y.map(&um).join('..')} um and overhangs each side " \
-             "by #{um.(nwell_overhang)} um, with no other NWell in the edge strip"],
-  'SL.i' => [um.(psd_overhang),
-             "pSD spans y #{psd_y.map(&um).join('..')} um and overhangs each side " \
-             "by #{um.(psd_overhang)} um, with no other pSD in the edge strip"],
-  'SL.j' => [um.(pin_pitch),
-             "Metal2 pins are centred on x = #{um.(pin_x0)} + #{um.(pin_pitch)} k um"],
-  'SL.k' => [um.(pin_width),
-             "Metal2 pins are rectangles #{um.(pin_width)} um wide"],
-  'SL.l' => [um.(pin_x0),
-             "Metal2 pins keep off the first and last track (x = #{um.(pin_x0)} um from a side)"],
-  'SL.m' => [nil,
-             'each Metal2 pin is its own Metal2 rectangle with a label inside, ' \
-             'and every Metal2 label sits on a pin'],
-  'SL.n' => [um.(phase_width),
-             "phase lines are Metal3 #{um.(phase_width)} um wide on y = #{um.(phase_y0)} + " \
-             "#{um.(phase_pitch)} k um (#{phase_tracks.map { |name, k| "#{name} k=#{k}" }.join(', ')}), " \
-             "from #{um.(phase_inset)} um inside each side"],
-  'SL.o' => [um.(phase_inset),
-             "Metal3 stays #{um.(phase_inset)} um inside each side"],
-  'SL.p' => [nil,
-             'phase lines carry a Metal3 pin copy and their own label, Metal3 pin shapes ' \
-             'are phase lines only, and no other label sits on a phase track'],
-  'SL.q' => [nil,
-             'hr_sabl_* cells have no DISCHARGE line'],
-  'SL.r' => [um.(edge_strip),
-             "the #{um.(edge_strip)} um edge strip holds only rails, ties, NWell, pSD and phase lines"]
+  'SL.a' => 'one prBoundary rectangle with its lower left corner at the origin',
+  'SL.b' => "cell width is a multiple of #{um.(width_pitch)} um (#{kind} cell)",
+  'SL.c' => "cell height is #{um.(cell_height)} um",
+  'SL.d' => "VSS and VDD rails are #{rail_layer} #{um.(rail_width)} um wide on y = " \
+            "#{um.(rail_y['VSS'])} and #{um.(rail_y['VDD'])} um across the full width",
+  'SL.e' => "rails carry a #{rail_layer} pin copy and their own label, #{rail_layer} pin " \
+            'shapes are rails only, and no other label sits on a rail',
+  'SL.f' => "tie Activ strips span y #{span.(tie_vss_activ)} and #{span.(tie_vdd_activ)} um " \
+            'across the full width',
+  'SL.g' => "VSS tie pSD spans y #{span.(tie_vss_psd)} um and overhangs each side " \
+            "by #{um.(tie_overhang)} um",
+  'SL.h' => "NWell spans y #{span.(nwell_y)} um and overhangs each side by " \
+            "#{um.(nwell_overhang)} um, with no other NWell in the edge strip",
+  'SL.i' => "pSD spans y #{span.(psd_y)} um and overhangs each side by " \
+            "#{um.(psd_overhang)} um, with no other pSD in the edge strip",
+  'SL.j' => "#{pin_layer} pins are centred on x = #{um.(pin_x0)} + #{um.(pin_pitch)} k um",
+  'SL.k' => "#{pin_layer} pins are rectangles #{um.(pin_width)} um wide",
+  'SL.l' => "#{pin_layer} pins keep off the first and last track, #{um.(pin_x0)} um from a side",
+  'SL.m' => "each #{pin_layer} pin is its own #{pin_layer} rectangle with a label inside, " \
+            "and every #{pin_layer} label sits on a pin",
+  'SL.n' => "phase lines are #{phase_layer} #{um.(phase_width)} um wide on y = " \
+            "#{um.(phase_y0)} + #{um.(phase_pitch)} k um (#{tracks}) from " \
+            "#{um.(phase_inset)} um inside each side",
+  'SL.o' => "#{phase_layer} stays #{um.(phase_inset)} um inside each side",
+  'SL.p' => "phase lines carry a #{phase_layer} pin copy and their own label, #{phase_layer} " \
+            'pin shapes are phase lines only, and no other label sits on a phase track',
+  'SL.q' => 'hr_sabl_* cells have no DISCHARGE line',
+  'SL.r' => "the #{um.(edge_strip)} um edge strip holds only rails, ties, NWell, pSD " \
+            'and phase lines'
 }
 
 # ----------------------------------------------------------------------------
@@ -156,7 +146,7 @@ flat
 verbose(false)
 
 write_rule = lambda do |marker, id|
-  marker.output(id, "#{id}: #{rules.fetch(id)[1]}")
+  marker.output(id, "#{id}: #{rules.fetch(id)}")
 end
 
 region_of = lambda do |*boxes|
@@ -172,14 +162,16 @@ texts = ->(name) { labels(*setting(layer_table, name)) }
 # SL.a to SL.c  boundary, width, height
 # ----------------------------------------------------------------------------
 
-boundary       = drawn.('prBoundary')
+boundary        = drawn.('prBoundary')
 boundary_shapes = boundary.data.each.to_a
-boundary_box    = boundary_shapes.size == 1 && boundary_shapes[0].is_box? ? boundary_shapes[0].bbox : nil
+boundary_single = boundary_shapes.size == 1 && boundary_shapes[0].is_box?
+boundary_box    = boundary_single ? boundary_shapes[0].bbox : nil
 
 # Without a boundary at the origin no other rule has a frame to work in, so
 # the run reports SL.a alone and the cell fails on it.
 boundary_usable = boundary_box && boundary_box.left == 0 && boundary_box.bottom == 0
-write_rule.(boundary_usable ? polygon_layer : (boundary_shapes.empty? ? extent : boundary), 'SL.a')
+boundary_marker = boundary_shapes.empty? ? extent : boundary
+write_rule.(boundary_usable ? polygon_layer : boundary_marker, 'SL.a')
 
 if boundary_usable
   width  = boundary_box.width
@@ -207,24 +199,24 @@ if boundary_usable
   # SL.d, SL.e  rails
   # --------------------------------------------------------------------------
 
-  metal1 = drawn.('Metal1')
+  rail_metal = drawn.(rail_layer)
   rail_bands = rail_y.to_h do |name, y|
     [name, region_of.(box.(0, y - rail_width / 2, width, y + rail_width - rail_width / 2))]
   end
   rails = rail_bands.values.reduce(:+)
 
-  rail_short  = rails - metal1
-  rail_excess = ((metal1 & edge_zone) - rails).interacting(rails)
+  rail_short  = rails - rail_metal
+  rail_excess = ((rail_metal & edge_zone) - rails).interacting(rails)
   write_rule.(rail_short + rail_excess, 'SL.d')
 
-  metal1_pin    = drawn.('Metal1_pin')
-  metal1_labels = texts.('Metal1_lbl')
-  rail_pin_errors = (rails - metal1_pin) + (metal1_pin - rails)
+  rail_pins       = drawn.("#{rail_layer}_pin")
+  rail_labels     = texts.("#{rail_layer}_lbl")
+  rail_pin_errors = (rails - rail_pins) + (rail_pins - rails)
   rail_bands.each do |name, band|
-    named = metal1_labels.texts(name)
+    named = rail_labels.texts(name)
     rail_pin_errors += named.not_interacting(band).extents
     rail_pin_errors += band.not_interacting(named)
-    rail_pin_errors += metal1_labels.texts_not(name).interacting(band).extents
+    rail_pin_errors += rail_labels.texts_not(name).interacting(band).extents
   end
   write_rule.(rail_pin_errors, 'SL.e')
 
@@ -237,10 +229,10 @@ if boundary_usable
                      box.(0, tie_vdd_activ[0], width, tie_vdd_activ[1]))
   write_rule.((ties - activ) + ((activ & edge_zone) - ties).interacting(ties), 'SL.f')
 
-  psd          = drawn.('pSD')
-  tie_psd      = region_of.(box.(-tie_overhang, tie_vss_psd[0], width + tie_overhang, tie_vss_psd[1]))
-  well_psd     = region_of.(box.(-psd_overhang, psd_y[0], width + psd_overhang, psd_y[1]))
-  psd_excess   = (psd & edge_zone) - (tie_psd + well_psd)
+  psd        = drawn.('pSD')
+  tie_psd    = region_of.(box.(-tie_overhang, tie_vss_psd[0], width + tie_overhang, tie_vss_psd[1]))
+  well_psd   = region_of.(box.(-psd_overhang, psd_y[0], width + psd_overhang, psd_y[1]))
+  psd_excess = (psd & edge_zone) - (tie_psd + well_psd)
   write_rule.((tie_psd - psd) + psd_excess.interacting(tie_psd), 'SL.g')
 
   # --------------------------------------------------------------------------
@@ -254,16 +246,16 @@ if boundary_usable
   write_rule.((well_psd - psd) + psd_excess.not_interacting(tie_psd), 'SL.i')
 
   # --------------------------------------------------------------------------
-  # SL.j to SL.m  Metal2 pins
+  # SL.j to SL.m  dual-rail pins
   # --------------------------------------------------------------------------
 
-  metal2     = drawn.('Metal2')
-  metal2_pin = drawn.('Metal2_pin').merged
+  pin_metal = drawn.(pin_layer)
+  pins      = drawn.("#{pin_layer}_pin").merged
 
-  off_track  = polygon_layer
-  off_width  = polygon_layer
-  end_track  = polygon_layer
-  metal2_pin.data.each do |pin|
+  off_track = polygon_layer
+  off_width = polygon_layer
+  end_track = polygon_layer
+  pins.data.each do |pin|
     pin_box = pin.bbox
     centre2 = pin_box.left + pin_box.right
     off_width.insert(pin) unless pin.is_box? && pin_box.width == pin_width
@@ -277,31 +269,32 @@ if boundary_usable
   write_rule.(off_width, 'SL.k')
   write_rule.(end_track, 'SL.l')
 
-  metal2_labels = texts.('Metal2_lbl')
-  pin_errors = (metal2_pin - metal2) +
-               (metal2.merged.interacting(metal2_pin) - metal2_pin) +
-               metal2_pin.not_interacting(metal2_labels) +
-               metal2_labels.not_interacting(metal2_pin).extents
+  pin_labels = texts.("#{pin_layer}_lbl")
+  pin_errors = (pins - pin_metal) +
+               (pin_metal.merged.interacting(pins) - pins) +
+               pins.not_interacting(pin_labels) +
+               pin_labels.not_interacting(pins).extents
   write_rule.(pin_errors, 'SL.m')
 
   # --------------------------------------------------------------------------
-  # SL.n to SL.q  Metal3 phase lines
+  # SL.n to SL.q  phase lines
   # --------------------------------------------------------------------------
 
-  metal3        = drawn.('Metal3')
-  metal3_pin    = drawn.('Metal3_pin')
-  metal3_labels = texts.('Metal3_lbl')
+  phase_metal  = drawn.(phase_layer)
+  phase_pins   = drawn.("#{phase_layer}_pin")
+  phase_labels = texts.("#{phase_layer}_lbl")
 
   phase_band = lambda do |track, left, right|
     centre = phase_y0 + phase_pitch * track
     region_of.(box.(left, centre - phase_width / 2, right, centre + phase_width - phase_width / 2))
   end
 
-  phase_lines = polygon_layer
+  phase_lines        = polygon_layer
   phase_label_errors = polygon_layer
   phase_tracks.each do |name, track|
-    named = metal3_labels.texts(name)
-    phase_label_errors += metal3_labels.texts_not(name).interacting(phase_band.(track, 0, width)).extents
+    named   = phase_labels.texts(name)
+    foreign = phase_labels.texts_not(name).interacting(phase_band.(track, 0, width))
+    phase_label_errors += foreign.extents
     next if named.data.count == 0
 
     line = phase_band.(track, phase_inset, width - phase_inset)
@@ -309,18 +302,19 @@ if boundary_usable
     phase_label_errors += named.not_interacting(line).extents
   end
 
-  phase_zone = edge_zone & region_of.(box.(phase_inset, frame_bottom, width - phase_inset, frame_top))
-  phase_excess = ((metal3 & phase_zone) - phase_lines).interacting(phase_lines)
-  write_rule.((phase_lines - metal3) + phase_excess, 'SL.n')
+  inside_inset = region_of.(box.(phase_inset, frame_bottom, width - phase_inset, frame_top))
+  phase_excess = ((phase_metal & edge_zone & inside_inset) - phase_lines).interacting(phase_lines)
+  write_rule.((phase_lines - phase_metal) + phase_excess, 'SL.n')
 
-  write_rule.(metal3 - region_of.(box.(phase_inset, frame_bottom, width - phase_inset, frame_top)), 'SL.o')
+  write_rule.(phase_metal - inside_inset, 'SL.o')
 
-  write_rule.((phase_lines - metal3_pin) + (metal3_pin - phase_lines) + phase_label_errors, 'SL.p')
+  write_rule.((phase_lines - phase_pins) + (phase_pins - phase_lines) + phase_label_errors, 'SL.p')
 
   discharge = polygon_layer
   if cell_name.start_with?('hr_sabl_')
     discharge_band = phase_band.(phase_tracks.fetch('DISCHARGE'), 0, width)
-    discharge = (metal3 & edge_zone).interacting(discharge_band) + metal3_labels.texts('DISCHARGE').extents
+    discharge = (phase_metal & edge_zone).interacting(discharge_band) +
+                phase_labels.texts('DISCHARGE').extents
   end
   write_rule.(discharge, 'SL.q')
 
@@ -328,11 +322,11 @@ if boundary_usable
   # SL.r  edge strip content
   # --------------------------------------------------------------------------
 
-  edge_errors = ((metal1 & edge_zone) - rails).not_interacting(rails) +
+  edge_errors = ((rail_metal & edge_zone) - rails).not_interacting(rails) +
                 ((activ & edge_zone) - ties).not_interacting(ties) +
                 ((drawn.('Cont') & edge_zone) - ties) +
-                ((metal3 & edge_zone) - phase_lines).not_interacting(phase_lines)
-  %w[GatPoly Via1 Metal2 Metal2_pin Via2].each do |name|
+                ((phase_metal & edge_zone) - phase_lines).not_interacting(phase_lines)
+  ['GatPoly', 'Via1', 'Via2', pin_layer, "#{pin_layer}_pin"].each do |name|
     edge_errors += drawn.(name) & edge_zone
   end
 

@@ -67,9 +67,15 @@ def runs(tmp_path_factory):
         except slicecheck.SliceCheckError as error:
             return error
 
+    command = [sys.executable, "-m", "hedgerail.slicecheck", str(reference),
+               str(paths["hr_tdpl_vss_rail_narrow"]), str(folder / "hr_tdpl_missing.gds")]
+    command_line = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                                    text=True, cwd=REPOSITORY)
     with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
         results = dict(zip(jobs, pool.map(guarded, jobs.values())))
-    return {"results": results, "paths": paths}
+    output, errors = command_line.communicate(timeout=300)
+    return {"results": results, "paths": paths,
+            "command_line": (command_line.returncode, output.splitlines())}
 
 
 def rules_of(result):
@@ -169,24 +175,22 @@ def test_unreadable_report_fails(tmp_path, content):
 # ----------------------------------------------------------------------------
 
 def test_command_line(runs):
-    paths = runs["paths"]
-    command = [sys.executable, "-m", "hedgerail.slicecheck",
-               str(paths["hr_tdpl_reference_cell"]),
-               str(paths["hr_tdpl_vss_rail_narrow"]),
-               str(paths["hr_tdpl_reference_cell"].with_name("hr_tdpl_missing.gds"))]
-    run = subprocess.run(command, capture_output=True, text=True, cwd=REPOSITORY, timeout=300)
-    lines = run.stdout.splitlines()
-    assert run.returncode == 2
+    status, lines = runs["command_line"]
+    assert status == 2
     assert any(line.startswith("hr_tdpl_vss_rail_narrow  SL.d  ") for line in lines)
     assert any(line.startswith("ERROR hr_tdpl_missing: ") for line in lines)
     assert not any("hr_tdpl_reference_cell" in line for line in lines)
 
 
+VIOLATION = slicecheck.Violation("c", "SL.d", 1, "SL.d: rails")
+FAILURE   = slicecheck.SliceCheckError("c: deck failed")
+
+
 @pytest.mark.parametrize("outcome, status", [
     ([[]], 0),
-    ([[], [slicecheck.Violation("c", "SL.d", 1, "SL.d: rails")]], 1),
-    ([[slicecheck.Violation("c", "SL.d", 1, "SL.d: rails")], slicecheck.SliceCheckError("c: x")], 2),
-    ([slicecheck.SliceCheckError("c: x"), [slicecheck.Violation("c", "SL.d", 1, "SL.d: rails")]], 2),
+    ([[], [VIOLATION]], 1),
+    ([[VIOLATION], FAILURE], 2),
+    ([FAILURE, [VIOLATION]], 2),
 ])
 def test_exit_status(monkeypatch, outcome, status):
     monkeypatch.setattr(slicecheck, "check_all", lambda paths, template, kind: outcome)

@@ -6,7 +6,7 @@
 require_relative '../lib/inverter'
 
 Hedgerail.build("hr_sabl_inv_1") do |out|
-  cell = Hedgerail::Cell.new("hr_sabl_inv_1", 28)
+  cell = Hedgerail::Cell.new("hr_sabl_inv_1")
   Hedgerail.inverter(cell, false)
   cell.write(out)
 end

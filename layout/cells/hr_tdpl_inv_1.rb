@@ -6,7 +6,7 @@
 require_relative '../lib/inverter'
 
 Hedgerail.build("hr_tdpl_inv_1") do |out|
-  cell = Hedgerail::Cell.new("hr_tdpl_inv_1", 28)
+  cell = Hedgerail::Cell.new("hr_tdpl_inv_1")
   Hedgerail.inverter(cell, true)
   cell.write(out)
 end

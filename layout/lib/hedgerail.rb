@@ -42,19 +42,22 @@ module Hedgerail
 
   class Cell
 
-    attr_reader :name, :layout, :top, :template, :width, :height
+    attr_reader   :name, :layout, :top, :template, :width, :height, :sites
+    attr_accessor :origin
 
-    def initialize(name, sites)
+    def initialize(name, sites = nil)
       @name     = name
       @template = Template.new
+      @sites    = sites || @template["slice.bit_pitch_sites"]
       @layout   = RBA::Layout.new
       @layout.dbu = 0.001
       @layout.technology_name = "sg13g2"
       @top    = @layout.create_cell(name)
       @site   = @template["site.width"]
-      @width  = sites * @site
+      @width  = (@sites * @site).round(3)
       @height = @template["slice.height"]
       @devices = []
+      @origin  = 0
     end
 
     # Units and layers
@@ -80,8 +83,9 @@ module Hedgerail
 
     # Tracks
 
+    # Pin track k, counted from the track that origin names
     def track_x(k)
-      @template["pins.track_x0"] + k * @template["pins.track_pitch"]
+      @template["pins.track_x0"] + (k + @origin) * @template["pins.track_pitch"]
     end
 
     def phase_y(name)

@@ -10,15 +10,17 @@ module Hedgerail
   # --------------------------------------------------------------------------
   # Columns
   # --------------------------------------------------------------------------
-  # Gates sit on even tracks and nodes on odd ones. The NMOS row reads
+  # Tracks counted from the first node of the block. Gates sit on odd
+  # tracks and nodes on even ones. The NMOS row reads
   # Y_N | X | VSS | DIS | X | Z | XS | A | F | EVAL | VSS | EVAL | F | A_N | ZS | X | Z | DIS | VSS | Z | Y
-  # and the PMOS row mirrors it about track 13, with P1 split into two
-  # fingers on tracks 10 and 16.
+  # and the PMOS row mirrors it about the middle track, with P1 split into
+  # two fingers.
 
-  INVERTER_NMOS = { 4 => "X", 6 => "DISCHARGE", 8 => "Z", 10 => "A", 12 => "EVAL",
-                    14 => "EVAL", 16 => "A_N", 18 => "X", 20 => "DISCHARGE", 22 => "Z" }
-  INVERTER_PMOS = { 4 => "X", 6 => "CHARGE_N", 8 => "Z", 10 => "DISCHARGE",
-                    16 => "DISCHARGE", 18 => "X", 20 => "CHARGE_N", 22 => "Z" }
+  INVERTER_TRACKS = 21
+  INVERTER_NMOS = { 1 => "X", 3 => "DISCHARGE", 5 => "Z", 7 => "A", 9 => "EVAL",
+                    11 => "EVAL", 13 => "A_N", 15 => "X", 17 => "DISCHARGE", 19 => "Z" }
+  INVERTER_PMOS = { 1 => "X", 3 => "CHARGE_N", 5 => "Z", 7 => "DISCHARGE",
+                    13 => "DISCHARGE", 15 => "X", 17 => "CHARGE_N", 19 => "Z" }
 
   def self.inverter(cell, discharge)
     nmos = INVERTER_NMOS.reject { |_, net| !discharge && net == "DISCHARGE" }
@@ -29,6 +31,7 @@ module Hedgerail
     pmos_via = cell.template["devices.pmos_via_y"]
 
     cell.frame
+    cell.origin = (cell.sites - INVERTER_TRACKS) / 2
     cell.row(:n, nmos)
     cell.row(:p, pmos)
 
@@ -36,25 +39,25 @@ module Hedgerail
     # Gates
     # ------------------------------------------------------------------------
 
-    [4, 8, 18, 22].each { |k| cell.poly_through(k) }
+    [1, 5, 15, 19].each { |k| cell.poly_through(k) }
     nmos.each { |k, net| cell.poly_to(:n, k, t1) unless pmos[k] == net }
     pmos.each { |k, net| cell.poly_to(:p, k, t4) unless nmos[k] == net }
     nmos.each { |k, net| cell.poly_contact(k, t1) unless pmos[k] == net }
     pmos.each { |k, net| cell.poly_contact(k, t4) unless nmos[k] == net }
 
     # cross-coupling
-    [4, 18].each { |k| cell.poly_contact(k, t2) }
-    [8, 22].each { |k| cell.poly_contact(k, t3) }
-    cell.m1_run(4, 18, t2)
-    cell.m1_run(8, 22, t3)
-    cell.label_m1("X", cell.track_x(11), t2)
-    cell.label_m1("Z", cell.track_x(15), t3)
+    [1, 15].each { |k| cell.poly_contact(k, t2) }
+    [5, 19].each { |k| cell.poly_contact(k, t3) }
+    cell.m1_run(1, 15, t2)
+    cell.m1_run(5, 19, t3)
+    cell.label_m1("X", cell.track_x(8), t2)
+    cell.label_m1("Z", cell.track_x(12), t3)
 
     # ------------------------------------------------------------------------
     # Sense nodes and outputs
     # ------------------------------------------------------------------------
 
-    { 7 => t2, 19 => t3 }.each do |k, y|
+    { 4 => t2, 16 => t3 }.each do |k, y|
       [nmos_via, pmos_via].each do |row_y|
         cell.node_bridge(k, row_y)
         cell.via1(cell.track_x(k), row_y)
@@ -63,7 +66,7 @@ module Hedgerail
       cell.m2_column(k, nmos_via, pmos_via)
     end
 
-    { 3 => "Y_N", 23 => "Y" }.each do |k, net|
+    { 0 => "Y_N", 20 => "Y" }.each do |k, net|
       [nmos_via, pmos_via].each do |row_y|
         cell.node_bridge(k, row_y)
         cell.via1(cell.track_x(k), row_y)
@@ -75,53 +78,53 @@ module Hedgerail
     # Supplies, footer and header
     # ------------------------------------------------------------------------
 
-    [5, 13, 21].each { |k| cell.node_to_rail(:n, k) }
+    [2, 10, 18].each { |k| cell.node_to_rail(:n, k) }
 
-    [11, 15].each do |k|
+    [8, 12].each do |k|
       cell.node_bridge(k, low_via)
       cell.via1(cell.track_x(k), low_via)
     end
-    cell.m2_run(11, 15, low_via)
+    cell.m2_run(8, 12, low_via)
 
     if discharge
-      [5, 11, 15, 21].each { |k| cell.node_to_rail(:p, k) }
-      [9, 17].each do |k|
+      [2, 8, 12, 18].each { |k| cell.node_to_rail(:p, k) }
+      [6, 14].each do |k|
         cell.node_bridge(k, pmos_via)
         cell.via1(cell.track_x(k), pmos_via)
       end
-      cell.m2_run(9, 17, pmos_via)
+      cell.m2_run(6, 14, pmos_via)
     else
-      [5, 9, 17, 21].each { |k| cell.node_to_rail(:p, k) }
+      [2, 6, 14, 18].each { |k| cell.node_to_rail(:p, k) }
     end
 
     # ------------------------------------------------------------------------
     # Inputs and phases
     # ------------------------------------------------------------------------
 
-    { 10 => "A", 16 => "A_N" }.each do |k, net|
-      cell.via1_pad(k, t1, k < 13 ? -1 : 1)
+    { 7 => "A", 13 => "A_N" }.each do |k, net|
+      cell.via1_pad(k, t1, k < 10 ? -1 : 1)
       cell.pin_m2_span(net, k, pmos_via - cell.template["pins.width"] / 2.0 - cell.template["devices.m2_space"])
     end
 
-    cell.m1_run(12, 14, t1)
-    cell.via1_pad(13, t1)
-    cell.phase_drop(13, t1, "EVAL")
+    cell.m1_run(9, 11, t1)
+    cell.via1_pad(10, t1)
+    cell.phase_drop(10, t1, "EVAL")
     cell.phase_line("EVAL")
 
-    [6, 20].each do |k|
-      cell.via1_pad(k, t4, k < 13 ? -1 : 1)
+    [3, 17].each do |k|
+      cell.via1_pad(k, t4, k < 10 ? -1 : 1)
       cell.phase_drop(k, t4, "CHARGE_N")
     end
     cell.phase_line("CHARGE_N")
 
     if discharge
-      [6, 20].each do |k|
-        cell.via1_pad(k, t1, k < 13 ? -1 : 1)
+      [3, 17].each do |k|
+        cell.via1_pad(k, t1, k < 10 ? -1 : 1)
         cell.phase_drop(k, t1, "DISCHARGE")
       end
-      cell.m1_run(10, 16, t4)
-      cell.via1_pad(12, t4)
-      cell.phase_drop(12, t4, "DISCHARGE")
+      cell.m1_run(7, 13, t4)
+      cell.via1_pad(9, t4)
+      cell.phase_drop(9, t4, "DISCHARGE")
       cell.phase_line("DISCHARGE")
     end
   end

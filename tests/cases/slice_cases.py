@@ -199,7 +199,8 @@ def limits(name):
     cell.add("metal1_left", "Metal1", STRIP, y, STRIP + SITE, y + SITE)
     cell.add("metal1_right", "Metal1", cell.width - STRIP - SITE, y, cell.width - STRIP, y + SITE)
     cell.add("strap", "Metal1", pin_x(2), 0, pin_x(2) + SITE, devices["nmos_activ"][0])
-    cell.add("device", "Activ", STRIP, devices["nmos_activ"][0], STRIP + SITE, devices["nmos_activ"][1])
+    nmos_bottom, nmos_top = devices["nmos_activ"]
+    cell.add("device", "Activ", STRIP, nmos_bottom, STRIP + SITE, nmos_top)
     cell.add("gate", "GatPoly", STRIP, 0, STRIP + devices["length"], middle_y())
     well_bottom = T["psd"]["y"][0]
     cell.add("device_psd", "pSD", STRIP, well_bottom - SITE, STRIP + SITE, well_bottom + SITE)
@@ -703,5 +704,7 @@ def draw_wrong_top(folder, name="hr_tdpl_wrong_top"):
 
 if __name__ == "__main__":
     import sys
-    for entry, path in draw_all(sys.argv[1] if len(sys.argv) > 1 else "."):
-        print(entry.rule or "pass", path)
+    import tempfile
+    target = sys.argv[1] if len(sys.argv) > 1 else tempfile.mkdtemp(prefix="slice_cases_")
+    for entry, path in draw_all(target):
+        print(f"{entry.rule or 'pass':5} {path}")
