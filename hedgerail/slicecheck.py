@@ -124,13 +124,15 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     status = 0
-    for result in check_all(options.gds, options.template, options.kind):
+    for path, result in zip(options.gds, check_all(options.gds, options.template, options.kind)):
         if isinstance(result, SliceCheckError):
             print(f"ERROR {result}")
             status = 2
             continue
         for violation in result:
             print(violation.line())
+        if not result:
+            print(f"{path.name.removesuffix('.gds')}  no violation")
         if result and status == 0:
             status = 1
     return status

@@ -98,8 +98,8 @@ um = ->(value) { (value * dbu).round(6) }
 # ----------------------------------------------------------------------------
 # Rule table
 # ----------------------------------------------------------------------------
-# Every limit comes from the template; each message quotes the values its
-# rule checks against.
+# Every limit comes from the template, and each message quotes the values
+# its rule checks against.
 
 span   = ->(pair) { pair.map(&um).join('..') }
 tracks = phase_tracks.map { |name, track| "#{name} k=#{track}" }.join(', ')

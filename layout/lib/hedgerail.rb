@@ -47,7 +47,7 @@ module Hedgerail
 
     def initialize(name, sites = nil)
       @name     = name
-      @template = Template.new
+      @template = Template.new($template || TEMPLATE)
       @sites    = sites || @template["slice.bit_pitch_sites"]
       @layout   = RBA::Layout.new
       @layout.dbu = 0.001
@@ -152,9 +152,13 @@ module Hedgerail
       width  = (band[1] - band[0]).round(3)
       pcell  = kind == :n ? "nmos" : "pmos"
       params = { "w" => "#{width}u", "l" => "#{length}u", "ng" => "1" }
-      device = @layout.create_cell(pcell, "SG13_dev", params)
+      device = begin
+        @layout.create_cell(pcell, "SG13_dev", params)
+      rescue RuntimeError => error
+        raise BuildError, "PCell SG13_dev.#{pcell} failed: #{error.message.lines.first.strip}"
+      end
       if device.nil? || device.bbox.empty?
-        raise BuildError, "#{@name}: PCell SG13_dev.#{pcell} #{params} came out empty"
+        raise BuildError, "PCell SG13_dev.#{pcell} #{params} came out empty"
       end
       half = device.bbox.center.x * @layout.dbu
 
@@ -348,11 +352,11 @@ module Hedgerail
       @layout.cleanup
 
       if @top.bbox.empty? || @devices.empty?
-        raise BuildError, "#{@name}: the cell came out empty"
+        raise BuildError, "the cell came out empty"
       end
       %w[Activ GatPoly Cont Metal1].each do |name|
         if @top.shapes(layer(name)).is_empty?
-          raise BuildError, "#{@name}: no #{name} shapes, a PCell reported an error"
+          raise BuildError, "no #{name} shapes, a PCell reported an error"
         end
       end
 
@@ -371,7 +375,7 @@ module Hedgerail
     out = $out || File.join(ROOT, "build", "gds", "#{name}.gds")
     yield out
   rescue BuildError => error
-    $stderr.puts "layout: #{error.message}"
+    $stderr.puts "layout: #{name}: #{error.message}"
     exit 1
   end
 
