@@ -179,7 +179,7 @@ def test_command_line(runs):
     assert status == 2
     assert any(line.startswith("hr_tdpl_vss_rail_narrow  SL.d  ") for line in lines)
     assert any(line.startswith("ERROR hr_tdpl_missing: ") for line in lines)
-    assert not any("hr_tdpl_reference_cell" in line for line in lines)
+    assert [line for line in lines if "hr_tdpl_reference_cell" in line] == ["hr_tdpl_reference_cell  no violation"]
 
 
 VIOLATION = slicecheck.Violation("c", "SL.d", 1, "SL.d: rails")
