@@ -7,6 +7,7 @@ import os
 import random
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -29,6 +30,9 @@ def load_cases():
 cases = load_cases()
 GOOD = [entry for entry in cases.CASES if entry.rule is None]
 BAD  = [entry for entry in cases.CASES if entry.rule is not None]
+
+with open(REPOSITORY / "signoff" / "hedgerail.toml", "rb") as configuration:
+    LIBRARY = tomllib.load(configuration)["library"]["cells"]
 
 
 # ----------------------------------------------------------------------------
@@ -60,6 +64,7 @@ def runs(tmp_path_factory):
         "row_as_slice":      (paths["hr_phase_reference"], cases.TEMPLATE, "slice"),
         "slice_as_row":      (paths["hr_tdpl_reference_two_bits"], cases.TEMPLATE, "row"),
     })
+    jobs.update({f"built:{cell}": (REPOSITORY / "build" / "gds" / f"{cell}.gds",) for cell in LIBRARY})
 
     def guarded(arguments):
         try:
@@ -95,6 +100,11 @@ def test_legal_cell_passes(runs, entry):
 @pytest.mark.parametrize("entry", BAD, ids=[entry.name for entry in BAD])
 def test_case_fails_on_its_rule(runs, entry):
     assert entry.rule in rules_of(runs["results"][entry.name])
+
+
+@pytest.mark.parametrize("cell", LIBRARY)
+def test_built_cell_passes(runs, cell):
+    assert rules_of(runs["results"][f"built:{cell}"]) == []
 
 
 def test_kind_option_overrides_name(runs):
