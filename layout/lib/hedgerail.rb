@@ -271,14 +271,14 @@ module Hedgerail
 
     # Vertical Metal2 on track k covering the vias at y1 and y2. A short
     # stub widens to the kit's least Metal2 area.
-    def m2_column(k, y1, y2, layer_name = "Metal2")
+    def m2_column(k, y1, y2)
       x = track_x(k)
       reach = @template["devices.via"] / 2.0 + @template["devices.m2_via_endcap"]
       low, high = [y1, y2].minmax
       low  -= reach
       high += reach
       width = [@template["pins.width"], snap(@template["devices.m2_min_area"] / (high - low), 2)].max
-      box(layer_name, x - width / 2.0, low, x + width / 2.0, high)
+      box("Metal2", x - width / 2.0, low, x + width / 2.0, high)
       [x - width / 2.0, low, x + width / 2.0, high]
     end
 
