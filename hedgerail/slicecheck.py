@@ -13,9 +13,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from hedgerail.template import DEFAULT_PATH
+
 ROOT     = Path(__file__).resolve().parents[1]
 DECK     = ROOT / "rules" / "slice.drc"
-TEMPLATE = ROOT / "layout" / "slice_template.yaml"
+TEMPLATE = DEFAULT_PATH
 
 
 class SliceCheckError(Exception):

@@ -5,6 +5,7 @@
 import os
 import pathlib
 import subprocess
+import tomllib
 
 import klayout.db as db
 import pytest
@@ -12,8 +13,10 @@ import pytest
 from hedgerail import template as template_module
 
 ROOT  = pathlib.Path(__file__).resolve().parents[1]
-CELLS = ["hr_tdpl_inv_1", "hr_sabl_inv_1"]
 KIT   = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech"
+
+with open(ROOT / "signoff" / "hedgerail.toml", "rb") as configuration:
+    CELLS = tomllib.load(configuration)["library"]["cells"]
 
 
 def draw(cell, out, klayout_path=KIT, template=None, home=None):

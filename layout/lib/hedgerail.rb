@@ -221,6 +221,12 @@ module Hedgerail
       box("Metal1", x - reach, y - half, x + reach, y + half)
     end
 
+    # Via1 at the centre of the node on track k
+    def node_via(k, y)
+      node_bridge(k, y)
+      via1(track_x(k), y)
+    end
+
     # Node on track k tied to the rail of its row
     def node_to_rail(kind, k)
       x = track_x(k)
@@ -296,9 +302,8 @@ module Hedgerail
       box("Metal2", track_x(left) - reach, y - half, track_x(right) + reach, y + half)
     end
 
-    # Via stack from a channel pad on track k down or up to a phase line
+    # Metal2 and Via2 from the via landing on track k to a phase line
     def phase_drop(k, pad_y, phase)
-      via1(track_x(k), pad_y)
       m2_column(k, pad_y, phase_y(phase))
       via2(track_x(k), phase_y(phase))
     end

@@ -17,6 +17,7 @@ module Hedgerail
   # two fingers.
 
   INVERTER_TRACKS = 21
+  INVERTER_MIDDLE = INVERTER_TRACKS / 2
   INVERTER_NMOS = { 1 => "X", 3 => "DISCHARGE", 5 => "Z", 7 => "A", 9 => "EVAL",
                     11 => "EVAL", 13 => "A_N", 15 => "X", 17 => "DISCHARGE", 19 => "Z" }
   INVERTER_PMOS = { 1 => "X", 3 => "CHARGE_N", 5 => "Z", 7 => "DISCHARGE",
@@ -58,19 +59,13 @@ module Hedgerail
     # ------------------------------------------------------------------------
 
     { 4 => t2, 16 => t3 }.each do |k, y|
-      [nmos_via, pmos_via].each do |row_y|
-        cell.node_bridge(k, row_y)
-        cell.via1(cell.track_x(k), row_y)
-      end
+      [nmos_via, pmos_via].each { |row_y| cell.node_via(k, row_y) }
       cell.via1_pad(k, y)
       cell.m2_column(k, nmos_via, pmos_via)
     end
 
     { 0 => "Y_N", 20 => "Y" }.each do |k, net|
-      [nmos_via, pmos_via].each do |row_y|
-        cell.node_bridge(k, row_y)
-        cell.via1(cell.track_x(k), row_y)
-      end
+      [nmos_via, pmos_via].each { |row_y| cell.node_via(k, row_y) }
       cell.pin_m2(net, k, nmos_via, pmos_via)
     end
 
@@ -80,18 +75,12 @@ module Hedgerail
 
     [2, 10, 18].each { |k| cell.node_to_rail(:n, k) }
 
-    [8, 12].each do |k|
-      cell.node_bridge(k, low_via)
-      cell.via1(cell.track_x(k), low_via)
-    end
+    [8, 12].each { |k| cell.node_via(k, low_via) }
     cell.m2_run(8, 12, low_via)
 
     if discharge
       [2, 8, 12, 18].each { |k| cell.node_to_rail(:p, k) }
-      [6, 14].each do |k|
-        cell.node_bridge(k, pmos_via)
-        cell.via1(cell.track_x(k), pmos_via)
-      end
+      [6, 14].each { |k| cell.node_via(k, pmos_via) }
       cell.m2_run(6, 14, pmos_via)
     else
       [2, 6, 14, 18].each { |k| cell.node_to_rail(:p, k) }
@@ -102,7 +91,7 @@ module Hedgerail
     # ------------------------------------------------------------------------
 
     { 7 => "A", 13 => "A_N" }.each do |k, net|
-      cell.via1_pad(k, t1, k < 10 ? -1 : 1)
+      cell.via1_pad(k, t1, k < INVERTER_MIDDLE ? -1 : 1)
       cell.pin_m2_span(net, k, pmos_via - cell.template["pins.width"] / 2.0 - cell.template["devices.m2_space"])
     end
 
@@ -112,14 +101,14 @@ module Hedgerail
     cell.phase_line("EVAL")
 
     [3, 17].each do |k|
-      cell.via1_pad(k, t4, k < 10 ? -1 : 1)
+      cell.via1_pad(k, t4, k < INVERTER_MIDDLE ? -1 : 1)
       cell.phase_drop(k, t4, "CHARGE_N")
     end
     cell.phase_line("CHARGE_N")
 
     if discharge
       [3, 17].each do |k|
-        cell.via1_pad(k, t1, k < 10 ? -1 : 1)
+        cell.via1_pad(k, t1, k < INVERTER_MIDDLE ? -1 : 1)
         cell.phase_drop(k, t1, "DISCHARGE")
       end
       cell.m1_run(7, 13, t4)
