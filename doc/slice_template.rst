@@ -106,6 +106,11 @@ DISCHARGE   4      1.89
 CHARGE_N    6      2.73
 ==========  =====  ==========
 
+A SABL twin has one clock, CLK, which drives its pre-charge devices and its
+footer. Its CLK line takes the EVAL track, and the DISCHARGE and CHARGE_N
+tracks of a SABL cell stay empty. A row of twins therefore runs from a phase
+generator's EVAL output.
+
 Each phase line stops 0.12 um short of each cell side. Two abutting cells
 therefore leave 0.24 um of Metal3 between their lines, more than the kit's
 Metal3 spacing of 0.21 um. Cells on different phase nets may then sit side

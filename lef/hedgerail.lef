@@ -199,22 +199,14 @@ MACRO hr_sabl_inv_1
         RECT 9.74 0.11 9.94 2.7 ;
     END
   END A_N
-  PIN CHARGE_N
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal3 ;
-        RECT 0.12 2.63 16.68 2.83 ;
-    END
-  END CHARGE_N
-  PIN EVAL
+  PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
         RECT 0.12 0.95 16.68 1.15 ;
     END
-  END EVAL
+  END CLK
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
@@ -310,12 +302,12 @@ MACRO hr_sabl_inv_1
       RECT 12.895 2.905 13.505 3.115 ;
       RECT 12.895 3.115 13.055 3.3 ;
     LAYER Metal2 ;
-      RECT 4.915 2.29 5.165 2.875 ;
+      RECT 4.94 0.905 5.14 2.58 ;
       RECT 5.42 0.635 5.62 3.155 ;
       RECT 7.295 0.45 9.505 0.65 ;
       RECT 8.28 0.905 8.52 1.51 ;
       RECT 11.18 0.635 11.38 3.155 ;
-      RECT 11.635 2.29 11.885 2.875 ;
+      RECT 11.66 0.905 11.86 2.58 ;
   END
 END hr_sabl_inv_1
 

@@ -85,6 +85,8 @@ phase_y0        = to_dbu.call(setting(template, 'phase', 'track_y0'))
 phase_pitch     = to_dbu.call(setting(template, 'phase', 'track_pitch'))
 phase_inset     = to_dbu.call(setting(template, 'phase', 'end_inset'))
 phase_tracks    = setting(template, 'phase', 'tracks')
+clock_name      = setting(template, 'phase', 'sabl_clock', 'name')
+clock_track     = setting(template, 'phase', 'sabl_clock', 'track')
 
 layer_table     = setting(template, 'layers')
 
@@ -92,7 +94,13 @@ unless bit_pitch == bit_pitch_sites * site_width
   raise 'slice.drc: template bit_pitch is not bit_pitch_sites site widths'
 end
 
+raise "slice.drc: template sabl_clock track #{clock_track} is no phase track" unless phase_tracks.key?(clock_track)
+
 width_pitch = kind == 'slice' ? bit_pitch : site_width
+
+# A SABL twin has one clock, drawn on the EVAL track under its own name
+sabl        = cell_name.start_with?('hr_sabl_')
+line_tracks = sabl ? { clock_name => phase_tracks.fetch(clock_track) } : phase_tracks
 um = ->(value) { (value * dbu).round(6) }
 
 # ----------------------------------------------------------------------------
@@ -102,7 +110,8 @@ um = ->(value) { (value * dbu).round(6) }
 # its rule checks against.
 
 span   = ->(pair) { pair.map(&um).join('..') }
-tracks = phase_tracks.map { |name, track| "#{name} k=#{track}" }.join(', ')
+tracks = line_tracks.map { |name, track| "#{name} k=#{track}" }.join(', ')
+others = phase_tracks.keys.reject { |name| name == clock_track }.join(' or ')
 
 rules = {
   'SL.a' => 'one prBoundary rectangle with its lower left corner at the origin',
@@ -131,7 +140,8 @@ rules = {
   'SL.o' => "#{phase_layer} stays #{um.(phase_inset)} um inside each side",
   'SL.p' => "phase lines carry a #{phase_layer} pin copy and their own label, #{phase_layer} " \
             'pin shapes are phase lines only, and no other label sits on a phase track',
-  'SL.q' => 'hr_sabl_* cells have no DISCHARGE line',
+  'SL.q' => "hr_sabl_* cells carry #{clock_name} on the #{clock_track} track, no #{others} line " \
+            "and no #{phase_tracks.keys.join(', ')} label",
   'SL.r' => "the #{um.(edge_strip)} um edge strip holds only rails, ties, NWell, pSD " \
             'and phase lines'
 }
@@ -291,7 +301,7 @@ if boundary_usable
 
   phase_lines        = polygon_layer
   phase_label_errors = polygon_layer
-  phase_tracks.each do |name, track|
+  line_tracks.each do |name, track|
     named   = phase_labels.texts(name)
     foreign = phase_labels.texts_not(name).interacting(phase_band.(track, 0, width))
     phase_label_errors += foreign.extents
@@ -310,13 +320,16 @@ if boundary_usable
 
   write_rule.((phase_lines - phase_pins) + (phase_pins - phase_lines) + phase_label_errors, 'SL.p')
 
-  discharge = polygon_layer
-  if cell_name.start_with?('hr_sabl_')
-    discharge_band = phase_band.(phase_tracks.fetch('DISCHARGE'), 0, width)
-    discharge = (phase_metal & edge_zone).interacting(discharge_band) +
-                phase_labels.texts('DISCHARGE').extents
+  twin_errors = polygon_layer
+  if sabl
+    phase_tracks.each do |name, track|
+      twin_errors += phase_labels.texts(name).extents
+      next if name == clock_track
+
+      twin_errors += (phase_metal & edge_zone).interacting(phase_band.(track, 0, width))
+    end
   end
-  write_rule.(discharge, 'SL.q')
+  write_rule.(twin_errors, 'SL.q')
 
   # --------------------------------------------------------------------------
   # SL.r  edge strip content

@@ -4,14 +4,14 @@
 
 `timescale 1ns/10ps
 `celldefine
-module hr_sabl_inv_1 (Y, Y_N, A, A_N, CHARGE_N, EVAL);
+module hr_sabl_inv_1 (Y, Y_N, A, A_N, CLK);
 
 	output Y, Y_N;
-	input  A, A_N, CHARGE_N, EVAL;
+	input  A, A_N, CLK;
 
 	// Function
-	and (Y,   CHARGE_N, EVAL, A_N);
-	and (Y_N, CHARGE_N, EVAL, A);
+	and (Y,   CLK, A_N);
+	and (Y_N, CLK, A);
 
 endmodule
 `endcelldefine

@@ -88,8 +88,13 @@ module Hedgerail
       @template["pins.track_x0"] + (k + @origin) * @template["pins.track_pitch"]
     end
 
-    def phase_y(name)
-      @template["phase.track_y0"] + @template["phase.tracks.#{name}"] * @template["phase.track_pitch"]
+    # A SABL twin's clock runs on the track of the phase it takes
+    def phase_track(net)
+      net == @template["phase.sabl_clock.name"] ? @template["phase.sabl_clock.track"] : net
+    end
+
+    def phase_y(net)
+      @template["phase.track_y0"] + @template["phase.tracks.#{phase_track(net)}"] * @template["phase.track_pitch"]
     end
 
     def channel_y(index)

@@ -95,16 +95,20 @@ module Hedgerail
       cell.pin_m2_span(net, k, pmos_via - cell.template["pins.width"] / 2.0 - cell.template["devices.m2_space"])
     end
 
+    # The SABL twin takes one clock on its footer and pre-charge gates
+    evaluate = discharge ? "EVAL" : cell.template["phase.sabl_clock.name"]
+    charge   = discharge ? "CHARGE_N" : evaluate
+
     cell.m1_run(9, 11, t1)
     cell.via1_pad(10, t1)
-    cell.phase_drop(10, t1, "EVAL")
-    cell.phase_line("EVAL")
+    cell.phase_drop(10, t1, evaluate)
+    cell.phase_line(evaluate)
 
     [3, 17].each do |k|
       cell.via1_pad(k, t4, k < INVERTER_MIDDLE ? -1 : 1)
-      cell.phase_drop(k, t4, "CHARGE_N")
+      cell.phase_drop(k, t4, charge)
     end
-    cell.phase_line("CHARGE_N")
+    cell.phase_line(charge) unless charge == evaluate
 
     if discharge
       [3, 17].each do |k|

@@ -80,7 +80,9 @@ def pin_x(track):
 
 def phase_y(name):
     phase = T["phase"]
-    return snap(phase["track_y0"] + phase["track_pitch"] * phase["tracks"][name])
+    clock = phase["sabl_clock"]
+    track = phase["tracks"][clock["track"] if name == clock["name"] else name]
+    return snap(phase["track_y0"] + phase["track_pitch"] * track)
 
 
 def reference(name, width=None, phases=("EVAL", "DISCHARGE", "CHARGE_N")):
@@ -129,10 +131,10 @@ def add_pin(cell, pin, track):
     cell.label("pin_" + pin, "Metal2_lbl", pin, x, snap((bottom + top) / 2))
 
 
-def add_phase(cell, phase):
+def add_phase(cell, phase, track=None):
     half = T["phase"]["width"] / 2
     inset = T["phase"]["end_inset"]
-    y = phase_y(phase)
+    y = phase_y(track or phase)
     cell.add(phase, "Metal3", inset, y - half, cell.width - inset, y + half)
     cell.add(phase + "_copy", "Metal3_pin", inset, y - half, cell.width - inset, y + half)
     cell.label(phase, "Metal3_lbl", phase, snap(cell.width / 2), y)
@@ -181,9 +183,12 @@ def reference_two_bits(name):
     return reference(name, 2 * PITCH)
 
 
+CLOCK = T["phase"]["sabl_clock"]["name"]
+
+
 @case(None, "hr_sabl_reference")
 def reference_sabl(name):
-    return reference(name, phases=("EVAL", "CHARGE_N"))
+    return reference(name, phases=(CLOCK,))
 
 
 @case(None, "hr_phase_reference")
@@ -604,7 +609,24 @@ def foreign_label_on_eval(name):
 
 @case("SL.q", "hr_sabl_with_discharge")
 def sabl_with_discharge(name):
-    return reference(name)
+    return reference(name, phases=(CLOCK, "DISCHARGE"))
+
+
+@case("SL.q", "hr_sabl_with_charge")
+def sabl_with_charge(name):
+    return reference(name, phases=(CLOCK, "CHARGE_N"))
+
+
+@case("SL.q", "hr_sabl_clock_named_eval")
+def sabl_clock_named_eval(name):
+    return reference(name, phases=("EVAL",))
+
+
+@case("SL.n", "hr_sabl_clock_on_charge_track")
+def sabl_clock_on_charge_track(name):
+    cell = reference(name, phases=())
+    add_phase(cell, CLOCK, track="CHARGE_N")
+    return cell
 
 
 # SL.r edge strip

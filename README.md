@@ -16,7 +16,11 @@ have the supply pins VDD and VSS as well as the signal pins below.
 | cell          | style | function of Y | signal pins                         |
 |---------------|-------|---------------|-------------------------------------|
 | hr_tdpl_inv_1 | TDPL  | !A            | A A_N CHARGE_N EVAL DISCHARGE Y Y_N |
-| hr_sabl_inv_1 | SABL  | !A            | A A_N CHARGE_N EVAL Y Y_N           |
+| hr_sabl_inv_1 | SABL  | !A            | A A_N CLK Y Y_N                     |
+
+The SABL twin is SABL as published, with one clock CLK on its pre-charge
+devices and its footer. Its CLK line lies on the EVAL track, so a row of
+twins runs from a phase generator's EVAL output.
 
 The devices are the kit's thin-oxide sg13_lv_nmos and sg13_lv_pmos at
 L = 0.13 um and VDD = 1.2 V.
