@@ -11,11 +11,13 @@ section gives each case, the fix the design carries, and the test or run that
 covers it. Where the covering part is not built yet, the row names the part
 that will carry it.
 
-This landing builds three of the covering parts. They are the slice rule deck
-rules/slice.drc, which tests/test_slicecheck.py runs on every built cell and
-on the cases drawn by the scripts in tests/cases, the [[rebuilt]] entry for
-the LEF in signoff/hedgerail.toml, and .ci/run, which prints the wall time of
-every stage.
+Four of the covering parts are built so far. The slice rule deck
+rules/slice.drc runs through tests/test_slicecheck.py on every built cell and
+on the cases drawn by the scripts in tests/cases. The [[rebuilt]] entry in
+signoff/hedgerail.toml compares the built LEF with the committed one. The
+script .ci/run prints the wall time of every stage beside its release 1 budget
+row of architecture section 12. signoff's logic check runs on both inverters,
+hr_tdpl_inv_1 and hr_sabl_inv_1.
 
 2.1 Findings of the design review
 =================================
@@ -61,8 +63,8 @@ the test or run that covers each finding.
      - 3 x 3 tables over the datapath's range, transients started from a
        saved operating point, one ngspice process per arc, printed run
        counts, and faults that rebuild only the patched cell.
-     - The stage times that .ci/run prints on a 2-core machine, built in
-       this landing. The characteriser's run count, not built yet.
+     - The stage times that .ci/run prints on a 2-core machine. The
+       characteriser's run count, not built yet.
    * - R4
      - A TDPL scan flip-flop with reset needs about 34 sites in one row,
        more than the provisional 28-site bit pitch. The pitch is now 35
@@ -79,7 +81,7 @@ the test or run that covers each finding.
      - high
      - Draws at the typical corner only, started from a saved operating
        point and run in parallel, with a budget row measured before
-       release 3. Case 4 of 2.2 adds the rule that all 20 draws of the
+       release 3. S4 of 2.2 adds the rule that all 20 draws of the
        full adder fit the CI budget.
      - The Monte Carlo stage time that .ci/run prints. The Monte Carlo
        bench of release 3, not built yet.
@@ -134,9 +136,9 @@ the test or run that covers each finding.
      - medium
      - Views are built under build/ and [[rebuilt]] compares them with the
        committed copies, which only ``make views`` refreshes.
-     - The [[rebuilt]] entry for the LEF in signoff/hedgerail.toml, built
-       in this landing. The entries for Liberty and the specify blocks come
-       with the characteriser, not built yet.
+     - The [[rebuilt]] entry for the LEF in signoff/hedgerail.toml. The
+       entries for Liberty and the specify blocks come with the
+       characteriser, not built yet.
    * - R12
      - Past about 13 row cells, signoff's sample of 500 abutment junctions
        leaves some pairs of an ordinary run unchecked.
@@ -144,82 +146,145 @@ the test or run that covers each finding.
      - A 0.24 um edge strip at each side that holds only rails, ties,
        wells, implants and phase lines, checked on every cell by the slice
        rule deck.
-     - The slice rule deck, built in this landing. Its case with Metal1
-       0.1 um from the side in tests/cases must fail.
+     - The slice rule deck. Its case with Metal1 0.1 um from the side in
+       tests/cases must fail.
 
-2.2 Cases of the second review
-==============================
+2.2 Findings of the second review
+=================================
 
-The second review of the plan worked five cases by reading the plan and the
-specification, without simulation. The table below gives each case, where in
-the architecture it lies, and its status in this landing.
+The hedgerail design review, section 4, gives ten findings of a second round,
+made after the first cells were drawn. S1 to S5 come from a reading of the
+plan and the specification, and S6 to S8 from a reviewer who had no part in
+the plan. S9 comes from the first sign-off run of the drawn inverters, and S10
+from a probe of the AND2 network in every arrival order. The table below gives
+the failing case and the fix of each finding and names the test or run that
+covers it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 14 33 12 36
+   :widths: 5 30 8 30 27
 
-   * - case
-     - where
+   * - id
      - failing case
-     - status
+     - severity
+     - fix or reason for none
      - covering test or run
-   * - 1
-     - phase generator
-     - When CLK rises at the start of evaluation, Q follows only after the
-       flip-flop's clock-to-Q delay. DISCHARGE = !Q & CLK pulses high
-       meanwhile, and its fall while CHARGE_N is high sets the sense
-       amplifiers racing. The phase rows measure the proper edges and pass.
-     - not built yet
-     - hr_phase_1 and its phases bench, not built yet. The generator
-       decodes DISCHARGE from a settled latch state and makes no extra
-       phase edge. The phases bench fails on any extra edge.
-   * - 2
-     - phase generator, release 3
-     - Two generators without reset on one CLK can power up with opposite
-       Q and stay half a cycle apart, so one row discharges while the row
-       feeding it evaluates. A bench with one generator and a named start
-       state passes.
-     - not built yet
-     - hr_phase_1 and its phases bench, not built yet. The generator has
-       an alignment input shared by all generators of a block, and a bench
-       starts two generators in opposite states.
-   * - 3
-     - slice template
+   * - S1
+     - When CLK rises from Q = 0, Q follows only after the flip-flop's
+       clock-to-Q delay. DISCHARGE = !Q & CLK pulses high meanwhile, while
+       CHARGE_N is high, and gates latch before their inputs arrive.
+     - high
+     - DISCHARGE = !M & CLK, decoded from the settled master latch, with
+       the delays acting only on the result of the decode. Each phase width
+       is the least over every pulse (architecture section 7).
+     - The phases bench, on which an extra pulse reads as a short width, and
+       a pytest deck with a 20 ps glitch. hr_phase_1 and its phases bench,
+       not built yet.
+   * - S2
+     - Two generators without reset on one CLK can power up with opposite Q
+       and toggle half a cycle apart for ever, so one row evaluates while
+       the row feeding it discharges. A bench with one generator and a named
+       start state passes.
+     - high
+     - A synchronous ALIGN input, shared by every generator of a block,
+       forces Q to 0 while it is high at a rising edge of CLK.
+     - The phases_pair bench, which starts two generators in opposite
+       states, and its row of at most 50 ps on align_skew_ps. hr_phase_1
+       and its phases_pair bench, not built yet.
+   * - S3
      - Full-width Metal3 phase pins join abutting cells. A placer that puts
        a cell on one generator's EVAL beside a cell on another's shorts the
        two generators' outputs.
-     - fixed in this landing
-     - The slice rule deck's phase-line extent rule, with a case in
-       tests/cases whose phase line runs to the cell side. signoff's
-       abutment check shows that the inset lines keep the kit's spacing.
-       Section 2.3 gives the change.
-   * - 4
-     - budgets, release 3
-     - By the plan's own cost one full-adder draw takes about 141 s, so 20
-       draws need about 24 minutes on 2 cores and the release 3 budget
-       exceeds 60 minutes. The fallback leaves a pending row, which blocks
-       release 3.
-     - not built yet
-     - The Monte Carlo bench of release 3, not built yet. One full-adder
-       draw is timed as soon as the bench exists, and all stages are
-       budgeted within 60 minutes with all 20 draws.
-   * - 5
-     - energy bench, energy balance
-     - The energy benches apply all inputs at once. In a domino chain A
-       may reach an AND2 1 ns before B. The AND-side sense node then shares
-       charge with the inner node M and is refilled only when B_N follows,
-       so the energy depends on the data. Simultaneous arrival hides this.
-     - not built yet
-     - The energy benches of the multi-input gates, not built yet. Each
-       bench is repeated with each input delayed in turn, and the existing
-       rows report the worst NED and level error over all arrival orders.
+     - high
+     - Phase pins stop 0.12 um inside each cell side, and the router joins
+       the cells of one phase net. Section 2.3 gives the change.
+     - The slice rule deck's phase-line extent rule SL.o, with its case in
+       tests/cases whose phase line runs to the cell side, and signoff's
+       abutment check for the Metal3 spacing.
+   * - S4
+     - At a 5 ps step one full-adder draw of about 145 devices over 65
+       cycles takes about 140 s. Twenty draws need about 24 minutes on 2
+       cores, and the release 3 column exceeds 60 minutes.
+     - high
+     - The benches read each cycle's charge from an integrator at a 10 ps
+       step with the KLU solver, about 69 s a draw with the NED of a 2 ps
+       run (architecture sections 6.3 and 10). The draws run one arrival
+       order, and there is no fallback.
+     - The Monte Carlo bench's printed device-cycle count and its stage time
+       in .ci/run. The Monte Carlo bench of release 3, not built yet.
+   * - S5
+     - The energy benches apply all inputs at once. With A 1 ns before B an
+       AND2 leaves its inner node M half charged, and B_N then refills the
+       node while B does not, so the energy depends on the data.
+       Simultaneous arrival hides this.
+     - high
+     - Every multi-input bench is repeated with each input delayed in turn,
+       and each figure is the worst over all arrival orders (architecture
+       section 6.1).
+     - The energy benches of the multi-input gates, repeated with each input
+       late. Those benches, not built yet.
+   * - S6
+     - The full adder's bench with four arrival orders at two corners takes
+       18 minutes of one core, and MUX2 and AO21 add 20. The release 3
+       column then reaches 66 to 76 minutes.
+     - high
+     - The adder runs two orders, all inputs together and the carry late.
+       The benches run at the setting of S4, and the budget rows come from
+       device-cycle counts (architecture section 12). Release 3 is checked
+       against its rows before the adder is drawn.
+     - The benches' printed device-cycle counts and the stage times that
+       .ci/run prints beside the release 1 budget rows of architecture
+       section 12. The release 3 benches and their rows, not built yet.
+   * - S7
+     - A coarse step read a NED of 0.56% against 0.28% at 5 ps. The
+       difference of 0.28 points passed a 0.5-point bound although the
+       figure was twice the reference.
+     - medium
+     - The bench setting is compared with a 2 ps run of the TDPL AND2 bench.
+       The NED must lie within a ratio of 0.8 to 1.25 of the reference and
+       every cycle's energy within 0.5%.
+     - The comparison of the TDPL AND2 bench at 2 ps with the bench setting.
+       The TDPL AND2 bench, not built yet.
+   * - S8
+     - DISCHARGE of 8 cells carries 2.4 to 4.8 fF a cell and their Metal3,
+       and a placed block adds about 100 um of routed wire, 35 to 85 fF in
+       all. The generator's Liberty tables ended at 40 fF.
+     - medium
+     - The generator's tables span 10 to 150 fF and its max_capacitance
+       comes from that range. The phases bench carries 200 um of Metal3 on
+       each phase.
+     - The arcs check at the generator's table points, and the phases
+       bench. hr_phase_1, its tables and its phases bench, not built yet.
+   * - S9
+     - hr_sabl_inv_1 with separate CHARGE_N and EVAL pins held its evaluated
+       outputs on floating nodes between EVAL falling and CHARGE_N falling.
+       signoff 1.6c's logic check on the cell as drawn before this change
+       found 37 of 192 steps differing on Y and 33 on Y_N, at both corners.
+     - high
+     - The twin is SABL as published, with one clock pin CLK on the gates
+       of P3, P5 and the footer N7, drawn as the Metal3 line on the EVAL
+       track. Its configuration sets legal = "!(A & A_N)" and
+       precharge = "!CLK". Section 2.4 gives the change.
+     - signoff's logic check on hr_sabl_inv_1 at both corners, and later on
+       every SABL twin.
+   * - S10
+     - In a schematic probe with the extracted inverters as drivers, B
+       arriving 1.0 ns after A gave a NED of 1.97% at tt and 2.16% at ss.
+       A = 1 joins the discharged M to the AND side, and only B = 0 leaves
+       that side high, so only then do its pull-ups refill it.
+     - high
+     - M is pre-charged by its own 0.30 um PMOS with its gate on CHARGE_N.
+       The probe then read 0.26 to 0.36% over every order at both corners,
+       for 4.2 fJ more per cycle.
+     - The AND2 energy bench in every arrival order. The AND2 cells and
+       their bench, not built yet.
 
 2.3 Design change: phase pins inside the cell side
 ==================================================
 
 Architecture section 4 drew the Metal3 phase lines over the full cell width,
-so that abutting cells joined their phase nets along a row. Case 3 of 2.2
-shows that free placement then shorts the phase nets of two generators.
+so that abutting cells joined their phase nets along a row. Finding S3 of
+2.2 shows that free placement then shorts the phase nets of two generators.
 
 The phase pins now stay on their tracks and widths but stop 0.12 um short of
 each cell side. This is the template's phase end_inset in
@@ -247,3 +312,46 @@ The change has its own review row.
        router joins cells of one phase net.
      - The slice rule deck's phase-line extent rule and its case in
        tests/cases, and signoff's abutment check for the spacing.
+
+2.4 Design change: SABL twin with one clock
+===========================================
+
+The SABL twin was first drawn with two clock pins. CHARGE_N drove the
+pre-charge devices P3 and P5, and EVAL drove the footer N7. Finding S9 of 2.2
+shows that such a twin holds its evaluated outputs on floating nodes between
+EVAL falling and CHARGE_N falling, which the combinational model of
+architecture section 2.3 cannot describe.
+
+The twin is now SABL as published. One clock pin CLK drives P3, P5 and N7, and
+the layout draws it as the Metal3 line on the EVAL track, so a row of twins
+runs from a phase generator's EVAL output. The twin has no CHARGE_N pin. Its
+outputs are Y = CLK & f and Y_N = CLK & !f, with no state, and its sign-off
+configuration reads as follows for the inverter.
+
+::
+
+    legal     = "!(A & A_N)"
+    precharge = "!CLK"
+
+The slice rule deck now expects a SABL cell to carry one Metal3 line, labelled
+CLK, on the EVAL track, and no line on the DISCHARGE or CHARGE_N tracks.
+
+The change has its own review row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - A twin with CHARGE_N on P3 and P5 and EVAL on the footer holds its
+       evaluated outputs between EVAL falling and CHARGE_N falling. The
+       logic check found 37 of 192 steps differing on Y and 33 on Y_N at
+       both corners.
+     - high, as no combinational model describes the twin
+     - One clock pin CLK on P3, P5 and N7, drawn on the EVAL track, with
+       legal = "!(A & A_N)" and precharge = "!CLK".
+     - signoff's logic check on hr_sabl_inv_1 at both corners, and later on
+       every SABL twin.
