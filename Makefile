@@ -8,6 +8,7 @@ VENV         := build/venv
 PYTHON       := $(VENV)/bin/python
 KIT_KLAYOUT  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 PY_PACKAGES  := pytest pyyaml klayout
+STAGE        :=
 
 GDS          := $(CELLS:%=build/gds/%.gds)
 LAYOUT_LIB   := $(wildcard layout/lib/*.rb) layout/slice_template.yaml
@@ -65,13 +66,17 @@ figures: $(GDS)
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
+# .ci/run sets STAGE to its timing script, which then wraps each recipe below
+# and names the row after the target.
+TIMED         = $(if $(STAGE),$(STAGE) $@)
+
 test: pytest signoff
 
 pytest: deps
-	$(PYTHON) -m pytest -q tests
+	$(TIMED) $(PYTHON) -m pytest -q tests
 
 signoff:
-	signoff run $(CONFIG)
+	$(TIMED) signoff run $(CONFIG)
 
 clean:
 	rm -rf build/gds build/lef build/extracted build/signoff

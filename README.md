@@ -43,6 +43,10 @@ It then draws the layout, runs the slice rule deck, extracts each cell with
 signoff's output is signed off. Every item not met yet stands as a row in
 signoff/pending, which .ci/run prints at the end of each CI run.
 
+.ci/run builds the library stage by stage and then calls `make test`. It
+prints each stage's wall time beside the stage's release 1 budget, and a
+table of all stages before the pending list. Nothing gates on these times.
+
 ## 3. Tools
 
 The project needs the following tools on the machine.
