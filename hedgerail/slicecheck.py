@@ -3,21 +3,24 @@
 # ============================================================================
 
 import argparse
-import os
+import json
 import shutil
 import subprocess
 import sys
 import tempfile
 import xml.etree.ElementTree as ElementTree
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from hedgerail.template import DEFAULT_PATH
 
-ROOT     = Path(__file__).resolve().parents[1]
-DECK     = ROOT / "rules" / "slice.drc"
-TEMPLATE = DEFAULT_PATH
+ROOT                = Path(__file__).resolve().parents[1]
+DECK                = ROOT / "rules" / "slice.drc"
+TEMPLATE            = DEFAULT_PATH
+
+# hang guard, seconds
+HANG_GUARD          = 300
+HANG_GUARD_PER_CELL = 10
 
 
 class SliceCheckError(Exception):
@@ -35,6 +38,25 @@ class Violation:
         return f"{self.cell}  {self.rule}  {self.count}  {self.message}"
 
 
+@dataclass(frozen=True)
+class Job:
+    gds:      Path
+    template: Path = TEMPLATE
+    kind:     str | None = None
+    cell:     str | None = None
+
+    @property
+    def name(self):
+        return self.cell or Path(self.gds).name.removesuffix(".gds")
+
+
+@dataclass(frozen=True)
+class Verdict:
+    cell:       str
+    violations: list
+    rules:      tuple
+
+
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
@@ -48,6 +70,10 @@ def read_report(path, cell):
     if root.tag != "report-database":
         raise SliceCheckError(f"{cell}: {path} is not a lyrdb report")
 
+    top = root.findtext("top-cell")
+    if top != cell:
+        raise SliceCheckError(f"{cell}: report {path} is for cell {top!r}")
+
     messages = {}
     for category in root.iter("category"):
         name = category.findtext("name")
@@ -59,58 +85,109 @@ def read_report(path, cell):
         rule = (item.findtext("category") or "").strip().strip("'")
         if rule not in messages:
             raise SliceCheckError(f"{cell}: report {path} names unknown rule {rule!r}")
+        owner = (item.findtext("cell") or "").strip()
+        if owner != cell:
+            raise SliceCheckError(f"{cell}: report {path} holds a {rule} item of cell {owner!r}")
         counts[rule] = counts.get(rule, 0) + 1
 
     return [Violation(cell, rule, count, messages[rule]) for rule, count in sorted(counts.items())]
+
+
+def read_status(path):
+    """Status rows of a deck run by row number; raises if a line is garbled."""
+    rows = {}
+    if not path.is_file():
+        return rows
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        try:
+            entry = json.loads(line)
+            rows[int(entry["row"])] = entry
+        except (ValueError, TypeError, KeyError) as error:
+            raise SliceCheckError(f"status {path} line {number} garbled: {error}") from error
+    return rows
 
 
 # ----------------------------------------------------------------------------
 # Deck run
 # ----------------------------------------------------------------------------
 
-def check(gds, template=TEMPLATE, kind=None):
-    """Runs the deck on one GDS; returns its violations, raises if it cannot run."""
-    gds = Path(gds)
-    cell = gds.name.removesuffix(".gds")
+def run_klayout(command, timeout):
+    return subprocess.run(command, capture_output=True, text=True, timeout=timeout)
+
+
+def judge(jobs):
+    """Checks every job in one KLayout process; each result is a Verdict or an error."""
+    jobs = list(jobs)
     klayout = shutil.which("klayout")
     if klayout is None:
-        raise SliceCheckError(f"{cell}: klayout not found on PATH")
+        return [SliceCheckError(f"{job.name}: klayout not found on PATH") for job in jobs]
 
     with tempfile.TemporaryDirectory(prefix="slicecheck_") as folder:
-        report = Path(folder) / f"{cell}.lyrdb"
-        command = [klayout, "-b", "-r", str(DECK),
-                   "-rd", f"input={gds}",
-                   "-rd", f"report={report}",
-                   "-rd", f"template={template}"]
-        if kind:
-            command += ["-rd", f"kind={kind}"]
-        try:
-            run = subprocess.run(command, capture_output=True, text=True, timeout=300)
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise SliceCheckError(f"{cell}: klayout did not run: {error}") from error
+        folder   = Path(folder)
+        manifest = folder / "manifest.json"
+        status   = folder / "status.jsonl"
+        reports  = [folder / f"{row}_{job.name}.lyrdb" for row, job in enumerate(jobs)]
 
-        # KLayout writes the report even when the deck stops on an error, so
-        # the exit code decides first.
+        manifest.write_text(json.dumps([
+            {"input": str(job.gds), "report": str(report), "template": str(job.template),
+             "kind": job.kind, "topcell": job.name}
+            for job, report in zip(jobs, reports)
+        ]))
+
+        command = [klayout, "-b", "-r", str(DECK),
+                   "-rd", f"manifest={manifest}",
+                   "-rd", f"status={status}"]
+        try:
+            run = run_klayout(command, HANG_GUARD + HANG_GUARD_PER_CELL * len(jobs))
+        except (OSError, subprocess.TimeoutExpired) as error:
+            return [SliceCheckError(f"{job.name}: klayout did not run: {error}") for job in jobs]
+
+        try:
+            rows = read_status(status)
+        except SliceCheckError as error:
+            return [SliceCheckError(f"{job.name}: {error}") for job in jobs]
+
+        # A row error leaves the other rows judged, but a deck that stops
+        # fails every row, naming the cell it was checking.
         if run.returncode != 0:
             errors = [line for line in (run.stdout + run.stderr).splitlines() if "ERROR" in line]
             detail = errors[0] if errors else f"exit code {run.returncode}"
-            raise SliceCheckError(f"{cell}: deck failed: {detail}")
-        if not report.is_file():
-            raise SliceCheckError(f"{cell}: deck wrote no report")
-        return read_report(report, cell)
+            stopped = next((job.name for row, job in enumerate(jobs) if row not in rows), None)
+            where = f" while checking {stopped}" if stopped else ""
+            return [SliceCheckError(f"{job.name}: deck failed{where}: {detail}") for job in jobs]
+
+        return [verdict(job, rows.get(row), report)
+                for row, (job, report) in enumerate(zip(jobs, reports))]
+
+
+def verdict(job, entry, report):
+    if entry is None:
+        return SliceCheckError(f"{job.name}: deck did not check this cell")
+    if "error" in entry:
+        return SliceCheckError(f"{job.name}: not checked: {entry['error']}")
+    if entry.get("cell") != job.name:
+        return SliceCheckError(f"{job.name}: deck checked cell {entry.get('cell')!r} instead")
+    if not report.is_file():
+        return SliceCheckError(f"{job.name}: deck wrote no report")
+    try:
+        return Verdict(job.name, read_report(report, job.name), tuple(entry.get("rules", ())))
+    except SliceCheckError as error:
+        return error
+
+
+def check(gds, template=TEMPLATE, kind=None):
+    """Runs the deck on one GDS; returns its violations, raises if it cannot run."""
+    result = judge([Job(Path(gds), template, kind)])[0]
+    if isinstance(result, SliceCheckError):
+        raise result
+    return result.violations
 
 
 def check_all(paths, template=TEMPLATE, kind=None):
-    """Runs check over many GDS in parallel; each result is a list or an error."""
-    def guarded(path):
-        try:
-            return check(path, template, kind)
-        except SliceCheckError as error:
-            return error
-
-    workers = max(1, min(len(paths), os.cpu_count() or 1))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(guarded, paths))
+    """Runs the deck once over many GDS; each result is a list or an error."""
+    results = judge(Job(Path(path), template, kind) for path in paths)
+    return [result if isinstance(result, SliceCheckError) else result.violations
+            for result in results]
 
 
 # ----------------------------------------------------------------------------

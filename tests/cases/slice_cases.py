@@ -144,19 +144,29 @@ def add_phase(cell, phase, track=None):
 # Cases
 # ----------------------------------------------------------------------------
 
+# A failing case breaks its own rule and the rules in also, which its one
+# change cannot help breaking. A known miss keeps its case and expected rules,
+# and miss gives the reason seen.
+
 @dataclass(frozen=True)
 class Case:
     name: str
     rule: str
     draw: object
+    also: tuple = ()
+    miss: str = None
+
+    @property
+    def rules(self):
+        return frozenset(rule for rule in (self.rule, *self.also) if rule)
 
 
 CASES = []
 
 
-def case(rule, name=None):
+def case(rule, name=None, also=(), miss=None):
     def register(draw):
-        CASES.append(Case(name or "hr_tdpl_" + draw.__name__, rule, draw))
+        CASES.append(Case(name or "hr_tdpl_" + draw.__name__, rule, draw, also, miss))
         return draw
     return register
 
@@ -327,7 +337,8 @@ def vdd_rail_short(name):
     return cell
 
 
-@case("SL.d")
+# The rail on Metal2 also puts Metal2 in the edge strip.
+@case("SL.d", also=("SL.r",))
 def vss_rail_on_metal2(name):
     cell = reference(name)
     layer, box = cell.shapes["VSS_rail"]
@@ -483,14 +494,16 @@ def pin_wide(name):
     return cell
 
 
-@case("SL.l")
+# The first and last track centres lie on the edge strip border, so a pin on
+# either reaches into the strip.
+@case("SL.l", also=("SL.r",))
 def pin_first_track(name):
     cell = reference(name)
     add_pin(cell, "B", 0)
     return cell
 
 
-@case("SL.l")
+@case("SL.l", also=("SL.r",))
 def pin_last_track(name):
     cell = reference(name)
     add_pin(cell, "B", round(cell.width / T["pins"]["track_pitch"]) - 1)
@@ -521,7 +534,9 @@ def pin_copy_without_metal2(name):
 
 # SL.n to SL.q phase lines
 
-@case("SL.n")
+# The moved line takes its pin copy and label off the EVAL track, and its
+# ends in the edge strip are no phase line.
+@case("SL.n", also=("SL.p", "SL.r"))
 def eval_one_track_up(name):
     cell = reference(name)
     step = T["phase"]["track_pitch"]
@@ -532,7 +547,8 @@ def eval_one_track_up(name):
     return cell
 
 
-@case("SL.n")
+# The narrowed pin copy no longer covers the EVAL track.
+@case("SL.n", also=("SL.p",))
 def eval_narrow(name):
     cell = reference(name)
     cell.edges("EVAL", bottom=GRID, top=-GRID)
@@ -561,7 +577,8 @@ def discharge_short(name):
     return cell
 
 
-@case("SL.n")
+# A Metal2 line at the EVAL height crosses both Metal2 pins and the edge strip.
+@case("SL.n", also=("SL.m", "SL.r"))
 def eval_on_metal2(name):
     cell = reference(name)
     layer, box = cell.shapes["EVAL"]
@@ -576,7 +593,8 @@ def eval_past_inset(name):
     return cell
 
 
-@case("SL.o")
+# The lengthened pin copy runs past the end of the CHARGE_N line.
+@case("SL.o", also=("SL.p",))
 def metal3_at_right_side(name):
     cell = reference(name)
     cell.edges("CHARGE_N", right=GRID)
@@ -607,22 +625,24 @@ def foreign_label_on_eval(name):
     return cell
 
 
-@case("SL.q", "hr_sabl_with_discharge")
+# A SABL twin has no phase line but CLK, so any other line puts a pin copy off
+# the phase lines and Metal3 ends in the edge strip.
+@case("SL.q", "hr_sabl_with_discharge", also=("SL.p", "SL.r"))
 def sabl_with_discharge(name):
     return reference(name, phases=(CLOCK, "DISCHARGE"))
 
 
-@case("SL.q", "hr_sabl_with_charge")
+@case("SL.q", "hr_sabl_with_charge", also=("SL.p", "SL.r"))
 def sabl_with_charge(name):
     return reference(name, phases=(CLOCK, "CHARGE_N"))
 
 
-@case("SL.q", "hr_sabl_clock_named_eval")
+@case("SL.q", "hr_sabl_clock_named_eval", also=("SL.p", "SL.r"))
 def sabl_clock_named_eval(name):
     return reference(name, phases=("EVAL",))
 
 
-@case("SL.n", "hr_sabl_clock_on_charge_track")
+@case("SL.n", "hr_sabl_clock_on_charge_track", also=("SL.p", "SL.q", "SL.r"))
 def sabl_clock_on_charge_track(name):
     cell = reference(name, phases=())
     add_phase(cell, CLOCK, track="CHARGE_N")
@@ -704,13 +724,31 @@ def unlabelled_metal3_line(name):
 
 
 # ----------------------------------------------------------------------------
+# Broken cases
+# ----------------------------------------------------------------------------
+# The test run must refuse both, naming the case, so they stay out of CASES.
+
+UNKNOWN_RULE = Case("hr_tdpl_unknown_rule", "SL.zz", reference_cell)
+TOP_MISSING  = Case("hr_tdpl_top_missing", "SL.d", vss_rail_narrow)
+
+
+# ----------------------------------------------------------------------------
 # Files
 # ----------------------------------------------------------------------------
 
+def draw_case(entry, folder, top_name=None):
+    return entry.draw(entry.name).write(Path(folder) / f"{entry.name}.gds", top_name)
+
+
 def draw_all(folder):
     """Writes every case GDS into folder; returns (case, path) pairs."""
-    folder = Path(folder)
-    return [(entry, entry.draw(entry.name).write(folder / f"{entry.name}.gds")) for entry in CASES]
+    return [(entry, draw_case(entry, folder)) for entry in CASES]
+
+
+def draw_broken(folder):
+    """Writes the broken cases, the second under another top cell name."""
+    return [(UNKNOWN_RULE, draw_case(UNKNOWN_RULE, folder)),
+            (TOP_MISSING, draw_case(TOP_MISSING, folder, TOP_MISSING.name + "_other"))]
 
 
 def draw_garbled(folder, name="hr_tdpl_garbled"):
