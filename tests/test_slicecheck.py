@@ -37,7 +37,8 @@ with open(REPOSITORY / "signoff" / "hedgerail.toml", "rb") as configuration:
 
 
 def listed(entry):
-    # A known miss may fail only on its rule set. A case that cannot be judged
+    # A case whose entry gives miss stays in the run as a listed miss, so a
+    # wrong rule set there does not fail CI. A case that cannot be judged
     # raises SliceCheckError, which the mark lets through as a failure.
     marks = []
     if entry.miss:
