@@ -10,13 +10,21 @@ KIT_KLAYOUT  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 PY_PACKAGES  := pytest pyyaml klayout
 STAGE        :=
 
-GDS          := $(CELLS:%=build/gds/%.gds)
-LAYOUT_LIB   := $(wildcard layout/lib/*.rb) layout/slice_template.yaml
+CORNERS      := typ_1p20V_25C slow_1p08V_125C
+TYPICAL      := typ_1p20V_25C
 
-.PHONY: all deps layout rules extract lef views test pytest signoff figures clean
+GDS          := $(CELLS:%=build/gds/%.gds)
+EXTRACTED    := $(CELLS:%=build/extracted/%.spice)
+LIBS         := $(CORNERS:%=build/lib/hedgerail_%.lib)
+SPECIFY      := $(CELLS:%=build/verilog/%_specify.vh)
+LAYOUT_LIB   := $(wildcard layout/lib/*.rb) layout/slice_template.yaml
+DESCRIPTIONS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).yaml)
+CHARACTERISER := hedgerail/characterise.py hedgerail/description.py hedgerail/liberty.py hedgerail/spice.py
+
+.PHONY: all deps layout rules extract lef characterise specify views test pytest signoff figures clean
 .DELETE_ON_ERROR:
 
-all: layout rules extract lef
+all: layout rules extract lef characterise specify
 
 # ----------------------------------------------------------------------------
 # Tools
@@ -46,8 +54,10 @@ rules: $(GDS) deps
 # Extraction and views
 # ----------------------------------------------------------------------------
 
-extract: $(GDS)
-	signoff extract $(CONFIG) $(CELLS)
+extract: $(EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds
+	signoff extract $(CONFIG) $*
 
 lef: build/lef/hedgerail.lef
 
@@ -55,8 +65,31 @@ build/lef/hedgerail.lef: $(GDS) $(wildcard hedgerail/*.py) deps
 	@mkdir -p $(@D)
 	$(PYTHON) -m hedgerail.lef --gds-dir build/gds --out $@ $(CELLS)
 
-views: lef
+# ----------------------------------------------------------------------------
+# Characterisation and Verilog delays
+# ----------------------------------------------------------------------------
+
+characterise: $(LIBS)
+
+$(LIBS) &: $(EXTRACTED) build/lef/hedgerail.lef $(DESCRIPTIONS) $(CHARACTERISER) signoff/hedgerail.limits.toml $(VENV)/.installed
+	$(PYTHON) -m hedgerail.characterise $(CELLS)
+
+specify: $(SPECIFY)
+
+build/verilog/%_specify.vh: build/lib/hedgerail_$(TYPICAL).lib hedgerail/specify.py hedgerail/liberty.py $(VENV)/.installed
+	$(PYTHON) -m hedgerail.specify --lib $< $*
+
+# ----------------------------------------------------------------------------
+# Committed views
+# ----------------------------------------------------------------------------
+# CI never runs this target. A view committed without it fails the rebuilt
+# check, which compares each committed copy with the one just built.
+
+views: lef characterise specify
 	cp build/lef/hedgerail.lef lef/hedgerail.lef
+	mkdir -p lib
+	cp $(LIBS) lib/
+	for cell in $(CELLS); do cp build/verilog/$${cell}_specify.vh cells/$$cell/; done
 
 figures: $(GDS)
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/figure.rb \
@@ -79,4 +112,4 @@ signoff:
 	$(TIMED) signoff run $(CONFIG)
 
 clean:
-	rm -rf build/gds build/lef build/extracted build/signoff
+	rm -rf build/gds build/lef build/extracted build/lib build/verilog build/characterise build/signoff

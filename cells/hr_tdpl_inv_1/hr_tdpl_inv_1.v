@@ -2,7 +2,7 @@
 // hr_tdpl_inv_1.v    TDPL dual-rail inverter, drive 1
 // ============================================================================
 
-`timescale 1ns/10ps
+`timescale 1ns/1ps
 `celldefine
 module hr_tdpl_inv_1 (Y, Y_N, A, A_N, CHARGE_N, EVAL, DISCHARGE);
 
@@ -15,6 +15,9 @@ module hr_tdpl_inv_1 (Y, Y_N, A, A_N, CHARGE_N, EVAL, DISCHARGE);
 	and (evaluated_y_n, CHARGE_N, EVAL, A);
 	or  (Y,   DISCHARGE, evaluated_y);
 	or  (Y_N, DISCHARGE, evaluated_y_n);
+
+	// Path delays
+	`include "hr_tdpl_inv_1_specify.vh"
 
 endmodule
 `endcelldefine

@@ -1,0 +1,510 @@
+# ============================================================================
+# characterise.py    ngspice characterisation of hedgerail cells
+# ============================================================================
+
+import argparse
+import os
+import re
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from hedgerail import description, liberty, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# ----------------------------------------------------------------------------
+# Grid and timing
+# ----------------------------------------------------------------------------
+
+SLEWS = [20e-12, 60e-12, 200e-12]
+LOADS = [2e-15, 10e-15, 40e-15]
+
+# A midpoint whose linear interpolation misses by more than this joins the grid
+BEND_SHARE = 0.03
+BEND_FLOOR = 1.5e-12
+
+WALK_STEP   = 1e-9
+WALK_RAMP   = 50e-12
+WALK_SAMPLE = 10e-12
+
+EDGE_START  = 50e-12
+ARC_STOP    = 3e-9
+ARC_PRINT   = 2e-12
+
+SLEW_SPAN   = (liberty.SLEW_UPPER_PCT - liberty.SLEW_LOWER_PCT) / 100
+
+
+# Terminal count of each SPICE element letter
+TERMINALS = {"r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2, "b": 2, "m": 4, "s": 4, "e": 4, "g": 4}
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass
+class Netlist:
+    cell:     str
+    path:     Path
+    ports:    list
+    internal: list
+
+
+@dataclass
+class SideState:
+    levels: dict
+    nodes:  dict
+
+
+@dataclass
+class Walk:
+    states:      list
+    capacitance: dict
+    energy:      dict
+    sides:       dict
+
+
+@dataclass
+class Point:
+    delay:  float
+    slew:   float
+    energy: float
+
+
+class Counter:
+    def __init__(self):
+        self.count = 0
+        self.lock = threading.Lock()
+
+    def run(self, deck, folder, label):
+        with self.lock:
+            self.count += 1
+        return spice.run(deck, folder, label)
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+
+def read_netlist(path, cell):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CharacteriseError(f"{cell}: cannot read netlist {path} ({error.strerror})") from error
+    if not text.strip():
+        raise CharacteriseError(f"{cell}: netlist {path} is empty")
+
+    ports = None
+    nodes = set()
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0].startswith("+"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
+            ports = words[2:]
+            inside = True
+        elif keyword == ".ends" and inside:
+            inside = False
+        elif not inside or keyword in (".model", ".param"):
+            continue
+        elif keyword[0] == "x":
+            nodes.update([word for word in words[1:] if "=" not in word][:-1])
+        elif keyword[0] in TERMINALS and len(words) > TERMINALS[keyword[0]]:
+            nodes.update(words[1:1 + TERMINALS[keyword[0]]])
+        else:
+            raise CharacteriseError(f"{cell}: netlist {path} holds a line it cannot read: '{line.strip()}'")
+
+    if ports is None:
+        raise CharacteriseError(f"{cell}: netlist {path} has no subcircuit {cell}")
+    if inside:
+        raise CharacteriseError(f"{cell}: netlist {path} does not close subcircuit {cell}")
+    if not nodes:
+        raise CharacteriseError(f"{cell}: netlist {path} has no devices")
+    internal = sorted(nodes - set(ports) - {"0"})
+    return Netlist(cell, path, ports, internal)
+
+
+def cell_area(lef_path, cell):
+    try:
+        text = Path(lef_path).read_text()
+    except OSError as error:
+        raise CharacteriseError(f"{cell}: cannot read LEF {lef_path} ({error.strerror})") from error
+    match = re.search(rf"MACRO\s+{re.escape(cell)}\b.*?SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.S)
+    if not match:
+        raise CharacteriseError(f"{cell}: LEF {lef_path} gives no SIZE for it")
+    return float(match.group(1)) * float(match.group(2))
+
+
+# ----------------------------------------------------------------------------
+# Deck parts
+# ----------------------------------------------------------------------------
+
+def instance(netlist):
+    return f"xdut {' '.join(netlist.ports)} {netlist.cell}\nvvdd VDD 0 {{vdd}}\nvvss VSS 0 0"
+
+
+def node_probe(node):
+    return f"v(xdut.{node})"
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{moment:.6g} {level:.6g}" for moment, level in points) + ")"
+
+
+# ----------------------------------------------------------------------------
+# Protocol walk
+# ----------------------------------------------------------------------------
+
+def walk_deck(cell, netlist, corner):
+    vdd = corner.vdd
+    lines = [spice.header(corner, netlist.path), instance(netlist)]
+
+    levels = {pin: 0 for pin in cell.inputs}
+    waves = {pin: [(0.0, 0.0)] for pin in cell.inputs}
+    for index, step in enumerate(cell.walk):
+        edge = (index + 1) * WALK_STEP
+        for pin in step.moved:
+            waves[pin] += [(edge, levels[pin] * vdd), (edge + WALK_RAMP, step.levels[pin] * vdd)]
+        levels = step.levels
+    for pin in cell.inputs:
+        lines.append(f"v_{pin} {pin} 0 {pwl(waves[pin])}")
+
+    stop = (len(cell.walk) + 1) * WALK_STEP
+    probes = walk_probes(cell, netlist)
+    lines += [".control",
+              f"tran 5p {stop:.6g}",
+              f"wrdata walk.txt {' '.join(probes)}",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def walk_probes(cell, netlist):
+    return ([node_probe(node) for node in netlist.internal]
+            + [f"v({pin})" for pin in cell.outputs]
+            + ["i(vvdd)"] + [f"i(v_{pin})" for pin in cell.inputs])
+
+
+def integral(time, values, start, stop):
+    total = 0.0
+    for index in range(1, len(time)):
+        left, right = max(time[index - 1], start), min(time[index], stop)
+        if right > left:
+            total += 0.5 * (values[index - 1] + values[index]) * (right - left)
+    return total
+
+
+def sample(time, values, moment):
+    index = 0
+    while index + 1 < len(time) and time[index + 1] <= moment:
+        index += 1
+    return values[index]
+
+
+def run_walk(cell, netlist, corner, folder, counter):
+    label = f"{cell.name} {corner.name} walk"
+    counter.run(walk_deck(cell, netlist, corner), folder, label)
+    probes = walk_probes(cell, netlist)
+    time_axis, columns = spice.read_columns(folder / "walk.txt", probes, label)
+    vdd = corner.vdd
+
+    def state(moment):
+        nodes = {node: sample(time_axis, columns[node_probe(node)], moment) for node in netlist.internal}
+        nodes.update({pin: sample(time_axis, columns[f"v({pin})"], moment) for pin in cell.outputs})
+        return nodes
+
+    before = {pin: 0 for pin in cell.inputs}
+    states = [SideState(before, state(WALK_STEP - WALK_SAMPLE))]
+    capacitance = {pin: [] for pin in cell.inputs}
+    energy = {(pin, edge): [] for pin in cell.inputs for edge in description.EDGES}
+    sides = {arc: [] for arc in cell.arcs}
+
+    for index, step in enumerate(cell.walk):
+        start = (index + 1) * WALK_STEP
+        stop = start + WALK_STEP - WALK_SAMPLE
+        after = SideState(step.levels, state(stop))
+        where = f"{label}: step {index + 1} ({step.cycle}, {' '.join(step.moved)})"
+
+        moved_outputs = []
+        for pin, function in cell.outputs.items():
+            expected = int(function(step.levels))
+            reading = after.nodes[pin]
+            if (reading > vdd / 2) != bool(expected):
+                raise CharacteriseError(f"{where}: {pin} reads {reading:.3f} V where the function gives {expected}")
+            if expected != int(function(before)):
+                moved_outputs.append(pin)
+
+        for pin in step.moved:
+            charge = integral(time_axis, columns[f"i(v_{pin})"], start, stop)
+            capacitance[pin].append(abs(charge) / vdd)
+
+        if len(step.moved) == 1:
+            related = step.moved[0]
+            edge = "rise" if step.levels[related] else "fall"
+            for pin in moved_outputs:
+                matches = [arc for arc in cell.arcs
+                           if arc.pin == pin and arc.related == related and arc.edge == edge
+                           and (not arc.when or description.Expression(arc.when, cell.inputs, where)(before))]
+                if len(matches) != 1:
+                    raise CharacteriseError(f"{where}: {related} {edge} moves {pin}, and {len(matches)} arcs declare it")
+                if not any(side.levels == before for side in sides[matches[0]]):
+                    sides[matches[0]].append(states[-1])
+            if not moved_outputs:
+                drawn = -vdd * integral(time_axis, columns["i(vvdd)"], start, stop)
+                static = -vdd * sample(time_axis, columns["i(vvdd)"], stop) * (stop - start)
+                energy[(related, edge)].append(drawn - static)
+        elif moved_outputs:
+            raise CharacteriseError(f"{where}: several inputs move at once and move {', '.join(moved_outputs)}")
+
+        states.append(after)
+        before = step.levels
+
+    for arc in cell.arcs:
+        if not sides[arc]:
+            raise CharacteriseError(f"{cell.name} {corner.name} arc {arc.label}: the walk never shows it")
+
+    capacitance = {pin: sum(values) / len(values) for pin, values in capacitance.items() if values}
+    energy = {key: sum(values) / len(values) for key, values in energy.items() if values}
+    return Walk(states, capacitance, energy, sides)
+
+
+# ----------------------------------------------------------------------------
+# Leakage
+# ----------------------------------------------------------------------------
+
+def run_leakage(cell, netlist, corner, walk, folder, counter):
+    label = f"{cell.name} {corner.name} leakage"
+    vdd = corner.vdd
+    lines = [spice.header(corner, netlist.path), instance(netlist)]
+    lines += [f"v_{pin} {pin} 0 {{level_{pin}}}" for pin in cell.inputs]
+    lines.append(".param " + " ".join(f"level_{pin}=0" for pin in cell.inputs))
+
+    nodes = netlist.internal
+    lines.append(".param " + " ".join(f"guess_{node}=0" for node in nodes))
+    lines.append(".nodeset " + " ".join(f"v(xdut.{node})={{guess_{node}}}" for node in nodes))
+
+    control = [".control"]
+    names = []
+    for index, text in enumerate(cell.leakage):
+        levels = description.state_of(text, cell.inputs)
+        saved = next((state for state in walk.states if state.levels == levels), None)
+        if saved is None:
+            raise CharacteriseError(f"{label}: state '{text}' never occurs in the walk")
+        control += [f"alterparam level_{pin}={levels[pin] * vdd:g}" for pin in cell.inputs]
+        control += [f"alterparam guess_{node}={saved.nodes[node]:.6g}" for node in nodes]
+        sources = " + ".join([f"{vdd:g} * i(vvdd)"]
+                             + [f"{levels[pin] * vdd:g} * i(v_{pin})" for pin in cell.inputs])
+        control += ["reset", "op", f"let power = -({sources})", f'echo "leakage_{index} = $&power"']
+        names.append(f"leakage_{index}")
+    control += [".endc", ".end"]
+
+    text = counter.run("\n".join(lines + control) + "\n", folder, label)
+    values = spice.measurements(text, names, label)
+    return [(state, values[name]) for state, name in zip(cell.leakage, names)]
+
+
+# ----------------------------------------------------------------------------
+# Arcs
+# ----------------------------------------------------------------------------
+
+def arc_deck(cell, netlist, corner, arc, jobs):
+    vdd = corner.vdd
+    nodes = netlist.internal + list(cell.outputs)
+    lines = [spice.header(corner, netlist.path), instance(netlist)]
+    lines.append(".param slew=20p load=2f " + " ".join(f"before_{pin}=0 after_{pin}=0" for pin in cell.inputs))
+    lines.append(".param " + " ".join(f"start_{node}=0" for node in nodes))
+    for pin in cell.inputs:
+        lines.append(f"v_{pin} {pin} 0 pwl(0 {{before_{pin}}} {EDGE_START:g} {{before_{pin}}} "
+                     f"{{{EDGE_START:g} + slew / {SLEW_SPAN:g}}} {{after_{pin}}})")
+    lines.append(f"c_load {arc.pin} 0 {{load}}")
+    lines.append(".ic " + " ".join(f"v({'xdut.' + node if node in netlist.internal else node})={{start_{node}}}"
+                                   for node in nodes))
+
+    direction = arc.edge
+    related_edge = "rise" if jobs[0][0].levels[arc.related] == 0 else "fall"
+    control = [".control"]
+    names = []
+    for number, (side, slew, load) in enumerate(jobs):
+        levels_after = dict(side.levels, **{arc.related: 1 - side.levels[arc.related]})
+        control += [f"alterparam before_{pin}={side.levels[pin] * vdd:g}" for pin in cell.inputs]
+        control += [f"alterparam after_{pin}={levels_after[pin] * vdd:g}" for pin in cell.inputs]
+        control += [f"alterparam start_{node}={side.nodes[node]:.6g}" for node in nodes]
+        control += [f"alterparam slew={slew:.6g}", f"alterparam load={load:.6g}", "reset",
+                    f"tran {ARC_PRINT:g} {ARC_STOP:g}",
+                    f"meas tran delay trig v({arc.related}) val={vdd / 2:g} {related_edge}=1 "
+                    f"targ v({arc.pin}) val={vdd / 2:g} {direction}=1",
+                    f"meas tran lower when v({arc.pin})={vdd * liberty.SLEW_LOWER_PCT / 100:g} {direction}=1",
+                    f"meas tran upper when v({arc.pin})={vdd * liberty.SLEW_UPPER_PCT / 100:g} {direction}=1",
+                    f"meas tran charge integ i(vvdd) from={EDGE_START:g} to={ARC_STOP:g}",
+                    f"meas tran current find i(vvdd) at={ARC_STOP:g}"]
+        for quantity in ("delay", "lower", "upper", "charge", "current"):
+            control.append(f'echo "point{number}_{quantity} = $&{quantity}"')
+            names.append(f"point{number}_{quantity}")
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n", names
+
+
+def run_points(cell, netlist, corner, arc, sides, points, folder, counter):
+    label = f"{cell.name} {corner.name} arc {arc.label}"
+    jobs = [(side, slew, load) for slew, load in points for side in sides]
+    deck, names = arc_deck(cell, netlist, corner, arc, jobs)
+    values = spice.measurements(counter.run(deck, folder, label), names, label)
+
+    vdd = corner.vdd
+    window = ARC_STOP - EDGE_START
+    results = {}
+    for number, (side, slew, load) in enumerate(jobs):
+        value = {quantity: values[f"point{number}_{quantity}"]
+                 for quantity in ("delay", "lower", "upper", "charge", "current")}
+        transition = value["upper"] - value["lower"] if arc.edge == "rise" else value["lower"] - value["upper"]
+        drawn = -vdd * value["charge"]
+        static = -vdd * value["current"] * window
+        load_energy = load * vdd * vdd if arc.edge == "rise" else 0.0
+        point = Point(value["delay"], transition, drawn - static - load_energy)
+        if point.delay <= 0 or point.slew <= 0:
+            raise CharacteriseError(f"{label}: slew {slew * 1e12:g} ps, load {load * 1e15:g} fF "
+                                    f"gives a delay of {point.delay:.3g} s and a slew of {point.slew:.3g} s")
+        results.setdefault((slew, load), []).append(point)
+    return {key: slowest(points) for key, points in results.items()}
+
+
+def slowest(points):
+    """The point of the side state with the longest delay."""
+    return max(points, key=lambda point: point.delay)
+
+
+def midpoints(axis):
+    return [(axis[index] + axis[index + 1]) / 2 for index in range(len(axis) - 1)]
+
+
+def bends(results, axis, other, along_slew):
+    """Midpoints of axis where the simulated table leaves its linear interpolation."""
+    added = []
+    for index, middle in enumerate(midpoints(axis)):
+        low, high = axis[index], axis[index + 1]
+        key = (lambda value: (value, other)) if along_slew else (lambda value: (other, value))
+        for quantity in ("delay", "slew"):
+            left, right = getattr(results[key(low)], quantity), getattr(results[key(high)], quantity)
+            simulated = getattr(results[key(middle)], quantity)
+            interpolated = left + (right - left) * (middle - low) / (high - low)
+            if abs(interpolated - simulated) > max(BEND_SHARE * abs(simulated), BEND_FLOOR):
+                added.append(middle)
+                break
+    return added
+
+
+def characterise_arc(cell, netlist, corner, arc, sides, folder, counter):
+    first = [(slew, load) for slew in SLEWS for load in LOADS]
+    first += [(middle, LOADS[1]) for middle in midpoints(SLEWS)]
+    first += [(SLEWS[1], middle) for middle in midpoints(LOADS)]
+    results = run_points(cell, netlist, corner, arc, sides, first, folder / "grid", counter)
+
+    slews = sorted(SLEWS + bends(results, SLEWS, LOADS[1], True))
+    loads = sorted(LOADS + bends(results, LOADS, SLEWS[1], False))
+    missing = [(slew, load) for slew in slews for load in loads if (slew, load) not in results]
+    if missing:
+        results.update(run_points(cell, netlist, corner, arc, sides, missing, folder / "bend", counter))
+
+    def table(quantity):
+        return liberty.Table(slews, loads, [[getattr(results[(slew, load)], quantity) for load in loads]
+                                            for slew in slews])
+
+    return liberty.Arc(arc.related, arc.edge, arc.when, table("delay"), table("slew"), table("energy"))
+
+
+# ----------------------------------------------------------------------------
+# Library
+# ----------------------------------------------------------------------------
+
+def parallel(workers, function, jobs):
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda job: function(*job), jobs))
+
+
+def characterise(names, corners, netlists, lef, out, build, workers, descriptions=None):
+    counter = Counter()
+    cells = {name: description.load(name, Path(descriptions) / f"{name}.yaml" if descriptions else None)
+             for name in names}
+    nets = {name: read_netlist(Path(netlists) / f"{name}.spice", name) for name in names}
+    areas = {name: cell_area(lef, name) for name in names}
+    pairs = [(corner, name) for corner in corners for name in names]
+
+    def folder(corner, name, part):
+        return Path(build) / corner.name / name / part
+
+    walks = parallel(workers, lambda corner, name: run_walk(
+        cells[name], nets[name], corner, folder(corner, name, "walk"), counter), pairs)
+    walks = dict(zip([(corner.name, name) for corner, name in pairs], walks))
+
+    leakages = parallel(workers, lambda corner, name: run_leakage(
+        cells[name], nets[name], corner, walks[(corner.name, name)], folder(corner, name, "leakage"), counter), pairs)
+    leakages = dict(zip([(corner.name, name) for corner, name in pairs], leakages))
+
+    arc_jobs = [(corner, name, index, arc) for corner, name in pairs for index, arc in enumerate(cells[name].arcs)]
+    arcs = parallel(workers, lambda corner, name, index, arc: characterise_arc(
+        cells[name], nets[name], corner, arc, walks[(corner.name, name)].sides[arc],
+        folder(corner, name, f"arc{index}"), counter), arc_jobs)
+    arcs = dict(zip([(corner.name, name, index) for corner, name, index, _ in arc_jobs], arcs))
+
+    written = []
+    for corner in corners:
+        library_cells = []
+        for name in names:
+            cell = cells[name]
+            walk = walks[(corner.name, name)]
+            pins = [liberty.Pin(pin, "input", walk.capacitance.get(pin, 0.0),
+                                energy={edge: walk.energy[(pin, edge)] for edge in description.EDGES
+                                        if (pin, edge) in walk.energy})
+                    for pin in cell.inputs]
+            for pin, function in cell.outputs.items():
+                pin_arcs = [arcs[(corner.name, name, index)] for index, arc in enumerate(cell.arcs) if arc.pin == pin]
+                pins.append(liberty.Pin(pin, "output", function=function.text, arcs=pin_arcs))
+            library_cells.append(liberty.Cell(name, areas[name], pins, leakages[(corner.name, name)]))
+
+        library = liberty.Library(f"hedgerail_{corner.name}", corner.process, corner.vdd, corner.temp, library_cells)
+        path = Path(out) / f"{library.name}.lib"
+        liberty.write(library, path, "hedgerail/characterise.py")
+        written.append(path)
+    return written, counter.count
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m hedgerail.characterise")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--netlists", default=ROOT / "build" / "extracted")
+    parser.add_argument("--lef", default=ROOT / "build" / "lef" / "hedgerail.lef")
+    parser.add_argument("--out", default=ROOT / "build" / "lib")
+    parser.add_argument("--runs", default=ROOT / "build" / "characterise")
+    parser.add_argument("--limits", default=spice.LIMITS)
+    parser.add_argument("--descriptions", help="folder of NAME.yaml, in place of cells/NAME/NAME.yaml")
+    arguments = parser.parse_args(argv)
+
+    workers = len(os.sched_getaffinity(0))
+    started = time.monotonic()
+    try:
+        corners = spice.load_corners(arguments.limits)
+        written, count = characterise(arguments.cells, corners, arguments.netlists, arguments.lef,
+                                      arguments.out, arguments.runs, workers, arguments.descriptions)
+    except (CharacteriseError, description.DescriptionError, spice.SpiceError) as error:
+        print(f"characterise: error: {error}", file=sys.stderr)
+        return 1
+
+    for path in written:
+        print(f"characterise: wrote {os.path.relpath(path)}")
+    print(f"characterise: {count} ngspice runs on {workers} workers in {time.monotonic() - started:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,165 @@
+# ============================================================================
+# description.py    cell descriptions for characterisation
+# ============================================================================
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+ROOT  = Path(__file__).resolve().parents[1]
+EDGES = ("rise", "fall")
+
+TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([!&|()]))")
+WORDS = {"!": "not", "&": "and", "|": "or", "(": "(", ")": ")"}
+
+
+class DescriptionError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class ArcSpec:
+    pin:     str
+    related: str
+    edge:    str
+    when:    str
+
+    @property
+    def label(self):
+        return f"{self.related}-{self.pin} {self.edge}"
+
+
+@dataclass(frozen=True)
+class Step:
+    cycle:  str
+    levels: dict
+    moved:  tuple
+
+
+@dataclass
+class Description:
+    name:    str
+    inputs:  list
+    outputs: dict
+    walk:    list
+    arcs:    list
+    leakage: list
+
+    def vectors(self):
+        return [" ".join(f"{pin}={step.levels[pin]}" for pin in step.moved) for step in self.walk]
+
+
+# ----------------------------------------------------------------------------
+# Boolean expressions
+# ----------------------------------------------------------------------------
+
+class Expression:
+    def __init__(self, text, pins, where):
+        self.text = text
+        words = []
+        position = 0
+        text = text.rstrip()
+        while position < len(text):
+            match = TOKEN.match(text, position)
+            if not match:
+                raise DescriptionError(f"{where}: cannot read '{text[position:].strip()}' in '{text}'")
+            name, operator = match.groups()
+            if name is not None:
+                if name not in pins:
+                    raise DescriptionError(f"{where}: '{text}' names {name}, which is not an input")
+                words.append(f"levels['{name}']")
+            else:
+                words.append(WORDS[operator])
+            position = match.end()
+        if not words:
+            raise DescriptionError(f"{where}: the expression is empty")
+        try:
+            self.code = compile(" ".join(words), where, "eval")
+        except SyntaxError:
+            raise DescriptionError(f"{where}: '{text}' is not a Boolean expression") from None
+
+    def __call__(self, levels):
+        return bool(eval(self.code, {"__builtins__": {}}, {"levels": {pin: bool(value) for pin, value in levels.items()}}))
+
+
+# ----------------------------------------------------------------------------
+# Loading
+# ----------------------------------------------------------------------------
+
+def require(data, key, kind, where):
+    if key not in data:
+        raise DescriptionError(f"{where}: key {key} is missing")
+    if not isinstance(data[key], kind):
+        raise DescriptionError(f"{where}: key {key} has the wrong type")
+    return data[key]
+
+
+def parse_step(text, inputs, where):
+    assignments = {}
+    for word in str(text).split():
+        pin, _, value = word.partition("=")
+        if pin not in inputs or value not in ("0", "1"):
+            raise DescriptionError(f"{where}: step '{text}' is not of the form PIN=0 or PIN=1 over inputs")
+        assignments[pin] = int(value)
+    if not assignments:
+        raise DescriptionError(f"{where}: a step is empty")
+    return assignments
+
+
+def load(name, path=None):
+    path = Path(path) if path else ROOT / "cells" / name / f"{name}.yaml"
+    try:
+        data = yaml.safe_load(path.read_text())
+    except OSError as error:
+        raise DescriptionError(f"{path}: cannot read the description ({error.strerror})") from error
+    except yaml.YAMLError as error:
+        raise DescriptionError(f"{path}: not valid YAML ({error})") from error
+    if not isinstance(data, dict):
+        raise DescriptionError(f"{path}: not a mapping of keys")
+
+    where = str(path)
+    inputs = [str(pin) for pin in require(data, "inputs", list, where)]
+    outputs = {str(pin): Expression(str(text), inputs, f"{where}: output {pin}")
+               for pin, text in require(data, "outputs", dict, where).items()}
+
+    walk = []
+    levels = {pin: 0 for pin in inputs}
+    for cycle, steps in require(data, "walk", dict, where).items():
+        for text in steps:
+            assignments = parse_step(text, inputs, f"{where}: cycle {cycle}")
+            moved = tuple(pin for pin in inputs if pin in assignments and assignments[pin] != levels[pin])
+            if not moved:
+                raise DescriptionError(f"{where}: cycle {cycle}, step '{text}' changes no input")
+            levels = dict(levels, **assignments)
+            walk.append(Step(str(cycle), levels, moved))
+
+    arcs = []
+    for entry in require(data, "arcs", list, where):
+        arc = ArcSpec(str(entry.get("pin")), str(entry.get("related")), str(entry.get("edge")), str(entry.get("when", "")))
+        if arc.pin not in outputs or arc.related not in inputs or arc.edge not in EDGES:
+            raise DescriptionError(f"{where}: arc {arc.label} names an unknown pin or edge")
+        if arc.when:
+            Expression(arc.when, inputs, f"{where}: arc {arc.label}")
+        arcs.append(arc)
+
+    leakage = [str(text) for text in require(data, "leakage", list, where)]
+    for text in leakage:
+        Expression(text, inputs, f"{where}: leakage state")
+
+    return Description(name, inputs, outputs, walk, arcs, leakage)
+
+
+def state_of(text, inputs):
+    """Input levels of a leakage state written as a product of every input."""
+    levels = {}
+    for literal in text.split("&"):
+        literal = literal.strip()
+        pin = literal.lstrip("!").strip()
+        if pin not in inputs:
+            raise DescriptionError(f"leakage state '{text}' is not a product of inputs")
+        levels[pin] = 0 if literal.startswith("!") else 1
+    if set(levels) != set(inputs):
+        raise DescriptionError(f"leakage state '{text}' does not name every input")
+    return levels

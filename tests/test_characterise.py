@@ -1,0 +1,204 @@
+# ============================================================================
+# test_characterise.py    tests of the hedgerail characteriser
+# ============================================================================
+
+import math
+from pathlib import Path
+
+import pytest
+
+from hedgerail import characterise, description, liberty, spice
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+CASES      = REPOSITORY / "tests" / "cases"
+
+RESISTANCE = 100e3
+INNER      = 1e-15
+PIN        = 3e-15
+STATIC     = 1e6
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return next(corner for corner in spice.load_corners() if corner.process == "tt")
+
+
+def case_cell(name):
+    return (description.load(name, CASES / f"{name}.yaml"),
+            characterise.read_netlist(CASES / f"{name}.spice", name))
+
+
+def first_point(name, edge, corner, folder):
+    cell, netlist = case_cell(name)
+    counter = characterise.Counter()
+    walk = characterise.run_walk(cell, netlist, corner, folder / "walk", counter)
+    arc = next(arc for arc in cell.arcs if arc.edge == edge)
+    point = (characterise.SLEWS[0], characterise.LOADS[0])
+    results = characterise.run_points(cell, netlist, corner, arc, walk.sides[arc], [point], folder / edge, counter)
+    return results[point]
+
+
+# ----------------------------------------------------------------------------
+# Hand calculations
+# ----------------------------------------------------------------------------
+# A 25 ps ramp into 100 kohm and 2 fF gives 0.693 RC to the 50% point and
+# ln 9 RC from 10% to 90%, so 0.69 RC and 2.2 RC hold within 2%.
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_rc_delay_and_slew(edge, typical, tmp_path):
+    point = first_point("rc_cell", edge, typical, tmp_path)
+    time_constant = RESISTANCE * characterise.LOADS[0]
+
+    assert point.delay == pytest.approx(0.69 * time_constant, rel=0.02)
+    assert point.slew == pytest.approx(2.2 * time_constant, rel=0.02)
+
+
+def test_switched_energy_counts_inner_charge_only(typical, tmp_path):
+    rise = first_point("switch_cell", "rise", typical, tmp_path)
+    fall = first_point("switch_cell", "fall", typical, tmp_path)
+    static = typical.vdd ** 2 / STATIC * (characterise.ARC_STOP - characterise.EDGE_START)
+
+    assert static > 4e-15
+    assert rise.energy == pytest.approx(INNER * typical.vdd ** 2, rel=0.05)
+    assert abs(fall.energy) < 0.05e-15
+
+
+def test_pin_capacitance_is_charge_over_swing(typical, tmp_path):
+    cell, netlist = case_cell("switch_cell")
+    walk = characterise.run_walk(cell, netlist, typical, tmp_path, characterise.Counter())
+
+    assert walk.capacitance["A"] == pytest.approx(PIN, rel=0.02)
+
+
+# ----------------------------------------------------------------------------
+# Slowest side state
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_slowest_side_state_picks_larger_delay(order):
+    points = [characterise.Point(100e-12, 40e-12, 1e-15), characterise.Point(130e-12, 30e-12, 2e-15)]
+    chosen = characterise.slowest([points[index] for index in order])
+
+    assert chosen.delay == 130e-12
+    assert chosen.slew == 30e-12
+
+
+# ----------------------------------------------------------------------------
+# Bends
+# ----------------------------------------------------------------------------
+
+def grid_results(curve):
+    results = {}
+    slews = characterise.SLEWS + characterise.midpoints(characterise.SLEWS)
+    for slew in slews:
+        results[(slew, characterise.LOADS[1])] = characterise.Point(curve(slew), 50e-12, 0.0)
+    return results
+
+
+def test_straight_table_adds_no_point():
+    results = grid_results(lambda slew: 50e-12 + 0.5 * slew)
+
+    assert characterise.bends(results, characterise.SLEWS, characterise.LOADS[1], True) == []
+
+
+def test_bent_table_adds_its_midpoint():
+    results = grid_results(lambda slew: 50e-12 + 2e9 * slew * slew)
+    added = characterise.bends(results, characterise.SLEWS, characterise.LOADS[1], True)
+
+    assert added == [characterise.midpoints(characterise.SLEWS)[1]]
+
+
+# ----------------------------------------------------------------------------
+# Bad inputs
+# ----------------------------------------------------------------------------
+
+def test_missing_netlist_names_cell(tmp_path):
+    with pytest.raises(characterise.CharacteriseError, match="hr_tdpl_inv_1: cannot read netlist"):
+        characterise.read_netlist(tmp_path / "absent.spice", "hr_tdpl_inv_1")
+
+
+def test_empty_netlist_names_cell(tmp_path):
+    path = tmp_path / "empty.spice"
+    path.write_text("\n")
+
+    with pytest.raises(characterise.CharacteriseError, match="hr_tdpl_inv_1: netlist .* is empty"):
+        characterise.read_netlist(path, "hr_tdpl_inv_1")
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt other A Y\nR1 A Y 1k\n.ends\n",        "has no subcircuit rc_cell"),
+    (".subckt rc_cell A Y VDD VSS\nR1 A Y 1k\n",      "does not close subcircuit"),
+    (".subckt rc_cell A Y VDD VSS\nQ1 A Y VSS\n.ends\n", "cannot read"),
+    (".subckt rc_cell A Y VDD VSS\n.ends\n",          "has no devices"),
+])
+def test_garbled_netlist_names_cell(text, message, tmp_path):
+    path = tmp_path / "rc_cell.spice"
+    path.write_text(text)
+
+    with pytest.raises(characterise.CharacteriseError, match=f"rc_cell: .*{message}"):
+        characterise.read_netlist(path, "rc_cell")
+
+
+def test_failing_run_names_cell_and_arc(typical, tmp_path):
+    cell, netlist = case_cell("rc_cell")
+    broken = tmp_path / "rc_cell.spice"
+    broken.write_text(".subckt rc_cell A Y VDD VSS\nR1 A Y nosuchparameter\n.ends\n")
+    netlist.path = broken
+    side = characterise.SideState({"A": 0}, {"Y": 0.0})
+
+    with pytest.raises(spice.SpiceError, match="rc_cell typ_1p20V_25C arc A-Y rise"):
+        characterise.run_points(cell, netlist, typical, cell.arcs[0], [side],
+                                [(characterise.SLEWS[0], characterise.LOADS[0])], tmp_path, characterise.Counter())
+
+
+def test_missing_measurement_names_cell_and_arc():
+    with pytest.raises(spice.SpiceError, match="rc_cell typ arc A-Y rise: ngspice printed no point0_delay"):
+        spice.measurements("point0_lower = 1e-11\n", ["point0_delay", "point0_lower"], "rc_cell typ arc A-Y rise")
+
+
+def test_unreadable_measurement_fails():
+    with pytest.raises(spice.SpiceError, match="point0_delay reads ''"):
+        spice.measurements("point0_delay = \n", ["point0_delay"], "rc_cell typ arc A-Y rise")
+
+
+def test_output_off_its_function_fails(typical, tmp_path):
+    cell, netlist = case_cell("switch_cell")
+    cell.outputs["Y"] = description.Expression("!A", cell.inputs, "case")
+
+    with pytest.raises(characterise.CharacteriseError, match="switch_cell typ_1p20V_25C walk: step 1 .* Y reads"):
+        characterise.run_walk(cell, netlist, typical, tmp_path, characterise.Counter())
+
+
+def test_arc_the_walk_never_shows_fails(typical, tmp_path):
+    cell, netlist = case_cell("switch_cell")
+    cell.walk = cell.walk[:1]
+
+    with pytest.raises(characterise.CharacteriseError, match="arc A-Y fall: the walk never shows it"):
+        characterise.run_walk(cell, netlist, typical, tmp_path, characterise.Counter())
+
+
+# ----------------------------------------------------------------------------
+# Whole run
+# ----------------------------------------------------------------------------
+
+def test_whole_run_prints_count_and_writes_readable_liberty(tmp_path, capsys):
+    status = characterise.main(["switch_cell", "--netlists", str(CASES), "--lef", str(CASES / "switch_cell.lef"),
+                                "--descriptions", str(CASES), "--out", str(tmp_path / "lib"),
+                                "--runs", str(tmp_path / "runs")])
+    printed = capsys.readouterr().out
+
+    assert status == 0
+    assert "characterise: 8 ngspice runs on" in printed
+
+    library = liberty.read(tmp_path / "lib" / "hedgerail_typ_1p20V_25C.lib")
+    cell = library.named("cell", "switch_cell")
+    assert float(cell.attributes["area"]) == pytest.approx(0.96 * 3.78)
+    assert len(cell.named("pin", "Y").groups("timing")) == 2
+
+
+def test_missing_lef_fails(tmp_path, capsys):
+    status = characterise.main(["switch_cell", "--netlists", str(CASES), "--lef", str(tmp_path / "absent.lef"),
+                                "--descriptions", str(CASES), "--out", str(tmp_path), "--runs", str(tmp_path)])
+
+    assert status == 1
+    assert "switch_cell: cannot read LEF" in capsys.readouterr().err
