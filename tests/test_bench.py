@@ -1,0 +1,80 @@
+# ============================================================================
+# test_bench.py    tests of the SPICE bench runner
+# ============================================================================
+
+from pathlib import Path
+
+import pytest
+
+from hedgerail import bench, spice
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+CASES      = REPOSITORY / "tests" / "cases"
+NETLISTS   = CASES / "bench_netlists"
+CELL       = "bench_divider"
+CORNERS    = spice.load_corners()
+
+
+def run_main(capsys, path, runs, netlists=NETLISTS):
+    code = bench.main([str(path), "--cell", CELL, "--netlists", str(netlists), "--runs", str(runs)])
+    return code, capsys.readouterr()
+
+
+# ----------------------------------------------------------------------------
+# Normal runs
+# ----------------------------------------------------------------------------
+
+def test_divider_gives_half_the_supply_at_every_corner(tmp_path):
+    results = bench.run_bench(CASES / "bench_divider.sp", CELL, ["y_level"], NETLISTS, tmp_path)
+
+    assert list(results) == [corner.name for corner in CORNERS]
+    for corner in CORNERS:
+        assert results[corner.name]["y_level"] == pytest.approx(corner.vdd / 2, rel=1e-6)
+        assert (tmp_path / "bench_divider" / corner.name / "deck.sp").is_file()
+
+
+def test_command_line_prints_corner_name_and_value(tmp_path, capsys):
+    code, output = run_main(capsys, CASES / "bench_divider.sp", tmp_path)
+
+    assert code == 0, output.err
+    lines = [line.split() for line in output.out.splitlines()]
+    assert lines == [[corner.name, "y_level", "=", f"{corner.vdd / 2:g}"] for corner in CORNERS]
+
+
+# ----------------------------------------------------------------------------
+# Failures
+# ----------------------------------------------------------------------------
+
+def test_missing_bench_is_named(tmp_path, capsys):
+    code, output = run_main(capsys, CASES / "bench_missing.sp", tmp_path)
+
+    assert code != 0
+    assert "bench_missing.sp" in output.err
+
+
+def test_missing_netlist_names_the_cell(tmp_path, capsys):
+    code, output = run_main(capsys, CASES / "bench_divider.sp", tmp_path / "runs", netlists=tmp_path)
+
+    assert code != 0
+    assert f"{CELL}: no extracted netlist" in output.err
+
+
+def test_failed_ngspice_run_names_the_bench(tmp_path, capsys):
+    code, output = run_main(capsys, CASES / "bench_broken.sp", tmp_path)
+
+    assert code != 0
+    assert "bench bench_broken.sp" in output.err
+    assert "ngspice exited with 1" in output.err
+
+
+def test_silent_bench_fails(tmp_path, capsys):
+    code, output = run_main(capsys, CASES / "bench_silent.sp", tmp_path)
+
+    assert code != 0
+    assert "bench bench_silent.sp" in output.err
+    assert "printed no measurement" in output.err
+
+
+def test_silent_bench_fails_for_an_expected_name(tmp_path):
+    with pytest.raises(spice.SpiceError, match="bench_silent.sp .*printed no y_level"):
+        bench.run_bench(CASES / "bench_silent.sp", CELL, ["y_level"], NETLISTS, tmp_path)
