@@ -11,13 +11,15 @@ section gives each case, the fix the design carries, and the test or run that
 covers it. Where the covering part is not built yet, the row names the part
 that will carry it.
 
-Four of the covering parts are built so far. The slice rule deck
+Six of the covering parts are built so far. The slice rule deck
 rules/slice.drc runs through tests/test_slicecheck.py on every built cell and
-on the cases drawn by the scripts in tests/cases. The [[rebuilt]] entry in
-signoff/hedgerail.toml compares the built LEF with the committed one. The
-script .ci/run prints the wall time of every stage beside its release 1 budget
-row of architecture section 12. signoff's logic check runs on both inverters,
-hr_tdpl_inv_1 and hr_sabl_inv_1.
+on the cases drawn by the scripts in tests/cases. The [[rebuilt]] entries in
+signoff/hedgerail.toml compare the built LEF, Liberty and specify blocks with
+the committed ones. The script .ci/run prints the wall time of every stage
+beside its release 1 budget row of architecture section 12. signoff's logic,
+liberty and arcs checks run on both inverters, hr_tdpl_inv_1 and
+hr_sabl_inv_1. The characteriser prints its ngspice run count, and the R2
+decks run through tests/test_r2.py.
 
 2.1 Findings of the design review
 =================================
@@ -53,9 +55,14 @@ the test or run that covers each finding.
      - Each cycle ends with EVAL falling, then CHARGE_N, then DISCHARGE,
        with a short overlap that N1 and N4 win. The configuration sets
        precharge = "!CHARGE_N", and a phase row bounds the overlap.
-     - A protocol deck in which the old order must fail and the new order
-       must pass, and ``signoff run --only logic,arcs`` on every TDPL cell.
-       The protocol deck and the characteriser, not built yet.
+     - tests/test_r2.py runs benches/r2_discharge_off.sp and
+       benches/r2_protocol.sp on the extracted hr_tdpl_inv_1 at both
+       corners. In the run of the commit that adds them, the old order left
+       Y at 1.199 V (typ) and 1.079 V (slow) where the model says 0, a level
+       error of 99.9%, and the protocol with a 50 ps overlap kept both
+       outputs within 0.30% (typ) and 0.80% (slow) of their rails.
+       signoff's logic and arcs checks walk the protocol through the
+       cell's vectors and pass at both corners.
    * - R3
      - Characterisation on the kit's 7 x 7 grid needs about 12,000
        transients, 30 minutes on 2 cores, and puts CI near 75 minutes.
@@ -63,8 +70,10 @@ the test or run that covers each finding.
      - 3 x 3 tables over the datapath's range, transients started from a
        saved operating point, one ngspice process per arc, printed run
        counts, and faults that rebuild only the patched cell.
-     - The stage times that .ci/run prints on a 2-core machine. The
-       characteriser's run count, not built yet.
+     - The stage times that .ci/run prints on a 2-core machine, and the
+       characteriser's run count and time, which it prints in the
+       characterisation stage. The two inverters took 36 runs, 63.2 s on 2
+       cores (timing views, section 3.4).
    * - R4
      - A TDPL scan flip-flop with reset needs about 34 sites in one row,
        more than the provisional 28-site bit pitch. The pitch is now 35
@@ -136,9 +145,8 @@ the test or run that covers each finding.
      - medium
      - Views are built under build/ and [[rebuilt]] compares them with the
        committed copies, which only ``make views`` refreshes.
-     - The [[rebuilt]] entry for the LEF in signoff/hedgerail.toml. The
-       entries for Liberty and the specify blocks come with the
-       characteriser, not built yet.
+     - The [[rebuilt]] entries for the LEF, the Liberty files and the
+       specify blocks in signoff/hedgerail.toml.
    * - R12
      - Past about 13 row cells, signoff's sample of 500 abutment junctions
        leaves some pairs of an ordinary run unchecked.
@@ -355,3 +363,53 @@ The change has its own review row.
        legal = "!(A & A_N)" and precharge = "!CLK".
      - signoff's logic check on hr_sabl_inv_1 at both corners, and later on
        every SABL twin.
+
+2.5 Review of the characterisation
+==================================
+
+Building the characteriser and running signoff's models checks on the two
+inverters found the cases below. None changes the architecture. Each row
+gives the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - signoff starts each run from a DC operating point in the state of
+       the first vector. With CHARGE_N=1 first, X and Z of hr_tdpl_inv_1
+       float and settled at 0.17 V at the slow corner, and the slew of
+       A_N to Y read 112.6 ps against 104.3 ps from the walk.
+     - medium
+     - The TDPL vectors start with an unjudged vector that holds
+       pre-charge, so every run starts with X and Z at VDD.
+     - tests/test_description.py checks that the vectors start with it and
+       then equal the cell's walk, and signoff's arcs check passes the slew.
+   * - ngspice evaluates the kit's OSDI devices on two OpenMP threads.
+       Eight arc decks side by side took 72 s of wall time and 564 s of
+       processor time, against about 3 s each alone.
+     - high, as it would overrun the characterisation budget
+     - Every characterisation deck and bench sets num_threads=1.
+     - The characterisation stage time that .ci/run prints. The two
+       inverters took 63.2 s on 2 cores.
+   * - The arc conditions of the protocol alone, such as DISCHARGE rising
+       with CHARGE_N & EVAL & !A_N, left signoff's liberty check reporting
+       the DISCHARGE rise to Y as missing, as DISCHARGE may also rise in
+       other legal states.
+     - medium
+     - Each condition is the whole state set in which the edge moves the
+       output. The characteriser still takes its side states from the
+       protocol walk.
+     - signoff's liberty check, complete on both cells at both corners.
+   * - signoff's energy window for an edge opens before the edge and
+       subtracts the static power of the state after it. The overlap of
+       CHARGE_N and DISCHARGE draws 237 uA at typ and 135 uA at slow, so
+       its energies of CHARGE_N, and of Y and Y_N at slow, differ from the
+       tables by more than a factor of 1.35.
+     - low, as the tables follow a stated definition
+     - None in the design. The four items stand in signoff/pending with
+       'tool:' rows (timing views, section 3.5).
+     - The switched-cell energy case of tests/test_characterise.py.

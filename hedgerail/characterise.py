@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import bisect
 import os
 import re
 import sys
@@ -202,10 +203,7 @@ def integral(time, values, start, stop):
 
 
 def sample(time, values, moment):
-    index = 0
-    while index + 1 < len(time) and time[index + 1] <= moment:
-        index += 1
-    return values[index]
+    return values[max(bisect.bisect_right(time, moment) - 1, 0)]
 
 
 def run_walk(cell, netlist, corner, folder, counter):
@@ -468,7 +466,7 @@ def characterise(names, corners, netlists, lef, out, build, workers, description
                 pins.append(liberty.Pin(pin, "output", function=function.text, arcs=pin_arcs))
             library_cells.append(liberty.Cell(name, areas[name], pins, leakages[(corner.name, name)]))
 
-        library = liberty.Library(f"hedgerail_{corner.name}", corner.process, corner.vdd, corner.temp, library_cells)
+        library = liberty.Library(f"hedgerail_{corner.name}", corner.vdd, corner.temp, SLEWS, LOADS, library_cells)
         path = Path(out) / f"{library.name}.lib"
         liberty.write(library, path, "hedgerail/characterise.py")
         written.append(path)

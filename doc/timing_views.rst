@@ -1,0 +1,181 @@
+.. ===========================================================================
+.. timing_views.rst    Liberty and Verilog delays of the hedgerail cells
+.. ===========================================================================
+
+3. Timing and power views
+=========================
+
+Each cell has a Liberty view at both corners and a Verilog specify block.
+The characteriser hedgerail/characterise.py runs ngspice on the netlist that
+``signoff extract`` writes, build/extracted/CELL.spice, and writes
+build/lib/hedgerail_CORNER.lib. The generator hedgerail/specify.py then reads
+the typical Liberty and writes build/verilog/CELL_specify.vh, which the
+hand-written Verilog model includes. ``make views`` copies both to lib/ and
+cells/CELL/, and signoff's rebuilt check compares the committed copies with
+the ones just built.
+
+3.1 Conditions
+--------------
+
+The libraries use the kit's units, so that a block reads both libraries on
+one scale. The table below gives the conditions that every figure of a
+library shares.
+
+=====================  ==========================================
+item                   value
+=====================  ==========================================
+corners                typ_1p20V_25C (tt, 1.2 V, 25 C),
+                       slow_1p08V_125C (ss, 1.08 V, 125 C)
+units                  ns, pF, V, uA, pW, kohm, energy in pJ
+delay threshold        50% of the swing, input and output
+slew thresholds        10% and 90% of the swing
+input waveform         straight ramp
+input slew index       20, 60, 200 ps
+load index             2, 10, 40 fF, to VSS
+output not measured    unloaded
+specify reference      60 ps input slew, 10 fF load, typical
+=====================  ==========================================
+
+Where the linear interpolation of a table at a midpoint of two slews or two
+loads misses its simulated value by more than 3% or 1.5 ps, that midpoint
+joins the table's index. No table of the two inverters bends that much, so
+all their tables are 3 x 3.
+
+3.2 Arcs
+--------
+
+Each arc follows the function of the cell's output. Its condition is the
+whole state of the other pins in which the edge moves the output. The
+protocol lets DISCHARGE rise only during evaluation, but the condition of its
+rise arc also holds the other legal states, so that signoff's liberty check
+finds the arc complete. The characteriser takes the side states of every arc
+from the protocol walk. Every output of both styles rises on data or on the
+phase that starts evaluation, and falls only when the cell returns to
+pre-charge.
+
+The following table gives the arcs of hr_tdpl_inv_1. Y_N has the same arcs
+with A in place of A_N.
+
+==========  ====  ======  ============================
+related     edge  output  condition
+==========  ====  ======  ============================
+A_N         rise  Y       CHARGE_N & EVAL & !DISCHARGE
+EVAL        rise  Y       CHARGE_N & A_N & !DISCHARGE
+DISCHARGE   rise  Y       !(CHARGE_N & EVAL & A_N)
+DISCHARGE   fall  Y       !CHARGE_N
+==========  ====  ======  ============================
+
+The following table gives the arcs of hr_sabl_inv_1. Y_N has the same arcs
+with A in place of A_N.
+
+==========  ====  ======  =========
+related     edge  output  condition
+==========  ====  ======  =========
+A_N         rise  Y       CLK
+CLK         rise  Y       A_N
+CLK         fall  Y       A_N
+==========  ====  ======  =========
+
+3.3 Method
+----------
+
+Each cell has a description, cells/CELL/CELL.yaml, with its functions, its
+arcs, its leakage states and a walk of input steps in the order of the
+phase protocol. The TDPL walk has five cycles, with data after EVAL, data
+before EVAL and no data before the discharge phase. The same walk, with a
+first vector that holds pre-charge, is the cell's ``vectors`` in
+signoff/hedgerail.toml.
+
+The characteriser first simulates the walk, 1 ns a step. At the end of each
+step it checks every output against its function and saves the voltage of
+every inner node and output. An output that moves on a single-input step
+must match exactly one arc of the description, and the saved state before
+that step becomes one side state of the arc. Every arc has to occur in the
+walk. The walk also gives the input capacitances, as the charge that each
+input source delivers over its edges divided by the swing.
+
+Each arc then runs in one ngspice process. Every grid point starts from a
+saved side state, set with ``.ic`` on the inner nodes, and lasts 3 ns. Where
+an arc has several side states, every state runs at every point and the
+point keeps the one with the longest delay, with its slew and energy. The
+DISCHARGE rise of the TDPL inverter has two side states, with A high and
+with neither rail high.
+
+The internal energy of an arc is the energy drawn from VDD from the start of
+the input ramp to the end of the run, less the static power of the final
+state over that time, less the load's CV\ :sup:`2` when the output rises.
+The scalar energies of an input pin come from its edges in the walk that move
+no output, measured the same way over the step. Leakage is the power of all
+sources in a DC operating point of each listed state, started from the
+saved walk state of the same inputs.
+
+Each ngspice run has one thread. ngspice evaluates the kit's OSDI devices
+on two OpenMP threads unless ``num_threads`` is set, and eight such runs side
+by side took 72 s instead of 10 s on this machine, so every deck sets it to 1.
+
+3.4 Results
+-----------
+
+``make views`` of the commit that adds this section characterised both
+inverters at both corners in 36 ngspice runs, 21.9 s on 8 workers of this
+machine and 63.2 s on 2 (``taskset -c 0,1``). The figures below come from
+the committed libraries of that run, at the specify reference point.
+
+The following table gives the delay and output slew of each arc of Y. The
+Y_N arcs lie within 10% of them.
+
+=============  ==========  ====  ===========  ==========  ===========  ==========
+cell           related     edge  delay, typ   slew, typ   delay, slow  slew, slow
+=============  ==========  ====  ===========  ==========  ===========  ==========
+hr_tdpl_inv_1  A_N         rise  196 ps       148 ps      313 ps       232 ps
+hr_tdpl_inv_1  EVAL        rise  201 ps       149 ps      323 ps       233 ps
+hr_tdpl_inv_1  DISCHARGE   rise  139 ps       133 ps      214 ps       206 ps
+hr_tdpl_inv_1  DISCHARGE   fall  84 ps        83 ps       146 ps       134 ps
+hr_sabl_inv_1  A_N         rise  184 ps       144 ps      290 ps       225 ps
+hr_sabl_inv_1  CLK         rise  191 ps       146 ps      303 ps       227 ps
+hr_sabl_inv_1  CLK         fall  154 ps       82 ps       238 ps       133 ps
+=============  ==========  ====  ===========  ==========  ===========  ==========
+
+The following table gives the input capacitances at the typical corner.
+
+=============  =======  =======  ========  =======  =========  =======
+cell           A        A_N      CHARGE_N  EVAL     DISCHARGE  CLK
+=============  =======  =======  ========  =======  =========  =======
+hr_tdpl_inv_1  1.44 fF  1.41 fF  3.80 fF   4.36 fF  8.77 fF
+hr_sabl_inv_1  1.33 fF  1.31 fF                                6.55 fF
+=============  =======  =======  ========  =======  =========  =======
+
+3.5 Sign-off
+------------
+
+In the full ``signoff run`` of that commit, signoff's logic, liberty and
+rebuilt checks pass on both cells at both corners, and 106 of the 110 items
+of its arcs check pass. The four others are energies of hr_tdpl_inv_1 and
+stand in signoff/pending with rows that start with 'tool:'.
+
+signoff measures an edge's energy over a window that opens before the edge
+and subtracts the static power of the state after it. A TDPL cell draws a
+large static current in the overlap of CHARGE_N and DISCHARGE, 237 uA at the
+typical corner and 135 uA at the slow one. For the CHARGE_N fall, which
+starts the overlap, signoff therefore subtracts that current over a part of
+the window in which it did not flow, and reads -28.79 fJ at typ against the
+table's -12.08 fJ. For the DISCHARGE fall, which ends the overlap, its
+window counted 74 ps of that current at the slow corner and 21 ps at the
+typical one, so it reads 31.66 to 36.55 fJ at slow against the table's
+22.13 fJ for the rise and fall of Y. The energy cases of
+tests/test_characterise.py stand in for those items. They check the
+characteriser's energy against a hand calculation on a switched cell whose
+static current flows in every state.
+
+3.6 Tests
+---------
+
+tests/test_characterise.py runs the characteriser on two small cells in
+tests/cases. A 100 kohm resistor into the 2 fF load gives a delay of
+0.69 RC and a 10 to 90% slew of 2.2 RC within 2%. A switched cell gives an
+internal rise energy of its inner 1 fF times VDD\ :sup:`2` within 5% while a
+1 Mohm resistor draws static current, and an input capacitance of its 3 fF
+within 2%. The slowest side state is picked from unequal delays in both
+orders. A missing, empty or garbled netlist, a failing ngspice run and a
+missing measurement each fail with a message that names the cell, and the
+arc where there is one.
