@@ -285,8 +285,9 @@ def run_leakage(cell, netlist, corner, walk, folder, counter):
     lines.append(".param " + " ".join(f"level_{pin}=0" for pin in cell.inputs))
 
     nodes = netlist.internal
-    lines.append(".param " + " ".join(f"guess_{node}=0" for node in nodes))
-    lines.append(".nodeset " + " ".join(f"v(xdut.{node})={{guess_{node}}}" for node in nodes))
+    if nodes:
+        lines.append(".param " + " ".join(f"guess_{node}=0" for node in nodes))
+        lines.append(".nodeset " + " ".join(f"v(xdut.{node})={{guess_{node}}}" for node in nodes))
 
     control = [".control"]
     names = []
