@@ -277,13 +277,14 @@ def run_walk(cell, netlist, corner, folder, counter):
 # Leakage
 # ----------------------------------------------------------------------------
 
-def run_leakage(cell, netlist, corner, walk, folder, counter):
-    label = f"{cell.name} {corner.name} leakage"
+def leakage_deck(cell, netlist, corner, walk, label):
     vdd = corner.vdd
     lines = [spice.header(corner, netlist.path), instance(netlist)]
     lines += [f"v_{pin} {pin} 0 {{level_{pin}}}" for pin in cell.inputs]
     lines.append(".param " + " ".join(f"level_{pin}=0" for pin in cell.inputs))
 
+    # Write no empty .param or .nodeset line. ngspice 45 now and then reads
+    # one as a broken .func and exits.
     nodes = netlist.internal
     if nodes:
         lines.append(".param " + " ".join(f"guess_{node}=0" for node in nodes))
@@ -303,9 +304,13 @@ def run_leakage(cell, netlist, corner, walk, folder, counter):
         control += ["reset", "op", f"let power = -({sources})", f'echo "leakage_{index} = $&power"']
         names.append(f"leakage_{index}")
     control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n", names
 
-    text = counter.run("\n".join(lines + control) + "\n", folder, label)
-    values = spice.measurements(text, names, label)
+
+def run_leakage(cell, netlist, corner, walk, folder, counter):
+    label = f"{cell.name} {corner.name} leakage"
+    deck, names = leakage_deck(cell, netlist, corner, walk, label)
+    values = spice.measurements(counter.run(deck, folder, label), names, label)
     return [(state, values[name]) for state, name in zip(cell.leakage, names)]
 
 

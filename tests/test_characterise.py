@@ -202,3 +202,12 @@ def test_missing_lef_fails(tmp_path, capsys):
 
     assert status == 1
     assert "switch_cell: cannot read LEF" in capsys.readouterr().err
+
+
+def test_cell_without_inner_nodes_gets_no_empty_lines(typical, tmp_path):
+    cell, netlist = case_cell("switch_cell")
+    walk = characterise.run_walk(cell, netlist, typical, tmp_path, characterise.Counter())
+    deck, _ = characterise.leakage_deck(cell, netlist, typical, walk, "case")
+
+    assert netlist.internal == []
+    assert not [line for line in deck.splitlines() if line.strip() in (".param", ".nodeset")]
