@@ -404,6 +404,15 @@ gives the fix and the test or run that covers it.
        output. The characteriser still takes its side states from the
        protocol walk.
      - signoff's liberty check, complete on both cells at both corners.
+   * - The leakage deck of a cell without inner nodes held an empty .param
+       and an empty .nodeset line. ngspice 45 read one of them as a broken
+       .func and exited in 1 of 30 runs of the switched test cell, which
+       failed one pytest run.
+     - medium
+     - The deck writes those lines only for a cell with inner nodes. 60
+       runs of the same cell then passed.
+     - tests/test_characterise.py checks the deck of the switched cell for
+       empty lines.
    * - signoff's energy window for an edge opens before the edge and
        subtracts the static power of the state after it. The overlap of
        CHARGE_N and DISCHARGE draws 237 uA at typ and 135 uA at slow, so

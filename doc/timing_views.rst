@@ -178,4 +178,6 @@ internal rise energy of its inner 1 fF times VDD\ :sup:`2` within 5% while a
 within 2%. The slowest side state is picked from unequal delays in both
 orders. A missing, empty or garbled netlist, a failing ngspice run and a
 missing measurement each fail with a message that names the cell, and the
-arc where there is one.
+arc where there is one. The leakage deck of a cell without inner nodes holds
+no empty .param or .nodeset line, which ngspice 45 now and then reads as a
+broken .func.
