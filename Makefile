@@ -61,7 +61,7 @@ build/extracted/%.spice: build/gds/%.gds
 
 lef: build/lef/hedgerail.lef
 
-build/lef/hedgerail.lef: $(GDS) $(wildcard hedgerail/*.py) deps
+build/lef/hedgerail.lef: $(GDS) hedgerail/lef.py hedgerail/template.py layout/slice_template.yaml $(VENV)/.installed
 	@mkdir -p $(@D)
 	$(PYTHON) -m hedgerail.lef --gds-dir build/gds --out $@ $(CELLS)
 

@@ -113,7 +113,7 @@ def run(deck, folder, label):
     if result.returncode != 0:
         raise SpiceError(f"{label}: ngspice exited with {result.returncode}, see {folder / 'ngspice.log'}")
     for line in text.splitlines():
-        if line.startswith("Error") or "failed!" in line:
+        if line.lower().startswith("error") or "failed!" in line:
             raise SpiceError(f"{label}: ngspice reported '{line.strip()}'")
     return text
 
