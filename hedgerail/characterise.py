@@ -249,7 +249,7 @@ def run_walk(cell, netlist, corner, folder, counter):
             for pin in moved_outputs:
                 matches = [arc for arc in cell.arcs
                            if arc.pin == pin and arc.related == related and arc.edge == edge
-                           and (not arc.when or description.Expression(arc.when, cell.inputs, where)(before))]
+                           and cell.moves(arc, before)]
                 if len(matches) != 1:
                     raise CharacteriseError(f"{where}: {related} {edge} moves {pin}, and {len(matches)} arcs declare it")
                 if not any(side.levels == before for side in sides[matches[0]]):

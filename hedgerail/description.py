@@ -40,12 +40,18 @@ class Step:
 
 @dataclass
 class Description:
-    name:    str
-    inputs:  list
-    outputs: dict
-    walk:    list
-    arcs:    list
-    leakage: list
+    name:       str
+    inputs:     list
+    outputs:    dict
+    walk:       list
+    arcs:       list
+    leakage:    list
+    conditions: dict
+
+    def moves(self, arc, levels):
+        """Whether the arc's condition holds in these input levels."""
+        condition = self.conditions[arc]
+        return condition is None or condition(levels)
 
     def vectors(self):
         return [" ".join(f"{pin}={step.levels[pin]}" for pin in step.moved) for step in self.walk]
@@ -136,19 +142,19 @@ def load(name, path=None):
             walk.append(Step(str(cycle), levels, moved))
 
     arcs = []
+    conditions = {}
     for entry in require(data, "arcs", list, where):
         arc = ArcSpec(str(entry.get("pin")), str(entry.get("related")), str(entry.get("edge")), str(entry.get("when", "")))
         if arc.pin not in outputs or arc.related not in inputs or arc.edge not in EDGES:
             raise DescriptionError(f"{where}: arc {arc.label} names an unknown pin or edge")
-        if arc.when:
-            Expression(arc.when, inputs, f"{where}: arc {arc.label}")
+        conditions[arc] = Expression(arc.when, inputs, f"{where}: arc {arc.label}") if arc.when else None
         arcs.append(arc)
 
     leakage = [str(text) for text in require(data, "leakage", list, where)]
     for text in leakage:
         Expression(text, inputs, f"{where}: leakage state")
 
-    return Description(name, inputs, outputs, walk, arcs, leakage)
+    return Description(name, inputs, outputs, walk, arcs, leakage, conditions)
 
 
 def state_of(text, inputs):
