@@ -7,7 +7,7 @@ CONFIG       := signoff/hedgerail.toml
 VENV         := build/venv
 PYTHON       := $(VENV)/bin/python
 KIT_KLAYOUT  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
-PY_PACKAGES  := pytest pyyaml klayout
+PY_PACKAGES  := pytest pyyaml klayout numpy matplotlib
 STAGE        :=
 
 CORNERS      := typ_1p20V_25C slow_1p08V_125C
@@ -20,11 +20,13 @@ SPECIFY      := $(CELLS:%=build/verilog/%_specify.vh)
 LAYOUT_LIB   := $(wildcard layout/lib/*.rb) layout/slice_template.yaml
 DESCRIPTIONS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).yaml)
 CHARACTERISER := hedgerail/characterise.py hedgerail/description.py hedgerail/liberty.py hedgerail/spice.py
+METER        := hedgerail/energy.py hedgerail/description.py hedgerail/spice.py
+ENERGY       := energy_tdpl_inv energy_sabl_inv
 
-.PHONY: all deps layout rules extract lef characterise specify views test pytest signoff figures clean
+.PHONY: all deps layout rules extract lef characterise specify energy views test pytest signoff figures clean
 .DELETE_ON_ERROR:
 
-all: layout rules extract lef characterise specify
+all: layout rules extract lef characterise specify energy
 
 # ----------------------------------------------------------------------------
 # Tools
@@ -80,6 +82,18 @@ build/verilog/%_specify.vh: build/lib/hedgerail_$(TYPICAL).lib hedgerail/specify
 	$(PYTHON) -m hedgerail.specify --lib $< $*
 
 # ----------------------------------------------------------------------------
+# Energy benches
+# ----------------------------------------------------------------------------
+# signoff runs the same benches on its own extraction and judges them. These
+# runs leave each cycle's energy in build/energy/BENCH/CORNER/energy.csv and
+# the supply current overlay of the typical corner.
+
+energy: build/energy/energy_inv.png
+
+build/energy/energy_inv.png: $(EXTRACTED) $(DESCRIPTIONS) $(METER) signoff/hedgerail.limits.toml $(VENV)/.installed
+	$(PYTHON) -m hedgerail.energy $(ENERGY) --figure $@
+
+# ----------------------------------------------------------------------------
 # Committed views
 # ----------------------------------------------------------------------------
 # CI never runs this target. A view committed without it fails the rebuilt
@@ -91,9 +105,10 @@ views: lef characterise specify
 	cp $(LIBS) lib/
 	for cell in $(CELLS); do cp build/verilog/$${cell}_specify.vh cells/$$cell/; done
 
-figures: $(GDS)
+figures: $(GDS) build/energy/energy_inv.png
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/figure.rb \
 	    -rd gds=build/gds/hr_tdpl_inv_1.gds -rd png=doc/figures/hr_tdpl_inv_1.png
+	cp build/energy/energy_inv.png doc/figures/energy_inv.png
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -112,4 +127,4 @@ signoff:
 	$(TIMED) signoff run $(CONFIG)
 
 clean:
-	rm -rf build/gds build/lef build/extracted build/lib build/verilog build/characterise build/signoff
+	rm -rf build/gds build/lef build/extracted build/lib build/verilog build/characterise build/energy build/signoff
