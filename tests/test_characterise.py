@@ -49,8 +49,8 @@ def test_rc_delay_and_slew(edge, typical, tmp_path):
     point = first_point("rc_cell", edge, typical, tmp_path)
     time_constant = RESISTANCE * characterise.LOADS[0]
 
-    assert point.delay == pytest.approx(0.69 * time_constant, rel=0.02)
-    assert point.slew == pytest.approx(2.2 * time_constant, rel=0.02)
+    assert point.delay == pytest.approx(0.69 * time_constant, rel=0.02, abs=0)
+    assert point.slew == pytest.approx(2.2 * time_constant, rel=0.02, abs=0)
 
 
 def test_switched_energy_counts_inner_charge_only(typical, tmp_path):
@@ -59,7 +59,7 @@ def test_switched_energy_counts_inner_charge_only(typical, tmp_path):
     static = typical.vdd ** 2 / STATIC * (characterise.ARC_STOP - characterise.EDGE_START)
 
     assert static > 4e-15
-    assert rise.energy == pytest.approx(INNER * typical.vdd ** 2, rel=0.05)
+    assert rise.energy == pytest.approx(INNER * typical.vdd ** 2, rel=0.05, abs=0)
     assert abs(fall.energy) < 0.05e-15
 
 
@@ -67,7 +67,7 @@ def test_pin_capacitance_is_charge_over_swing(typical, tmp_path):
     cell, netlist = case_cell("switch_cell")
     walk = characterise.run_walk(cell, netlist, typical, tmp_path, characterise.Counter())
 
-    assert walk.capacitance["A"] == pytest.approx(PIN, rel=0.02)
+    assert walk.capacitance["A"] == pytest.approx(PIN, rel=0.02, abs=0)
 
 
 # ----------------------------------------------------------------------------
