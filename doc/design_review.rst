@@ -11,7 +11,7 @@ section gives each case, the fix the design carries, and the test or run that
 covers it. Where the covering part is not built yet, the row names the part
 that will carry it.
 
-Six of the covering parts are built so far. The slice rule deck
+Eight of the covering parts are built so far. The slice rule deck
 rules/slice.drc runs through tests/test_slicecheck.py on every built cell and
 on the cases drawn by the scripts in tests/cases. The [[rebuilt]] entries in
 signoff/hedgerail.toml compare the built LEF, Liberty and specify blocks with
@@ -19,7 +19,9 @@ the committed ones. The script .ci/run prints the wall time of every stage
 beside its release 1 budget row of architecture section 12. signoff's logic,
 liberty and arcs checks run on both inverters, hr_tdpl_inv_1 and
 hr_sabl_inv_1. The characteriser prints its ngspice run count, and the R2
-decks run through tests/test_r2.py.
+decks run through tests/test_r2.py. The energy meter hedgerail/energy.py
+runs through tests/test_energy.py, and signoff runs its benches on both
+inverters with the two P1 faults planted.
 
 2.1 Findings of the design review
 =================================
@@ -112,8 +114,11 @@ the test or run that covers each finding.
      - One planted fault ties P2 and P4 to VDD as in SABL, which
        idd_quiet_ua catches. A second fault deletes P1, and
        level_error_pct includes X and Z.
-     - Both [[fault]] entries. The two faults and the inverter's energy
-       bench, not built yet.
+     - Both [[fault]] entries, tdpl_inv_p1_as_sabl and
+       tdpl_inv_p1_deleted. In the signoff run of the commit that adds
+       them, the first read 177 uA at typ and 98.7 uA at slow against the
+       1 uA row, and the second a level error of 32.1% at typ and 31.1% at
+       slow against 10% (energy, section 4.4).
    * - R8
      - With DISCHARGE tied low the phase bench finds no edge, and a failed
        measurement voids the run instead of failing it.
@@ -128,8 +133,9 @@ the test or run that covers each finding.
      - medium
      - C1 charged in even cycles and C2 = 2 C1 in odd cycles, near the
        window edges. A shifted window reads (C1 + C2) VDD\ :sup:`2`.
-     - That pytest case of the energy meter. The energy meter, not built
-       yet.
+     - tests/test_energy.py. The meter read 28.8 and 14.4 fJ in turn at
+       1.2 V with C1 = 10 fF, and windows one phase late read 43.2 and
+       0 fJ, which the same check rejects (energy, section 4.5).
    * - R10
      - A gap measured from the rising edge of EVAL instead of its falling
        edge reads about 2,500 ps and passes min 30 with the order wrong.
@@ -137,8 +143,9 @@ the test or run that covers each finding.
      - PWL decks with distinct known gaps and widths, a 1.2 Mohm current
        case and a 60 mV level case, each within a tight tolerance, and a
        swapped-edge copy that must read another value.
-     - Those pytest cases. The phase measurements and the energy meter,
-       not built yet.
+     - tests/test_energy.py holds the current and level cases, which read
+       1.0 uA and 5.0%. The phase measurements and their PWL decks, not
+       built yet.
    * - R11
      - Views regenerated at their committed paths let a layout change
        committed without new views pass CI.
@@ -422,3 +429,42 @@ gives the fix and the test or run that covers it.
      - None in the design. The four items stand in signoff/pending with
        'tool:' rows (timing views, section 3.5).
      - The switched-cell energy case of tests/test_characterise.py.
+
+2.6 Review of the energy bench
+==============================
+
+Building the energy meter and its tests found the cases below. None changes
+the architecture. Each row gives the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - The integrator is shorted for 20 ps in every pre-charge, and the
+       charge drawn while it was shorted was lost. A steady 1 uA read
+       5.975 fJ a cycle against 6.000 fJ, 0.42% low.
+     - low, as the pre-charge middle draws nA on the inverters
+     - While the integrator is shorted, the meter integrates the supply
+       current by the trapezoid rule instead.
+     - The 1.2 Mohm case of tests/test_energy.py, which asks for 6.0 fJ a
+       cycle within 0.1%.
+   * - pytest.approx keeps an absolute tolerance of 1e-12 beside the
+       relative one. Energies in joules and capacitances in farads lie far
+       below it, so two characteriser tests passed for any value,
+       including 0.
+     - medium, as a broken energy or pin capacitance would have passed
+     - The energy tests compare in fJ and fF, and the characteriser's
+       delay, slew, energy and capacitance cases set abs=0.
+     - tests/test_characterise.py and tests/test_energy.py.
+   * - A window that starts where the pre-charge pin has fallen by 10% of
+       VDD opens after the edge has begun, while the edge's displacement
+       current of 30 to 40 uA already flows.
+     - low, as the window edge moves by 4 ps and the energy by less than
+       0.01 fJ
+     - The window starts where the pin has left its rail by 2% of VDD.
+     - The capacitor case of tests/test_energy.py, whose charges lie 50 ps
+       and 100 ps from the window edges.

@@ -1,0 +1,228 @@
+.. ===========================================================================
+.. energy.rst    supply energy per cycle of the hedgerail gates
+.. ===========================================================================
+
+4. Supply energy
+================
+
+A TDPL gate charges and discharges every one of its nodes once in each cycle,
+so it draws the same energy from its supply whatever its data and its output
+loads. The energy bench measures that energy for every input transition,
+after extraction and at both corners, and does the same for the gate's SABL
+twin, whose energy follows the data. The meter hedgerail/energy.py builds
+the bench, runs ngspice and prints the figures. signoff runs it as the
+[[bench]] entries energy_tdpl_inv and energy_sabl_inv on the netlists that
+it extracts, and its specification rows judge the figures.
+
+4.1 Bench
+---------
+
+The bench follows Figure 4 of the reference paper, Three-Phase Dual-Rail
+Pre-charge Logic, section 2. Each dual-rail input of the gate under test is
+driven by an extracted gate of the same style, hr_tdpl_inv_1 for TDPL and
+hr_sabl_inv_1 for SABL. Ideal sources drive the drivers' inputs and the
+phase lines. The gate under test has its own supply source, vgate. The
+drivers and the loads to VDD share a second source, vbench, so that only
+the gate's own current is integrated.
+
+The outputs carry the unbalanced loads of Table 1 of the paper, given below.
+
+======  ======  ======
+node    to VDD  to VSS
+======  ======  ======
+Y       8 fF    4 fF
+Y_N     1 fF    3 fF
+======  ======  ======
+
+The phases follow the shares and the order that hr_phase_1 is planned to
+give at a 200 MHz cycle. Every edge is a 50 ps ramp. The table below gives
+the start of each edge, counted from the start of the cycle's pre-charge.
+The SABL twin takes the EVAL waveform on its one clock CLK.
+
+=============  ==========  ==========
+pin            rises at    falls at
+=============  ==========  ==========
+CHARGE_N       1250 ps     5000 ps
+EVAL           1290 ps     4960 ps
+DISCHARGE      3790 ps     5040 ps
+=============  ==========  ==========
+
+CHARGE_N is therefore low for 1.25 ns, EVAL rises 40 ps after CHARGE_N and
+falls 40 ps before it, and DISCHARGE is high for 1.25 ns and falls 40 ps
+after CHARGE_N. Each driver input rail rises 100 ps after EVAL rises when it
+carries the cycle's value. A TDPL driver's other rail rises 100 ps after
+DISCHARGE, so that the pair reads 11 in discharge, and both fall 100 ps into
+the next pre-charge. A SABL driver's rail falls 100 ps after CLK falls,
+and the other rail stays low.
+
+One transient walks a de Bruijn sequence of the input values, in which every
+ordered pair of consecutive values occurs once. For the inverter the values
+of A are 0, 0, 1, 1, 0. The first cycle is a warm-up and is not counted, so
+the four counted cycles are the transitions 0 to 0, 0 to 1, 1 to 1 and 1 to
+0. A final pre-charge closes the last window. The transient runs with a
+maximum step of 10 ps and the KLU solver, one thread a run.
+
+4.2 Figures
+-----------
+
+A current-controlled current source copies the gate's supply current into a
+1 pF capacitor, which is shorted for 20 ps in the quiet middle of every
+pre-charge. A cycle's window runs from the start of one pre-charge to the
+start of the next, where the pre-charge pin leaves its rail by 2% of VDD.
+That pin is CHARGE_N for TDPL and CLK for SABL. The charge of a window is
+the rise of the capacitor's voltage within it, with the resets taken out,
+and its energy is that charge times VDD.
+
+The end of a phase is sampled 50 ps before the first edge that ends it, so
+the short overlap at the end of discharge is never read as a static
+current. TDPL has three phase ends, at CHARGE_N rising, DISCHARGE rising
+and EVAL falling. SABL has two, at CLK rising and CLK falling.
+
+The meter prints the figures below, one ``name = value`` a line. NED and NSD
+use the population standard deviation.
+
+===================  ==============================================================
+figure               meaning
+===================  ==============================================================
+e_max_fj             largest energy of a counted cycle
+e_min_fj             least energy of a counted cycle
+e_mean_fj            mean energy of the counted cycles
+e_sigma_fj           standard deviation of the counted cycles' energy
+ned_pct              (e_max - e_min) / e_max
+nsd_pct              e_sigma / e_mean
+idd_quiet_ua         largest supply current at the end of any phase in any cycle
+level_error_pct      largest distance of Y, Y_N, X or Z from its expected rail at
+                     the end of any phase, as a share of VDD
+transitions          counted cycles
+device_cycles        devices of the gate and its drivers times simulated cycles
+===================  ==============================================================
+
+The expected rail of Y and Y_N comes from the output functions of the cell's
+description, cells/CELL/CELL.yaml, in the state of the pins at the end of the
+phase. X is the complement of Y_N, and Z the complement of Y.
+
+Each run also writes energy.csv, with each counted cycle's transition and
+energy, beside its deck in the run folder.
+
+4.3 Results
+-----------
+
+The figures below come from ``signoff run signoff/hedgerail.toml`` on the
+commit that adds this section. signoff ran both benches on its own
+extraction of the two inverters at both corners. Its report.json and
+spec/values.csv record NED, idd_quiet_ua and level_error_pct, the figures
+that a specification row judges. The other figures are taken from the bench
+logs of the same run, build/signoff/hedgerail/spec/BENCH/CORNER/command.log,
+since report.json records no figure without a row. The last two columns give
+Table 2 of the reference paper for its inverter, as context only. The paper's
+gates are of another process, sizing and supply.
+
+====================  ========  ========  ========  ========  ========  ========
+figure                TDPL typ  TDPL ss   SABL typ  SABL ss   paper     paper
+                                                              TDPL      SABL
+====================  ========  ========  ========  ========  ========  ========
+E max (fJ)            61.39     48.83     36.69     29.85     65.6      52.3
+E min (fJ)            61.15     48.63     24.41     19.91     65.3      31.1
+E mean (fJ)           61.27     48.73     30.48     24.81     65.5      41.7
+sigma (fJ)            0.116     0.098     5.85      4.73      0.1       10.9
+NED (%)               0.385     0.407     33.47     33.33     0.4       40.4
+NSD (%)               0.190     0.202     19.19     19.07     0.2       26.1
+idd_quiet_ua (uA)     0.058     0.080     0.027     0.037
+level_error_pct (%)   0.008     0.018     0.009     0.020
+====================  ========  ========  ========  ========  ========  ========
+
+Here typ is typ_1p20V_25C and ss is slow_1p08V_125C. The specification
+rows hold at both corners with a wide margin. TDPL NED is at most 5%,
+idd_quiet_ua at most 1 uA and level_error_pct at most 10%, and the SABL
+control row asks for a NED of at least 10%.
+
+TDPL draws 2.0 times the mean energy of its SABL twin at the typical corner,
+against 1.6 in the paper. Part of the difference is the current that P3 and
+P5 draw against N1 and N4 while pre-charge and discharge overlap, 40 ps in
+these runs.
+
+The energy of each counted cycle at the typical corner is given below, from
+the energy.csv files of the same run.
+
+==============  ==========  ==========
+transition      TDPL (fJ)   SABL (fJ)
+==============  ==========  ==========
+0 to 0          61.16       35.95
+0 to 1          61.38       24.41
+1 to 1          61.39       24.87
+1 to 0          61.15       36.69
+==============  ==========  ==========
+
+A SABL cycle that evaluates A = 0 draws about 12 fJ more than one that
+evaluates A = 1, since Y then rises and carries 12 fF of load, 8 fF to VDD
+and 4 fF to VSS, where Y_N carries 4 fF. In TDPL both outputs rise in every
+cycle. Its cycles differ by at most 0.24 fJ, and the two that evaluate
+A = 1 draw the more.
+
+The picture below overlays the supply current of the gate under test in the
+four counted cycles at the typical corner, TDPL above SABL, as in Figure 5
+of the paper. The meter draws it from the same runs, and ``make figures``
+copies it to doc/figures/energy_inv.png.
+
+.. image:: figures/energy_inv.png
+   :width: 100%
+
+4.4 Planted faults
+------------------
+
+Two planted faults show that the specification rows catch a gate that keeps
+its balance but loses its third phase. Each patch under tests/faults changes
+the schematic and the layout of hr_tdpl_inv_1 together, so LVS passes on
+the patched copy, and its build remakes only the inverter's layout. signoff
+applies each patch to a copy of the project and runs the row that it names.
+The table gives the figures of the signoff run of 4.3.
+
+===================  ========================================  ===================  ========  ========
+fault                change                                    caught by            typ       ss
+===================  ========================================  ===================  ========  ========
+tdpl_inv_p1_as_sabl  P1 removed, P2 and P4 sources on VDD      tdpl_inv_idd_quiet   177 uA    98.7 uA
+tdpl_inv_p1_deleted  P1 removed, VP joins only P2 and P4       tdpl_inv_level       32.1%     31.1%
+===================  ========================================  ===================  ========  ========
+
+With P2 and P4 on VDD, the cross-coupled pull-ups fight N1 and N4 through
+the whole discharge phase. With P1 deleted no static current flows, but
+the sense node that should stay high at the end of evaluation is left
+floating and sags, which level_error_pct reads on X or Z.
+
+4.5 Tests of the meter
+----------------------
+
+tests/test_energy.py compares each kind of figure with a hand calculation on
+ideal decks. Each deck is a netlist of hr_tdpl_inv_1 under tests/cases/
+built from ideal sources and switches, whose outputs follow the gate's
+logic and which draws current from VDD only through the element under test.
+The table gives each case, the value the meter must read and its tolerance.
+
+=========================  =========================================  ==================================
+case                       deck                                       expected
+=========================  =========================================  ==================================
+energy per cycle           C1 = 10 fF charged 50 ps into each even    C2 VDD\ :sup:`2` and C1 VDD\ :sup:`2`
+                           cycle, C2 = 20 fF 100 ps before the end    in turn, within 2%
+                           of each odd one
+shifted window             the same run, windows one phase late       (C1 + C2) VDD\ :sup:`2` in alternate
+                                                                      windows, and the check above fails
+ned_pct, nsd_pct           the energies above                         50% and 33.3%, within 0.05 point
+idd_quiet_ua               1.2 Mohm from VDD to VSS                   1.0 uA within 1%, and 6.0 fJ a
+                                                                      cycle within 0.1%
+level_error_pct            X high at VDD - 60 mV                      5.0% within 0.1 point
+=========================  =========================================  ==================================
+
+Where the meter takes a largest or least value, a test puts the larger
+value first and then last, on synthetic waveforms and on the summary of a
+list of energies. A missing or garbled raw file, a missing netlist, a
+netlist without the cell, a pre-charge pin that never falls and a phase end
+whose edge is missing each stop the meter with a message that names them.
+A missing edge is never read as zero energy.
+
+The setting of the bench is compared with a second simulation on the
+extracted inverter at the typical corner. At a maximum step of 2 ps every
+cycle's energy lies within 0.2% of the bench's 10 ps run, and NED reads
+0.382% against 0.385%. The test bounds are 0.5% and a NED ratio of 0.8 to
+1.25. In the 10 ps run, the integrator reads each cycle 0.13% above the
+trapezoid integral of the supply current over the same window, against a
+bound of 1%.
