@@ -28,6 +28,10 @@ LOADS = [2e-15, 10e-15, 40e-15]
 BEND_SHARE = 0.03
 BEND_FLOOR = 1.5e-12
 
+# An arc with several side states first runs them all at the grid's fastest
+# and slowest corners. Only the states slowest at either run the whole grid.
+SCREEN = [(SLEWS[0], LOADS[0]), (SLEWS[-1], LOADS[-1])]
+
 WALK_STEP   = 1e-9
 WALK_RAMP   = 50e-12
 WALK_SAMPLE = 10e-12
@@ -376,12 +380,18 @@ def run_points(cell, netlist, corner, arc, sides, points, folder, counter):
             raise CharacteriseError(f"{label}: slew {slew * 1e12:g} ps, load {load * 1e15:g} fF "
                                     f"gives a delay of {point.delay:.3g} s and a slew of {point.slew:.3g} s")
         results.setdefault((slew, load), []).append(point)
-    return {key: slowest(points) for key, points in results.items()}
+    return results
 
 
 def slowest(points):
     """The point of the side state with the longest delay."""
     return max(points, key=lambda point: point.delay)
+
+
+def screened(sides, results):
+    """Side states with the longest delay at any screening point, in their order."""
+    kept = {max(range(len(sides)), key=lambda index: results[key][index].delay) for key in SCREEN}
+    return [sides[index] for index in sorted(kept)]
 
 
 def midpoints(axis):
@@ -405,16 +415,23 @@ def bends(results, axis, other, along_slew):
 
 
 def characterise_arc(cell, netlist, corner, arc, sides, folder, counter):
+    if len(sides) > 1:
+        sides = screened(sides, run_points(cell, netlist, corner, arc, sides, SCREEN, folder / "screen", counter))
+
+    def run(points, part):
+        found = run_points(cell, netlist, corner, arc, sides, points, folder / part, counter)
+        return {key: slowest(states) for key, states in found.items()}
+
     first = [(slew, load) for slew in SLEWS for load in LOADS]
     first += [(middle, LOADS[1]) for middle in midpoints(SLEWS)]
     first += [(SLEWS[1], middle) for middle in midpoints(LOADS)]
-    results = run_points(cell, netlist, corner, arc, sides, first, folder / "grid", counter)
+    results = run(first, "grid")
 
     slews = sorted(SLEWS + bends(results, SLEWS, LOADS[1], True))
     loads = sorted(LOADS + bends(results, LOADS, SLEWS[1], False))
     missing = [(slew, load) for slew in slews for load in loads if (slew, load) not in results]
     if missing:
-        results.update(run_points(cell, netlist, corner, arc, sides, missing, folder / "bend", counter))
+        results.update(run(missing, "bend"))
 
     def table(quantity):
         return liberty.Table(slews, loads, [[getattr(results[(slew, load)], quantity) for load in loads]

@@ -35,7 +35,7 @@ def first_point(name, edge, corner, folder):
     arc = next(arc for arc in cell.arcs if arc.edge == edge)
     point = (characterise.SLEWS[0], characterise.LOADS[0])
     results = characterise.run_points(cell, netlist, corner, arc, walk.sides[arc], [point], folder / edge, counter)
-    return results[point]
+    return characterise.slowest(results[point])
 
 
 # ----------------------------------------------------------------------------
@@ -81,6 +81,22 @@ def test_slowest_side_state_picks_larger_delay(order):
 
     assert chosen.delay == 130e-12
     assert chosen.slew == 30e-12
+
+
+def screening(delays):
+    """Points of three side states at the two screening corners, in ps."""
+    return {key: [characterise.Point(delay * 1e-12, 40e-12, 1e-15) for delay in row]
+            for key, row in zip(characterise.SCREEN, delays)}
+
+
+@pytest.mark.parametrize("delays, kept", [
+    ([(100, 130, 120), (300, 310, 350)], ["b", "c"]),
+    ([(130, 100, 120), (350, 310, 300)], ["a"]),
+    ([(120, 100, 130), (300, 350, 310)], ["b", "c"]),
+    ([(100, 100, 130), (300, 300, 350)], ["c"]),
+], ids=["slowest differ", "same first", "slowest differ, swapped", "same last"])
+def test_screen_keeps_every_state_slowest_at_a_corner(delays, kept):
+    assert characterise.screened(["a", "b", "c"], screening(delays)) == kept
 
 
 # ----------------------------------------------------------------------------
