@@ -33,6 +33,7 @@ EVALUATION   = 2.5e-9
 GAP          = 40e-12
 OVERLAP      = 40e-12
 DATA_DELAY   = 100e-12
+LATE         = 1.0e-9
 TAIL         = 300e-12
 
 EVAL_RISE      = PRECHARGE + GAP
@@ -107,21 +108,36 @@ STYLES = {
 SENSE = {"X": "Y_N", "Z": "Y"}
 
 
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+# Each order names the input whose rising rail arrives LATE after the others.
+# A control bench is a SABL twin, whose row asks for a least imbalance, so
+# its spread figures take the least over the orders instead of the largest.
+
+ORDERS = {"together": None, "a_late": "A", "b_late": "B"}
+
+
 @dataclass(frozen=True)
 class Bench:
-    name:   str
-    cell:   str
-    driver: str
-    style:  str
+    name:    str
+    cell:    str
+    driver:  str
+    style:   str
+    orders:  tuple
+    control: bool
 
 
-BENCHES = {
-    "energy_tdpl_inv": Bench("energy_tdpl_inv", "hr_tdpl_inv_1", "hr_tdpl_inv_1", "tdpl"),
-    "energy_sabl_inv": Bench("energy_sabl_inv", "hr_sabl_inv_1", "hr_sabl_inv_1", "sabl"),
-}
+BENCHES = {bench.name: bench for bench in (
+    Bench("energy_tdpl_inv",  "hr_tdpl_inv_1",  "hr_tdpl_inv_1", "tdpl", ("together",), False),
+    Bench("energy_sabl_inv",  "hr_sabl_inv_1",  "hr_sabl_inv_1", "sabl", ("together",), True),
+    Bench("energy_tdpl_and2", "hr_tdpl_and2_1", "hr_tdpl_inv_1", "tdpl", tuple(ORDERS), False),
+    Bench("energy_sabl_and2", "hr_sabl_and2_1", "hr_sabl_inv_1", "sabl", tuple(ORDERS), True),
+)}
 
 FIGURES = ("e_max_fj", "e_min_fj", "e_mean_fj", "e_sigma_fj", "ned_pct", "nsd_pct",
            "idd_quiet_ua", "level_error_pct")
+SPREAD  = ("e_sigma_fj", "ned_pct", "nsd_pct")
 
 
 class MeterError(Exception):
@@ -228,16 +244,17 @@ def phase_changes(style, cycles):
     return changes
 
 
-def rail_changes(style, values, rail):
+def rail_changes(style, values, rail, late=0.0):
     """Edges of one driver input rail, which rises when it carries the data."""
+    arrival = EVAL_RISE + DATA_DELAY + late
     changes = []
     for index, value in enumerate(values):
         start = index * CYCLE
         if style == "tdpl":
-            rise = EVAL_RISE if value == rail else DISCHARGE_RISE
-            changes += [(start + rise + DATA_DELAY, 1), (start + CYCLE + DATA_DELAY, 0)]
+            rise = arrival if value == rail else DISCHARGE_RISE + DATA_DELAY
+            changes += [(start + rise, 1), (start + CYCLE + DATA_DELAY, 0)]
         elif value == rail:
-            changes += [(start + EVAL_RISE + DATA_DELAY, 1), (start + EVAL_FALL + DATA_DELAY, 0)]
+            changes += [(start + arrival, 1), (start + EVAL_FALL + DATA_DELAY, 0)]
     return changes
 
 
@@ -250,7 +267,7 @@ def saved_vectors(style):
     return phases + ["v(y)", "v(y_n)", "v(xdut.x)", "v(xdut.z)", "v(qint)", "v(reset)", "i(vgate)"]
 
 
-def build_deck(bench, values, header, netlists):
+def build_deck(bench, values, header, netlists, order="together", step=MAX_STEP):
     """Netlist of the bench: drivers, gate, loads, phases and integrator."""
     cell = description.load(bench.cell)
     pairs = data_pins(cell)
@@ -288,10 +305,15 @@ def build_deck(bench, values, header, netlists):
         lines.append(f"v{pin.lower():<9} {pin:<10} 0  {pwl(0, changes)}")
 
     # driver inputs
+    late_pin = ORDERS[order]
+    if late_pin is not None and late_pin not in dict(pairs):
+        raise MeterError(f"{bench.cell}: order {order} delays {late_pin}, which is not an input pair")
     for position, (pin, _) in enumerate(pairs):
         pin_values = [bits(value, len(pairs))[position] for value in values]
-        lines.append(f"v{pin.lower()}_true  {pin}_TRUE  0  {pwl(0, rail_changes(bench.style, pin_values, 1))}")
-        lines.append(f"v{pin.lower()}_false {pin}_FALSE 0  {pwl(0, rail_changes(bench.style, pin_values, 0))}")
+        late = LATE if pin == late_pin else 0.0
+        for rail, name in ((1, "TRUE"), (0, "FALSE")):
+            source = f"v{pin.lower()}_{name.lower()}"
+            lines.append(f"{source:<10} {pin}_{name:<6} 0  {pwl(0, rail_changes(bench.style, pin_values, rail, late))}")
     lines.append("")
 
     # integrator
@@ -308,7 +330,7 @@ def build_deck(bench, values, header, netlists):
     stop = cycles * CYCLE + TAIL
     lines += [".control",
               "set filetype=ascii",
-              f"tran 1p {stop * 1e9:g}n 0 {MAX_STEP * 1e12:g}p",
+              f"tran 1p {stop * 1e9:g}n 0 {step * 1e12:g}p",
               "write energy.raw " + " ".join(saved_vectors(bench.style)),
               ".endc", ".end", ""]
     return "\n".join(lines)
@@ -494,6 +516,7 @@ def analyse(waves, cell, style_name, values, vdd, label):
 class Result:
     bench:   Bench
     corner:  str
+    order:   str
     figures: dict
     cycles:  list
     waves:   dict
@@ -506,25 +529,57 @@ def own_header(corner, netlists, bench):
     return "\n".join(lines)
 
 
-def run_bench(bench, corner, vdd, header, netlists, folder):
-    """One run of a bench at one corner, with its figures and cycle energies."""
+def run_order(bench, order, corner, vdd, header, netlists, folder, step=MAX_STEP):
+    """One run of a bench in one arrival order at one corner."""
     cell = description.load(bench.cell)
-    values = de_bruijn(2 ** len(data_pins(cell)))
-    label = f"{bench.name} at {corner}"
+    pairs = data_pins(cell)
+    values = de_bruijn(2 ** len(pairs))
+    label = f"{bench.name} on {bench.cell} at {corner}, order {order}"
     folder = Path(folder)
 
-    deck = build_deck(bench, values, header, netlists)
+    deck = build_deck(bench, values, header, netlists, order, step)
     (folder / "energy.raw").unlink(missing_ok=True)
     spice.run(deck, folder, label)
     waves = read_raw(folder / "energy.raw", saved_vectors(bench.style))
     figures, cycles = analyse(waves, cell, bench.style, values, vdd, label)
 
+    transitions = 4 ** len(pairs)
+    if len(cycles) != transitions:
+        raise MeterError(f"{label}: {len(cycles)} cycles measured, not the {transitions} transitions")
     devices = device_count(netlists[bench.cell], bench.cell)
-    devices += len(data_pins(cell)) * device_count(netlists[bench.driver], bench.driver)
+    devices += len(pairs) * device_count(netlists[bench.driver], bench.driver)
     figures["transitions"] = len(cycles)
     figures["device_cycles"] = devices * len(values)
     write_cycles(folder / "energy.csv", cycles)
-    return Result(bench, corner, figures, cycles, waves)
+    return Result(bench, corner, order, figures, cycles, waves)
+
+
+def combine(bench, figures_by_order):
+    """Worst of each figure over the orders, and each order's own figures."""
+    every = list(figures_by_order.values())
+    if not every:
+        raise MeterError(f"{bench.name}: no order was run")
+    spread = min if bench.control else max
+    figures = {"e_max_fj":  max(figures["e_max_fj"] for figures in every),
+               "e_min_fj":  min(figures["e_min_fj"] for figures in every),
+               "e_mean_fj": sum(figures["e_mean_fj"] for figures in every) / len(every)}
+    for name in SPREAD:
+        figures[name] = spread(figures[name] for figures in every)
+    for name in ("idd_quiet_ua", "level_error_pct"):
+        figures[name] = max(figures[name] for figures in every)
+    if len(every) > 1:
+        for order, own in figures_by_order.items():
+            figures.update({f"{name}_{order}": own[name] for name in FIGURES})
+    for name in ("transitions", "device_cycles"):
+        figures[name] = sum(figures[name] for figures in every)
+    return figures
+
+
+def run_bench(bench, corner, vdd, header, netlists, folder):
+    """Every order of a bench at one corner, one after the other."""
+    results = [run_order(bench, order, corner, vdd, header, netlists, Path(folder) / order)
+               for order in bench.orders]
+    return combine(bench, {result.order: result.figures for result in results}), results
 
 
 def write_cycles(path, cycles):
@@ -536,11 +591,10 @@ def write_cycles(path, cycles):
                              f"{cycle['start'] * 1e9:.4f}", f"{cycle['energy'] * 1e15:.4f}"])
 
 
-def print_figures(figures, prefix=""):
-    for name in FIGURES + ("transitions", "device_cycles"):
-        value = figures[name]
+def print_figures(figures):
+    for name, value in figures.items():
         text = f"{value:d}" if isinstance(value, int) else f"{value:.6g}"
-        print(f"{prefix}{name} = {text}")
+        print(f"{name} = {text}")
 
 
 # ----------------------------------------------------------------------------
@@ -562,9 +616,10 @@ def overlay(results, path):
             inside = (time >= cycle["start"]) & (time <= cycle["stop"])
             axis.plot((time[inside] - cycle["start"]) * 1e9, supply[inside] * 1e6, linewidth=0.8,
                       label=f"{cycle['from']} to {cycle['to']}, {cycle['energy'] * 1e15:.1f} fJ")
-        axis.set_title(f"{result.bench.cell}, {result.corner}", fontsize=9)
+        axis.set_title(f"{result.bench.cell}, {result.corner}, {len(result.cycles)} transitions", fontsize=9)
         axis.set_ylabel("supply current (uA)")
-        axis.legend(fontsize=7, loc="upper right")
+        if len(result.cycles) <= 4:
+            axis.legend(fontsize=7, loc="upper right")
         axis.grid(linewidth=0.3)
     axes[-1].set_xlabel("time from the start of pre-charge (ns)")
     figure.tight_layout()
@@ -600,8 +655,8 @@ def signoff_run(bench):
         netlists[bench.driver] = NETLISTS / f"{bench.driver}.spice"
     header = "\n".join([models.rstrip()] + [f'.include "{path.resolve()}"' for path in netlists.values()]
                        + [spice.OPTIONS])
-    result = run_bench(bench, corner, vdd, header, netlists, folder)
-    print_figures(result.figures)
+    figures, _ = run_bench(bench, corner, vdd, header, netlists, folder)
+    print_figures(figures)
 
 
 def own_runs(benches, netlist_folder, runs, figure):
@@ -612,22 +667,25 @@ def own_runs(benches, netlist_folder, runs, figure):
             netlists[cell] = Path(netlist_folder) / f"{cell}.spice"
 
     def run_at(job):
-        bench, corner = job
-        return run_bench(bench, corner.name, corner.vdd, own_header(corner, netlists, bench), netlists,
-                         Path(runs) / bench.name / corner.name)
+        bench, corner, order = job
+        return run_order(bench, order, corner.name, corner.vdd, own_header(corner, netlists, bench), netlists,
+                         Path(runs) / bench.name / corner.name / order)
 
-    jobs = [(bench, corner) for bench in benches for corner in corners]
+    jobs = [(bench, corner, order) for bench in benches for corner in corners for order in bench.orders]
     began = time.monotonic()
     workers = min(len(os.sched_getaffinity(0)), len(jobs))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(run_at, jobs))
 
-    for result in results:
-        print(f"# {result.bench.name} at {result.corner}")
-        print_figures(result.figures)
+    for bench in benches:
+        for corner in corners:
+            own = {result.order: result.figures for result in results
+                   if result.bench == bench and result.corner == corner.name}
+            print(f"# {bench.name} at {corner.name}")
+            print_figures(combine(bench, own))
     if figure:
         typical = corners[0].name
-        overlay([result for result in results if result.corner == typical], figure)
+        overlay([result for result in results if result.corner == typical and result.order == "together"], figure)
         print(f"# overlay at {typical} written to {figure}")
     print(f"# {len(jobs)} ngspice runs in {time.monotonic() - began:.1f} s on {workers} workers")
 

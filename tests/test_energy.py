@@ -2,6 +2,7 @@
 # test_energy.py    tests of the supply energy meter
 # ============================================================================
 
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -49,7 +50,7 @@ def check_schedule():
 def fake_run(case, folder):
     check_schedule()
     netlists = {BENCH.cell: CASES / case / f"{BENCH.cell}.spice"}
-    return energy.run_bench(BENCH, TYPICAL.name, VDD, energy.own_header(TYPICAL, netlists, BENCH),
+    return energy.run_order(BENCH, "together", TYPICAL.name, VDD, energy.own_header(TYPICAL, netlists, BENCH),
                             netlists, folder)
 
 
@@ -245,6 +246,48 @@ def test_largest_level_error_is_found(peak_cycle):
 
 
 # ----------------------------------------------------------------------------
+# Worst over the arrival orders
+# ----------------------------------------------------------------------------
+
+def order_figures(ned, idd):
+    figures = dict.fromkeys(energy.FIGURES, 1.0)
+    figures.update(e_max_fj=60.0 + ned, e_min_fj=60.0 - ned, ned_pct=ned, idd_quiet_ua=idd,
+                   transitions=16, device_cycles=935)
+    return figures
+
+
+@pytest.mark.parametrize("first, last", [((0.2, 0.05), (0.4, 0.03)), ((0.4, 0.03), (0.2, 0.05))],
+                         ids=["worst last", "worst first"])
+def test_worst_order_is_taken_in_either_place(first, last):
+    bench = energy.BENCHES["energy_tdpl_and2"]
+    figures = energy.combine(bench, {"together": order_figures(*first), "a_late": order_figures(0.3, 0.04),
+                                     "b_late": order_figures(*last)})
+
+    assert figures["ned_pct"] == pytest.approx(0.4)
+    assert figures["idd_quiet_ua"] == pytest.approx(0.05)
+    assert figures["e_max_fj"] == pytest.approx(60.4)
+    assert figures["e_min_fj"] == pytest.approx(59.6)
+    assert figures["ned_pct_a_late"] == pytest.approx(0.3)
+    assert figures["transitions"] == 48
+
+
+@pytest.mark.parametrize("first, last", [(30.0, 40.0), (40.0, 30.0)], ids=["least first", "least last"])
+def test_control_takes_the_least_spread(first, last):
+    bench = energy.BENCHES["energy_sabl_and2"]
+    figures = energy.combine(bench, {"together": order_figures(first, 0.05), "a_late": order_figures(35.0, 0.02),
+                                     "b_late": order_figures(last, 0.04)})
+
+    assert figures["ned_pct"] == pytest.approx(30.0)
+    assert figures["idd_quiet_ua"] == pytest.approx(0.05)
+
+
+def test_single_order_prints_no_order_names():
+    figures = energy.combine(BENCH, {"together": order_figures(0.4, 0.05)})
+
+    assert not [name for name in figures if name.endswith("_together")]
+
+
+# ----------------------------------------------------------------------------
 # Failures
 # ----------------------------------------------------------------------------
 
@@ -310,14 +353,16 @@ def test_missing_netlist_is_named(tmp_path):
     netlists = {BENCH.cell: tmp_path / f"{BENCH.cell}.spice"}
 
     with pytest.raises(energy.MeterError, match="hr_tdpl_inv_1: cannot read netlist"):
-        energy.run_bench(BENCH, TYPICAL.name, VDD, energy.own_header(TYPICAL, netlists, BENCH), netlists, tmp_path)
+        energy.run_order(BENCH, "together", TYPICAL.name, VDD, energy.own_header(TYPICAL, netlists, BENCH),
+                         netlists, tmp_path)
 
 
 def test_netlist_without_the_cell_is_named(tmp_path):
     netlists = {BENCH.cell: CASES / "energy_garbled" / f"{BENCH.cell}.spice"}
 
     with pytest.raises(energy.MeterError, match="defines no subcircuit hr_tdpl_inv_1"):
-        energy.run_bench(BENCH, TYPICAL.name, VDD, energy.own_header(TYPICAL, netlists, BENCH), netlists, tmp_path)
+        energy.run_order(BENCH, "together", TYPICAL.name, VDD, energy.own_header(TYPICAL, netlists, BENCH),
+                         netlists, tmp_path)
 
 
 def test_signoff_without_its_environment_fails(monkeypatch, capsys):
@@ -346,6 +391,20 @@ def test_de_bruijn_holds_every_pair_once(size, length):
 # ----------------------------------------------------------------------------
 
 MAKE_EXTRACT = f"{EXTRACTED} is missing, run `make extract` first"
+FINE_STEP    = 2e-12
+
+
+def run_both_steps(bench, netlists, tmp_path_factory, label):
+    """The together order at the bench's step and at FINE_STEP, side by side."""
+    header = energy.own_header(TYPICAL, netlists, bench)
+    steps = {"bench": energy.MAX_STEP, "fine": FINE_STEP}
+
+    def run(name):
+        return energy.run_order(bench, "together", TYPICAL.name, VDD, header, netlists,
+                                tmp_path_factory.mktemp(f"{label}_{name}"), steps[name])
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return dict(zip(steps, pool.map(run, steps)))
 
 
 def test_extracted_netlist_is_built():
@@ -357,14 +416,7 @@ def extracted(tmp_path_factory):
     if not EXTRACTED.is_file():
         pytest.fail(MAKE_EXTRACT)
     netlists = {BENCH.cell: EXTRACTED}
-    header = energy.own_header(TYPICAL, netlists, BENCH)
-    runs = {}
-    for name, step in (("bench", energy.MAX_STEP), ("fine", 2e-12)):
-        with pytest.MonkeyPatch.context() as patch:
-            patch.setattr(energy, "MAX_STEP", step)
-            runs[name] = energy.run_bench(BENCH, TYPICAL.name, VDD, header, netlists,
-                                          tmp_path_factory.mktemp(f"extracted_{name}"))
-    return runs
+    return run_both_steps(BENCH, netlists, tmp_path_factory, "extracted")
 
 
 def test_energy_holds_at_a_finer_step(extracted):
@@ -384,3 +436,51 @@ def test_integrator_agrees_with_the_supply_current(extracted):
         moments = numpy.concatenate(([cycle["start"]], time[inside], [cycle["stop"]]))
         drawn = 1e15 * VDD * numpy.trapezoid(numpy.interp(moments, time, supply), moments)
         assert 1e15 * cycle["energy"] == pytest.approx(drawn, rel=0.01), f"cycle {cycle['cycle']}"
+
+
+# ----------------------------------------------------------------------------
+# Extracted AND2 at a finer step
+# ----------------------------------------------------------------------------
+# The bench setting is compared with a run at 2 ps in one arrival order, with
+# both inputs together, at the typical corner.
+
+AND2           = energy.BENCHES["energy_tdpl_and2"]
+EXTRACTED_AND2 = REPOSITORY / "build" / "extracted" / f"{AND2.cell}.spice"
+
+
+@pytest.fixture(scope="module")
+def and2_steps(tmp_path_factory):
+    for path in (EXTRACTED_AND2, EXTRACTED):
+        if not path.is_file():
+            pytest.fail(f"{path} is missing, run `make extract` first")
+    netlists = {AND2.cell: EXTRACTED_AND2, AND2.driver: EXTRACTED}
+    return run_both_steps(AND2, netlists, tmp_path_factory, "and2")
+
+
+def test_and2_energy_holds_at_a_finer_step(and2_steps):
+    bench = cycle_energies(and2_steps["bench"])
+    fine = cycle_energies(and2_steps["fine"])
+
+    assert len(bench) == 16
+    assert bench == pytest.approx(fine, rel=0.005)
+    assert 0.8 <= and2_steps["bench"].figures["ned_pct"] / and2_steps["fine"].figures["ned_pct"] <= 1.25
+
+
+# ----------------------------------------------------------------------------
+# Late input on a network without M pre-charge
+# ----------------------------------------------------------------------------
+# Without P10, an A that arrives first shares the AND side's charge with M,
+# and only B = 0 leaves that side to be refilled. Only the order with B late
+# shows it.
+
+NO_PRECHARGE = CASES / "and2_no_precharge" / f"{AND2.cell}.spice"
+
+
+def test_late_b_resolves_the_shared_charge(tmp_path):
+    if not EXTRACTED.is_file():
+        pytest.fail(MAKE_EXTRACT)
+    netlists = {AND2.cell: NO_PRECHARGE, AND2.driver: EXTRACTED}
+    result = energy.run_order(AND2, "b_late", TYPICAL.name, VDD, energy.own_header(TYPICAL, netlists, AND2),
+                              netlists, tmp_path)
+
+    assert result.figures["ned_pct"] > 1.0

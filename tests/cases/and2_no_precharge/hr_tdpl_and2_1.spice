@@ -1,0 +1,36 @@
+* ============================================================================
+* hr_tdpl_and2_1.spice    TDPL AND2 schematic without M pre-charge
+* ============================================================================
+
+.subckt hr_tdpl_and2_1 A A_N B B_N CHARGE_N EVAL DISCHARGE Y Y_N VDD VSS
+
+* sense amplifier
+XP1  VP DISCHARGE VDD VDD sg13_lv_pmos w=1.16u l=0.13u ng=2 m=1
+XP2  X  Z         VP  VDD sg13_lv_pmos w=0.58u l=0.13u ng=1 m=1
+XP4  Z  X         VP  VDD sg13_lv_pmos w=0.58u l=0.13u ng=1 m=1
+XP3  X  CHARGE_N  VDD VDD sg13_lv_pmos w=0.58u l=0.13u ng=1 m=1
+XP5  Z  CHARGE_N  VDD VDD sg13_lv_pmos w=0.58u l=0.13u ng=1 m=1
+XN2  X  Z         XS  VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+XN3  Z  X         ZS  VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+
+* discharge
+XN1  X  DISCHARGE VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+XN4  Z  DISCHARGE VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+
+* The network of the cell without P10, so M keeps whatever charge the last
+* evaluation left on it.
+XN5  ZS A         M   VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+XN6  XS A_N       M   VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+XN10 M  B         F   VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+XN11 XS B_N       F   VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+
+* footer
+XN7  F  EVAL      VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=2 m=1
+
+* output inverters
+XP8  Y_N X        VDD VDD sg13_lv_pmos w=0.58u l=0.13u ng=1 m=1
+XN8  Y_N X        VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+XP9  Y   Z        VDD VDD sg13_lv_pmos w=0.58u l=0.13u ng=1 m=1
+XN9  Y   Z        VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+
+.ends hr_tdpl_and2_1
