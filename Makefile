@@ -2,7 +2,7 @@
 # Makefile    build and test of the hedgerail cell library
 # ============================================================================
 
-CELLS        := hr_tdpl_inv_1 hr_sabl_inv_1
+CELLS        := hr_tdpl_inv_1 hr_sabl_inv_1 hr_tdpl_and2_1 hr_sabl_and2_1
 CONFIG       := signoff/hedgerail.toml
 VENV         := build/venv
 PYTHON       := $(VENV)/bin/python
@@ -21,7 +21,8 @@ LAYOUT_LIB   := $(wildcard layout/lib/*.rb) layout/slice_template.yaml
 DESCRIPTIONS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).yaml)
 CHARACTERISER := hedgerail/characterise.py hedgerail/description.py hedgerail/liberty.py hedgerail/spice.py
 METER        := hedgerail/energy.py hedgerail/description.py hedgerail/spice.py
-ENERGY       := energy_tdpl_inv energy_sabl_inv
+INVERTERS    := energy_tdpl_inv energy_sabl_inv
+AND2         := energy_tdpl_and2 energy_sabl_and2
 
 .PHONY: all deps layout rules extract lef characterise specify energy views test pytest signoff figures clean
 .DELETE_ON_ERROR:
@@ -45,9 +46,14 @@ $(VENV)/.installed:
 
 layout: $(GDS)
 
+# The kit's PCell library writes its preprocessed modules to fixed names in
+# the temporary folder and deletes them after loading, so two KLayout runs
+# side by side can lose a module. Each run therefore gets a folder of its own.
 build/gds/%.gds: layout/cells/%.rb $(LAYOUT_LIB)
 	@mkdir -p $(@D)
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r $< -rd out=$@
+	scratch=$$(mktemp -d) && status=0 && \
+	    TMPDIR=$$scratch KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r $< -rd out=$@ || status=$$?; \
+	    rm -rf $$scratch; exit $$status
 
 rules: $(GDS) deps
 	$(PYTHON) -m hedgerail.slicecheck $(GDS)
@@ -85,13 +91,16 @@ build/verilog/%_specify.vh: build/lib/hedgerail_$(TYPICAL).lib hedgerail/specify
 # Energy benches
 # ----------------------------------------------------------------------------
 # signoff runs the same benches on its own extraction and judges them. These
-# runs leave each cycle's energy in build/energy/BENCH/CORNER/energy.csv and
-# the supply current overlay of the typical corner.
+# runs leave each cycle's energy in build/energy/BENCH/CORNER/ORDER/energy.csv
+# and the supply current overlay of the typical corner.
 
-energy: build/energy/energy_inv.png
+energy: build/energy/energy_inv.png build/energy/energy_and2.png
 
 build/energy/energy_inv.png: $(EXTRACTED) $(DESCRIPTIONS) $(METER) signoff/hedgerail.limits.toml $(VENV)/.installed
-	$(PYTHON) -m hedgerail.energy $(ENERGY) --figure $@
+	$(PYTHON) -m hedgerail.energy $(INVERTERS) --figure $@
+
+build/energy/energy_and2.png: $(EXTRACTED) $(DESCRIPTIONS) $(METER) signoff/hedgerail.limits.toml $(VENV)/.installed
+	$(PYTHON) -m hedgerail.energy $(AND2) --figure $@
 
 # ----------------------------------------------------------------------------
 # Committed views
@@ -105,10 +114,10 @@ views: lef characterise specify
 	cp $(LIBS) lib/
 	for cell in $(CELLS); do cp build/verilog/$${cell}_specify.vh cells/$$cell/; done
 
-figures: $(GDS) build/energy/energy_inv.png
+figures: $(GDS) build/energy/energy_inv.png build/energy/energy_and2.png
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/figure.rb \
 	    -rd gds=build/gds/hr_tdpl_inv_1.gds -rd png=doc/figures/hr_tdpl_inv_1.png
-	cp build/energy/energy_inv.png doc/figures/energy_inv.png
+	cp build/energy/energy_inv.png build/energy/energy_and2.png doc/figures/
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -43,12 +43,22 @@ def test_library_description_loads(name):
     assert cell.walk[-1].levels == {pin: 0 for pin in cell.inputs}
 
 
-def test_signoff_vectors_follow_the_walk():
+def cells_with_vectors():
     config = tomllib.loads(CONFIG.read_text())
-    vectors = next(entry["vectors"] for entry in config["cell"] if entry["name"] == "hr_tdpl_inv_1")
+    return {entry["name"]: entry["vectors"] for entry in config["cell"] if "vectors" in entry}
 
+
+def test_every_tdpl_cell_has_vectors():
+    config = tomllib.loads(CONFIG.read_text())
+    tdpl = [name for name in config["library"]["cells"] if name.startswith("hr_tdpl_")]
+
+    assert sorted(cells_with_vectors()) == sorted(tdpl)
+
+
+@pytest.mark.parametrize("name, vectors", sorted(cells_with_vectors().items()))
+def test_signoff_vectors_follow_the_walk(name, vectors):
     assert vectors[0].startswith("?")
-    assert vectors[1:] == description.load("hr_tdpl_inv_1").vectors()
+    assert vectors[1:] == description.load(name).vectors()
 
 
 # ----------------------------------------------------------------------------

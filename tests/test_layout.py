@@ -49,7 +49,8 @@ def test_built_cell_fills_the_pitch(cell):
     assert boundary.bbox().height() * layout.dbu == pytest.approx(slice_template["slice"]["height"])
 
     gates = db.Region(top.begin_shapes_rec(layout.layer(1, 0))) & db.Region(top.begin_shapes_rec(layout.layer(5, 0)))
-    expected = {"hr_tdpl_inv_1": 18, "hr_sabl_inv_1": 14}[cell]
+    expected = {"hr_tdpl_inv_1":  18, "hr_sabl_inv_1":  14,
+                "hr_tdpl_and2_1": 21, "hr_sabl_and2_1": 16}[cell]
     assert gates.count() == expected
 
 

@@ -150,34 +150,41 @@ module Hedgerail
 
     # A row of single-finger PCell transistors, one gate per odd track. Two
     # neighbours one gate pitch apart share the node between them, which is
-    # filled with Activ; each keeps its own contact column.
-    def row(kind, gates)
-      band   = @template[kind == :n ? "devices.nmos_activ" : "devices.pmos_activ"]
-      length = @template["devices.length"]
-      width  = (band[1] - band[0]).round(3)
-      pcell  = kind == :n ? "nmos" : "pmos"
-      params = { "w" => "#{width}u", "l" => "#{length}u", "ng" => "1" }
-      device = begin
-        @layout.create_cell(pcell, "SG13_dev", params)
-      rescue RuntimeError => error
-        raise BuildError, "PCell SG13_dev.#{pcell} failed: #{error.message.lines.first.strip}"
-      end
-      if device.nil? || device.bbox.empty?
-        raise BuildError, "PCell SG13_dev.#{pcell} #{params} came out empty"
-      end
-      half = device.bbox.center.x * @layout.dbu
+    # filled with Activ; each keeps its own contact column. A device named in
+    # widths is narrower than the band and stands on the band's lower edge.
+    def row(kind, gates, widths = {})
+      band    = @template[kind == :n ? "devices.nmos_activ" : "devices.pmos_activ"]
+      full    = (band[1] - band[0]).round(3)
+      devices = Hash.new { |cache, width| cache[width] = pcell(kind, width) }
+      half    = devices[full].bbox.center.x * @layout.dbu
 
       tracks = gates.keys.sort
       tracks.each do |k|
         x = track_x(k) - half
+        device = devices[widths.fetch(k, full)]
         @top.insert(RBA::CellInstArray.new(device.cell_index, RBA::Trans.new(nm(x), nm(band[0]))))
         @devices << [kind, k, gates[k]]
       end
 
       tracks.each_cons(2) do |left, right|
         next unless right - left == 2
-        box("Activ", track_x(left) + half, band[0], track_x(right) - half, band[1])
+        top = band[0] + [widths.fetch(left, full), widths.fetch(right, full)].min
+        box("Activ", track_x(left) + half, band[0], track_x(right) - half, top)
       end
+    end
+
+    def pcell(kind, width)
+      name   = kind == :n ? "nmos" : "pmos"
+      params = { "w" => "#{width}u", "l" => "#{@template["devices.length"]}u", "ng" => "1" }
+      device = begin
+        @layout.create_cell(name, "SG13_dev", params)
+      rescue RuntimeError => error
+        raise BuildError, "PCell SG13_dev.#{name} failed: #{error.message.lines.first.strip}"
+      end
+      if device.nil? || device.bbox.empty?
+        raise BuildError, "PCell SG13_dev.#{name} #{params} came out empty"
+      end
+      device
     end
 
     # Gate poly joined across the channel, for a column with one gate net
@@ -323,11 +330,11 @@ module Hedgerail
       text("Metal2_lbl", net, track_x(k), (low + high) / 2.0)
     end
 
-    # Input pin from the row's lower clearance up to y_top, which stays
-    # clear of the next Metal2 above it on the same track
-    def pin_m2_span(net, k, y_top)
+    # Input pin from the row's lower clearance, or from y_bottom, up to
+    # y_top, which stays clear of the next Metal2 above it on the same track
+    def pin_m2_span(net, k, y_top, y_bottom = nil)
       half = @template["pins.width"] / 2.0
-      low  = @template["pins.row_clearance"]
+      low  = y_bottom || @template["pins.row_clearance"]
       x = track_x(k)
       box("Metal2", x - half, low, x + half, y_top)
       box("Metal2_pin", x - half, low, x + half, y_top)

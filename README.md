@@ -10,17 +10,23 @@ routed by OpenROAD.
 
 ## 1. Cells
 
-This landing holds the dual-rail inverter in both circuit styles. Both cells
-have the supply pins VDD and VSS as well as the signal pins below.
+The library holds the dual-rail inverter and AND2/NAND2 in both circuit
+styles. Every cell has the supply pins VDD and VSS as well as the signal pins
+below. Y_N is the complement of Y whenever the inputs are complete.
 
-| cell          | style | function of Y | signal pins                         |
-|---------------|-------|---------------|-------------------------------------|
-| hr_tdpl_inv_1 | TDPL  | !A            | A A_N CHARGE_N EVAL DISCHARGE Y Y_N |
-| hr_sabl_inv_1 | SABL  | !A            | A A_N CLK Y Y_N                     |
+| cell           | style | function of Y | signal pins                                 |
+|----------------|-------|---------------|---------------------------------------------|
+| hr_tdpl_inv_1  | TDPL  | !A            | A A_N CHARGE_N EVAL DISCHARGE Y Y_N         |
+| hr_sabl_inv_1  | SABL  | !A            | A A_N CLK Y Y_N                             |
+| hr_tdpl_and2_1 | TDPL  | A & B         | A A_N B B_N CHARGE_N EVAL DISCHARGE Y Y_N   |
+| hr_sabl_and2_1 | SABL  | A & B         | A A_N B B_N CLK Y Y_N                       |
 
 The SABL twin is SABL as published, with one clock CLK on its pre-charge
 devices and its footer. Its CLK line lies on the EVAL track, so a row of
-twins runs from a phase generator's EVAL output.
+twins runs from a phase generator's EVAL output. The AND2 cells use a fully
+connected pull-down network, whose NAND side fires on A_N only once B has
+arrived, and the TDPL AND2 pre-charges the network's inner node in every
+cycle.
 
 The devices are the kit's thin-oxide sg13_lv_nmos and sg13_lv_pmos at
 L = 0.13 um and VDD = 1.2 V.
@@ -40,9 +46,9 @@ matplotlib from PyPI. It then draws the layout, runs the slice rule deck,
 extracts each cell with `signoff extract` and writes the LEF. It
 characterises each extracted cell with ngspice at both corners into
 build/lib/ and writes each cell's Verilog specify block from the typical
-Liberty into build/verilog/. Last, it runs the energy benches of both
-inverters at both corners into build/energy/, with a CSV of every cycle's
-energy and a picture of the supply current.
+Liberty into build/verilog/. Last, it runs the energy benches of every
+gate at both corners and in every arrival order into build/energy/, with a
+CSV of every cycle's energy and a picture of the supply current.
 
 `make test` fails when signoff fails. Only SIGNOFF PASS on the last line of
 signoff's output is signed off. Every item not met yet stands as a row in
