@@ -11,7 +11,7 @@ section gives each case, the fix the design carries, and the test or run that
 covers it. Where the covering part is not built yet, the row names the part
 that will carry it.
 
-Eight of the covering parts are built so far. The slice rule deck
+Nine of the covering parts are built so far. The slice rule deck
 rules/slice.drc runs through tests/test_slicecheck.py on every built cell and
 on the cases drawn by the scripts in tests/cases. The [[rebuilt]] entries in
 signoff/hedgerail.toml compare the built LEF, Liberty and specify blocks with
@@ -20,8 +20,9 @@ beside its release 1 budget row of architecture section 12. signoff's logic,
 liberty and arcs checks run on both inverters, hr_tdpl_inv_1 and
 hr_sabl_inv_1. The characteriser prints its ngspice run count, and the R2
 decks run through tests/test_r2.py. The energy meter hedgerail/energy.py
-runs through tests/test_energy.py, and signoff runs its benches on both
-inverters with the two P1 faults planted.
+runs through tests/test_energy.py, and signoff runs its benches on the
+inverters and the AND2 cells, with the two P1 faults and the AND2's
+swapped rails planted. The R1 deck runs through tests/test_r1.py.
 
 2.1 Findings of the design review
 =================================
@@ -46,9 +47,12 @@ the test or run that covers each finding.
      - high
      - The fully connected network of architecture 2.1 with no tie, and
        Y_N modelled as B_N | (A_N & B).
-     - An arrival-order deck on the extracted AND2 (B before A, A before
-       B_N) and signoff's logic check on both AND2 cells. The AND2 cells
-       and their deck, not built yet.
+     - benches/r1_arrival.sp through tests/test_r1.py on the extracted
+       hr_tdpl_and2_1 at both corners, with B 200 ps before A and A 200 ps
+       before B_N. In the run of the commit that adds it, Y and Y_N read
+       within 0.0001% of their rails. The same deck on a netlist with the
+       tie, tests/cases/r1_tie, reads Y_N high for A = B = 1, and must.
+       signoff's logic check passes on both AND2 cells.
    * - R2
      - DISCHARGE falling while CHARGE_N stays high leaves X = Z = 0 with
        only P2 and P4 pulling up. They race as a latch and one output stays
@@ -236,8 +240,12 @@ covers it.
      - Every multi-input bench is repeated with each input delayed in turn,
        and each figure is the worst over all arrival orders (architecture
        section 6.1).
-     - The energy benches of the multi-input gates, repeated with each input
-       late. Those benches, not built yet.
+     - energy_tdpl_and2 and energy_sabl_and2 run in the orders together,
+       a_late and b_late at both corners. In the signoff run of commit
+       4da57e0 the TDPL AND2 read a NED of 1.00 to 1.21% over the orders
+       and corners (energy, section 4.4). tests/test_energy.py runs the
+       AND2 schematic without M's pre-charge device with B late, which
+       reads 1.76% against 0.35% with both inputs together.
    * - S6
      - The full adder's bench with four arrival orders at two corners takes
        18 minutes of one core, and MUX2 and AO21 add 20. The release 3
@@ -258,8 +266,10 @@ covers it.
      - The bench setting is compared with a 2 ps run of the TDPL AND2 bench.
        The NED must lie within a ratio of 0.8 to 1.25 of the reference and
        every cycle's energy within 0.5%.
-     - The comparison of the TDPL AND2 bench at 2 ps with the bench setting.
-       The TDPL AND2 bench, not built yet.
+     - tests/test_energy.py runs the TDPL AND2 bench at 2 ps and at the
+       bench setting, order together, at the typical corner. In the run of
+       the commit that adds it, the NED read 0.986% and 0.999%, a ratio of
+       1.01, and every cycle lay within 0.14%.
    * - S8
      - DISCHARGE of 8 cells carries 2.4 to 4.8 fF a cell and their Metal3,
        and a placed block adds about 100 um of routed wire, 35 to 85 fF in
@@ -291,8 +301,9 @@ covers it.
      - M is pre-charged by its own 0.30 um PMOS with its gate on CHARGE_N.
        The probe then read 0.26 to 0.36% over every order at both corners,
        for 4.2 fJ more per cycle.
-     - The AND2 energy bench in every arrival order. The AND2 cells and
-       their bench, not built yet.
+     - The AND2 energy benches in every arrival order. The extracted TDPL
+       AND2 reads 1.00 to 1.21% with M pre-charged, where the schematic
+       reads 0.20 to 0.27%. The rest is wiring coupling (section 2.7).
 
 2.3 Design change: phase pins inside the cell side
 ==================================================
@@ -468,3 +479,71 @@ the architecture. Each row gives the fix and the test or run that covers it.
      - The window starts where the pin has left its rail by 2% of VDD.
      - The capacitor case of tests/test_energy.py, whose charges lie 50 ps
        and 100 ps from the window edges.
+
+2.7 Review of the AND2 cells
+============================
+
+Drawing the AND2 cells and bringing them through sign-off found the cases
+below. None changes the architecture, but the first changes the floorplan
+that the slice template describes, and the third the method of the
+characteriser.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - The first AND2 layout joined M's two diffusion nodes in Metal1 on
+       T4, beside Z's run on T3, with 0.99 fF between them. M falls during
+       evaluation beside a high Z only when A = 0, and P4 refills the
+       coupled charge, so the extracted cell drew 75.7 fJ for A = 0 and
+       73.8 fJ for A = 1, a NED of 2.50 to 2.58%.
+     - medium, as the row holds but the cell loses most of what M's
+       pre-charge gains
+     - M joins in Metal2 at y = 0.55 um, four tracks apart, and XS takes
+       the long join beside X, whose charge it follows. M's coupling to Z
+       fell to 0.06 fF and NED to 1.00 to 1.21%. The coupling of EVAL
+       into Z (0.24 fF against 0.03 fF into X) and of input A into M and Z
+       makes the rest. Balancing them would need X and Z to cross in the
+       channel, which put Z beside XS and read 2.3% when tried.
+     - The energy benches of the AND2 in every order, and the probe that
+       removes groups of coupling capacitors from the extracted netlist,
+       run while drawing and not kept.
+   * - The kit's PCell library writes its preprocessed modules to fixed
+       file names in the temporary folder and deletes them after loading.
+       signoff builds the three faults side by side, and one build failed
+       with a missing module, so the P1 fault went uncaught.
+     - high, as a fault whose build fails is no catch
+     - Each KLayout run of the Makefile gets a temporary folder of its own.
+     - signoff's faults check, three of three caught.
+   * - The walk covered only some of the states in which an AND2 input
+       decides the gate. signoff found a slower state, A_N with B before
+       CLK, and read the SABL AND2's CLK to Y_N delay 13.2% above the
+       table.
+     - medium
+     - The walk puts every deciding input in every state of the other
+       input in which it decides, 13 cycles for each AND2. An arc with
+       several side states runs them all at the grid's fastest and slowest
+       corners, and only the states slowest at either run the whole grid.
+     - signoff's arcs check, whose delay items all pass on the four cells.
+       tests/test_characterise.py checks the screening with unequal
+       delays in every order.
+   * - With every side state at every point, the four cells took 11.6
+       minutes of processor time to characterise. Spread over 2 cores that
+       is about 6 minutes, twice the stage budget of 3 minutes.
+     - medium
+     - The screening above, which brought the processor time to 7.1
+       minutes. .ci/run on a clean clone of commit 4da57e0 then took
+       237.3 s for the stage on 2 cores, still over the budget. A shorter
+       transient per grid point is the next step, not taken here.
+     - The characterisation stage time that .ci/run prints.
+   * - signoff's energy window for the DISCHARGE fall and the CHARGE_N fall
+       counts the overlap current, which the AND2 draws as the inverter
+       does, 237 uA at typ and 135 uA at slow.
+     - low, as the tables follow a stated definition
+     - None in the design. The two 'tool:' rows of signoff/pending now
+       cover every TDPL cell, with the AND2's values.
+     - The switched-cell energy case of tests/test_characterise.py.

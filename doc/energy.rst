@@ -59,8 +59,20 @@ One transient walks a de Bruijn sequence of the input values, in which every
 ordered pair of consecutive values occurs once. For the inverter the values
 of A are 0, 0, 1, 1, 0. The first cycle is a warm-up and is not counted, so
 the four counted cycles are the transitions 0 to 0, 0 to 1, 1 to 1 and 1 to
-0. A final pre-charge closes the last window. The transient runs with a
-maximum step of 10 ps and the KLU solver, one thread a run.
+0. A final pre-charge closes the last window. A two-input gate takes the
+value 2A + B through the sequence 0, 0, 1, 0, 2, 0, 3, 1, 1, 2, 1, 3, 2, 2,
+3, 3, 0, which holds its 16 transitions. The transient runs with a maximum
+step of 10 ps and the KLU solver, one thread a run.
+
+A gate with two inputs runs in three arrival orders, each in a transient of
+its own. In the order ``together`` both inputs arrive as above. In
+``a_late`` and ``b_late`` the driver rail of A or of B that carries the
+cycle's value rises 1.0 ns later, 1.1 ns after EVAL, while the other rail
+still rises in discharge. A late input thus reaches the gate while the other
+input has already joined its network's nodes. An inverter runs only the
+order ``together``. signoff extracts only the cell that a [[bench]] names,
+so under signoff the AND2 benches read their driving inverters from
+build/extracted, which ``make extract`` writes from the same layout.
 
 4.2 Figures
 -----------
@@ -101,15 +113,26 @@ The expected rail of Y and Y_N comes from the output functions of the cell's
 description, cells/CELL/CELL.yaml, in the state of the pins at the end of the
 phase. X is the complement of Y_N, and Z the complement of Y.
 
+Each figure of a gate with several orders is the worst over its orders. That
+is the largest value, except that e_min_fj is the least and e_mean_fj the
+mean of the orders' means. A SABL bench is a control, whose row asks for a
+least NED, so its e_sigma_fj, ned_pct and nsd_pct take the least value over
+the orders. The bench then prints every figure of each order under its own
+name, such as ``ned_pct_b_late``. A run whose count of measured cycles
+differs from the transitions of its sequence fails with a message that
+names the cell, the corner and the order.
+
 Each run also writes energy.csv, with each counted cycle's transition and
-energy, beside its deck in the run folder.
+energy, beside its deck in its run folder, BENCH/CORNER/ORDER.
 
-4.3 Results
------------
+4.3 Results of the inverters
+----------------------------
 
-The figures below come from ``signoff run signoff/hedgerail.toml`` on the
-commit that adds this section. signoff ran both benches on its own
-extraction of the two inverters at both corners. Its report.json and
+The figures of this section and the next come from ``signoff run
+signoff/hedgerail.toml`` on commit 4da57e0, which adds the AND2 cells. The
+inverters' figures are the same as in the run of the commit that added the
+meter. signoff ran every bench on its own extraction of the cells at both
+corners. Its report.json and
 spec/values.csv record NED, idd_quiet_ua and level_error_pct, the figures
 that a specification row judges. The other figures are taken from the bench
 logs of the same run, build/signoff/hedgerail/spec/BENCH/CORNER/command.log,
@@ -167,7 +190,53 @@ copies it to doc/figures/energy_inv.png.
 .. image:: figures/energy_inv.png
    :width: 100%
 
-4.4 Planted faults
+4.4 Results of the AND2
+-----------------------
+
+The table below gives the AND2 figures beside the NAND/AND columns of the
+paper's Table 2, as context only. Each figure is the worst over the three
+arrival orders, as section 4.2 defines it, so the SABL NED is the least of
+its orders.
+
+====================  ========  ========  ========  ========  ========  ========
+figure                TDPL typ  TDPL ss   SABL typ  SABL ss   paper     paper
+                                                              TDPL      SABL
+====================  ========  ========  ========  ========  ========  ========
+E max (fJ)            75.29     60.00     41.49     33.67     68.3      56.3
+E min (fJ)            74.30     59.19     28.54     23.17     66.4      35.2
+E mean (fJ)           74.82     59.59     31.96     25.92     67.3      50.5
+sigma (fJ)            0.301     0.257     4.90      3.99      0.6       8.0
+NED (%)               1.12      1.21      30.53     30.53     2.7       37.5
+NSD (%)               0.402     0.431     15.29     15.35     0.9       15.9
+idd_quiet_ua (uA)     0.126     0.167     0.092     0.118
+level_error_pct (%)   0.038     0.082     0.023     0.047
+====================  ========  ========  ========  ========  ========  ========
+
+Every specification row of the AND2 holds at both corners. The table below
+gives the NED of each arrival order.
+
+==========  ========  ========  ========  ========
+order       TDPL typ  TDPL ss   SABL typ  SABL ss
+==========  ========  ========  ========  ========
+together    1.00%     1.06%     30.53%    30.53%
+a_late      1.12%     1.21%     30.88%    30.95%
+b_late      1.09%     1.19%     31.10%    31.10%
+==========  ========  ========  ========  ========
+
+The schematic of the TDPL AND2 read 0.20 to 0.27% on the same bench. The
+extracted cell spreads by about 0.8 fJ through wiring coupling into its
+sense nodes, which the design review, section 2.7, traces. A first layout,
+whose M join ran beside Z, read 2.50 to 2.58%. Without M's pre-charge
+device, the schematic reads 1.76% with B late against 0.35% with both
+inputs together, so only the late orders show the charge that M shares.
+
+The picture below overlays the supply current of the 16 counted cycles of
+the order ``together`` at the typical corner, TDPL above SABL.
+
+.. image:: figures/energy_and2.png
+   :width: 100%
+
+4.5 Planted faults
 ------------------
 
 Two planted faults show that the specification rows catch a gate that keeps
@@ -189,7 +258,12 @@ the whole discharge phase. With P1 deleted no static current flows, but
 the sense node that should stay high at the end of evaluation is left
 floating and sags, which level_error_pct reads on X or Z.
 
-4.5 Tests of the meter
+A third fault, tdpl_and2_a_swapped, swaps both rails of input A of
+hr_tdpl_and2_1 in schematic and layout. Its [[fault]] names signoff's logic
+check, which found Y at 0 V where the model gives 1 in 6 of the walk's 182
+steps.
+
+4.6 Tests of the meter
 ----------------------
 
 tests/test_energy.py compares each kind of figure with a hand calculation on
@@ -220,9 +294,14 @@ whose edge is missing each stop the meter with a message that names them.
 A missing edge is never read as zero energy.
 
 The setting of the bench is compared with a second simulation on the
-extracted inverter at the typical corner. At a maximum step of 2 ps every
-cycle's energy lies within 0.2% of the bench's 10 ps run, and NED reads
-0.382% against 0.385%. The test bounds are 0.5% and a NED ratio of 0.8 to
-1.25. In the 10 ps run, the integrator reads each cycle 0.13% above the
-trapezoid integral of the supply current over the same window, against a
-bound of 1%.
+extracted TDPL AND2 at the typical corner, in the order ``together``. At a
+maximum step of 2 ps every cycle's energy lies within 0.14% of the bench's
+10 ps run, and NED reads 0.986% against 0.999%, a ratio of 1.01. The test
+bounds are 0.5% and a NED ratio of 0.8 to 1.25. A second case runs the AND2
+schematic without M's pre-charge device with B late and asks for a NED above
+1%.
+
+The same comparison runs on the extracted inverter, where every cycle lies
+within 0.2% and NED reads 0.382% at 2 ps against 0.385%. In its 10 ps run,
+the integrator reads each cycle 0.13% above the trapezoid integral of the
+supply current over the same window, against a bound of 1%.

@@ -38,7 +38,10 @@ them, which makes 33 tracks. The first and the last track of a cell stay
 empty, so the bit pitch is 35 sites. The PMOS row of the XOR2 has 8 gates
 and needs 17 tracks.
 
-The inverter takes 21 tracks and is centred in the pitch.
+The inverter takes 21 tracks and the AND2 31, and each is centred in the
+pitch. The AND2's NMOS row breaks into four runs, so that the inner node M
+of its network has its two diffusion nodes four tracks apart and joins in
+Metal2 below the channel (section 1.3).
 
 1.2 Rails, ties, wells and implants
 -----------------------------------
@@ -84,6 +87,14 @@ channel track T4  y 2.435          PMOS gate contacts
 
 The channel tracks are 0.365, 0.34 and 0.365 um apart. That is the kit's
 Metal1 spacing between a 0.21 um via landing and a 0.16 um wire.
+
+A wire that falls during evaluation beside a sense node that its PMOS holds
+high makes that PMOS refill the coupled charge, and where that happens for
+some input values only, the energy follows the data. The AND2 therefore
+joins M in Metal2 on the low NMOS via track, y = 0.55 um, and runs its long
+XS join on T4 beside X, whose charge XS follows. X and Z change places
+there, X on T3 and Z on T2. The AND2's P1 fingers and M's pre-charge device
+stand alone above breaks of the NMOS row and take their gates down to T1.
 
 1.4 Pins and phase lines
 ------------------------

@@ -76,13 +76,39 @@ CLK         rise  Y       A_N
 CLK         fall  Y       A_N
 ==========  ====  ======  =========
 
+The following table gives the arcs of hr_tdpl_and2_1. Y_N rises on A_N only
+once B has arrived, as its network does.
+
+==========  ====  ======  ==============================================
+related     edge  output  condition
+==========  ====  ======  ==============================================
+A           rise  Y       CHARGE_N & EVAL & !DISCHARGE & B
+B           rise  Y       CHARGE_N & EVAL & !DISCHARGE & A
+EVAL        rise  Y       CHARGE_N & !DISCHARGE & A & B
+DISCHARGE   rise  Y       !(CHARGE_N & EVAL & A & B)
+DISCHARGE   fall  Y       !CHARGE_N
+A_N         rise  Y_N     CHARGE_N & EVAL & !DISCHARGE & B & !B_N
+B           rise  Y_N     CHARGE_N & EVAL & !DISCHARGE & A_N & !B_N
+B_N         rise  Y_N     CHARGE_N & EVAL & !DISCHARGE & !(A_N & B)
+EVAL        rise  Y_N     CHARGE_N & !DISCHARGE & (B_N | (A_N & B))
+DISCHARGE   rise  Y_N     !(CHARGE_N & EVAL & (B_N | (A_N & B)))
+DISCHARGE   fall  Y_N     !CHARGE_N
+==========  ====  ======  ==============================================
+
+hr_sabl_and2_1 has the same data arcs with CLK in place of CHARGE_N & EVAL
+and without DISCHARGE. CLK rises and falls to Y when A & B, and to Y_N when
+B_N | (A_N & B).
+
 3.3 Method
 ----------
 
 Each cell has a description, cells/CELL/CELL.yaml, with its functions, its
 arcs, its leakage states and a walk of input steps in the order of the
-phase protocol. The TDPL walk has five cycles, with data after EVAL, data
-before EVAL and no data before the discharge phase. The same walk, with a
+phase protocol. The TDPL inverter's walk has five cycles, with data after
+EVAL, data before EVAL and no data before the discharge phase. Each AND2
+walk has 13 cycles, which put every input that can decide the gate, after
+the clock or before it, in every state of the other input in which it
+decides. The same walk, with a
 first vector that holds pre-charge, is the cell's ``vectors`` in
 signoff/hedgerail.toml.
 
@@ -96,10 +122,12 @@ input source delivers over its edges divided by the swing.
 
 Each arc then runs in one ngspice process. Every grid point starts from a
 saved side state, set with ``.ic`` on the inner nodes, and lasts 3 ns. Where
-an arc has several side states, every state runs at every point and the
-point keeps the one with the longest delay, with its slew and energy. The
-DISCHARGE rise of the TDPL inverter has two side states, with A high and
-with neither rail high.
+an arc has several side states, a first process runs every state at the
+grid's fastest corner (20 ps, 2 fF) and its slowest (200 ps, 40 fF). Only
+the states with the longest delay at either corner then run the grid, and
+each point keeps the one with the longest delay, with its slew and energy.
+The DISCHARGE rise of the TDPL inverter has two side states, with A high
+and with neither rail high, and that of the AND2 to Y has ten.
 
 The internal energy of an arc is the energy drawn from VDD from the start of
 the input ramp to the end of the run, less the static power of the final
@@ -116,10 +144,12 @@ by side took 72 s instead of 10 s on this machine, so every deck sets it to 1.
 3.4 Results
 -----------
 
-``make views`` of the commit that adds this section characterised both
-inverters at both corners in 36 ngspice runs, 21.9 s on 8 workers of this
-machine and 63.2 s on 2 (``taskset -c 0,1``). The figures below come from
-the committed libraries of that run, at the specify reference point.
+``make views`` of commit 4da57e0, which adds the AND2 cells, characterised
+the four cells at both corners in 102 ngspice runs, 75.6 s on 8 workers of
+this machine. .ci/run on a clean clone of that commit took 237.3 s on 2
+(``taskset -c 0,1``), over the stage budget of 3 minutes. The inverters
+alone had taken 36 runs and 63.2 s on 2 workers. The figures below come from
+the committed libraries of commit 4da57e0, at the specify reference point.
 
 The following table gives the delay and output slew of each arc of Y. The
 Y_N arcs lie within 10% of them.
@@ -136,22 +166,51 @@ hr_sabl_inv_1  CLK         rise  191 ps       146 ps      303 ps       227 ps
 hr_sabl_inv_1  CLK         fall  154 ps       82 ps       238 ps       133 ps
 =============  ==========  ====  ===========  ==========  ===========  ==========
 
+The following table gives the same for the arcs of the AND2 cells. Y_N
+rises on B_N alone 10 to 15% sooner than on the other data arcs, as B_N
+discharges the NAND side through one device.
+
+==============  ==========  ======  ====  ===========  ==========  ===========  ==========
+cell            related     output  edge  delay, typ   slew, typ   delay, slow  slew, slow
+==============  ==========  ======  ====  ===========  ==========  ===========  ==========
+hr_tdpl_and2_1  A           Y       rise  278 ps       175 ps      456 ps       278 ps
+hr_tdpl_and2_1  B           Y       rise  309 ps       175 ps      509 ps       278 ps
+hr_tdpl_and2_1  EVAL        Y       rise  315 ps       175 ps      521 ps       278 ps
+hr_tdpl_and2_1  DISCHARGE   Y       rise  148 ps       134 ps      230 ps       208 ps
+hr_tdpl_and2_1  DISCHARGE   Y       fall  78 ps        77 ps       135 ps       124 ps
+hr_tdpl_and2_1  A_N         Y_N     rise  269 ps       171 ps      437 ps       269 ps
+hr_tdpl_and2_1  B           Y_N     rise  304 ps       170 ps      496 ps       269 ps
+hr_tdpl_and2_1  B_N         Y_N     rise  257 ps       159 ps      417 ps       250 ps
+hr_tdpl_and2_1  EVAL        Y_N     rise  311 ps       170 ps      510 ps       269 ps
+hr_sabl_and2_1  A           Y       rise  260 ps       169 ps      424 ps       267 ps
+hr_sabl_and2_1  B           Y       rise  266 ps       169 ps      431 ps       266 ps
+hr_sabl_and2_1  CLK         Y       rise  270 ps       170 ps      438 ps       268 ps
+hr_sabl_and2_1  CLK         Y       fall  182 ps       90 ps       281 ps       145 ps
+hr_sabl_and2_1  A_N         Y_N     rise  267 ps       168 ps      435 ps       265 ps
+hr_sabl_and2_1  B           Y_N     rise  264 ps       166 ps      427 ps       262 ps
+hr_sabl_and2_1  B_N         Y_N     rise  228 ps       155 ps      365 ps       244 ps
+hr_sabl_and2_1  CLK         Y_N     rise  279 ps       169 ps      452 ps       267 ps
+==============  ==========  ======  ====  ===========  ==========  ===========  ==========
+
 The following table gives the input capacitances at the typical corner.
 
-=============  =======  =======  ========  =======  =========  =======
-cell           A        A_N      CHARGE_N  EVAL     DISCHARGE  CLK
-=============  =======  =======  ========  =======  =========  =======
-hr_tdpl_inv_1  1.44 fF  1.41 fF  3.80 fF   4.36 fF  8.77 fF
-hr_sabl_inv_1  1.33 fF  1.31 fF                                6.55 fF
-=============  =======  =======  ========  =======  =========  =======
+==============  =======  =======  =======  =======  ========  =======  =========  =======
+cell            A        A_N      B        B_N      CHARGE_N  EVAL     DISCHARGE  CLK
+==============  =======  =======  =======  =======  ========  =======  =========  =======
+hr_tdpl_inv_1   1.44 fF  1.41 fF                    3.80 fF   4.36 fF  8.77 fF
+hr_sabl_inv_1   1.33 fF  1.31 fF                                                 6.55 fF
+hr_tdpl_and2_1  1.35 fF  1.54 fF  1.33 fF  1.43 fF  5.45 fF   4.58 fF  8.27 fF
+hr_sabl_and2_1  1.10 fF  1.40 fF  1.23 fF  1.43 fF                               6.76 fF
+==============  =======  =======  =======  =======  ========  =======  =========  =======
 
 3.5 Sign-off
 ------------
 
-In the full ``signoff run`` of that commit, signoff's logic, liberty and
-rebuilt checks pass on both cells at both corners, and 106 of the 110 items
-of its arcs check pass. The four others are energies of hr_tdpl_inv_1 and
-stand in signoff/pending with rows that start with 'tool:'.
+In the full ``signoff run`` of commit 4da57e0, signoff's logic, liberty and
+rebuilt checks pass on the four cells at both corners, and 249 of the 259
+items of its arcs check pass. Every delay and slew item passes. The ten
+others are energies of the two TDPL cells and stand in signoff/pending with
+two rows that start with 'tool:'.
 
 signoff measures an edge's energy over a window that opens before the edge
 and subtracts the static power of the state after it. A TDPL cell draws a
@@ -162,7 +221,10 @@ the window in which it did not flow, and reads -28.79 fJ at typ against the
 table's -12.08 fJ. For the DISCHARGE fall, which ends the overlap, its
 window counted 74 ps of that current at the slow corner and 21 ps at the
 typical one, so it reads 31.66 to 36.55 fJ at slow against the table's
-22.13 fJ for the rise and fall of Y. The energy cases of
+22.13 fJ for the rise and fall of Y. The AND2 draws the same overlap current,
+and signoff reads -21.32 fJ for its CHARGE_N fall at typ against the
+table's 1.57 fJ, and 33.53 to 41.38 fJ for its DISCHARGE edges against
+19.38 to 24.93 fJ at both corners. The energy cases of
 tests/test_characterise.py stand in for those items. They check the
 characteriser's energy against a hand calculation on a switched cell whose
 static current flows in every state.
