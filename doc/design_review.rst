@@ -537,8 +537,8 @@ characteriser.
      - medium
      - The screening above, which brought the processor time to 7.1
        minutes. .ci/run on a clean clone of commit 4da57e0 then took
-       237.3 s for the stage on 2 cores, still over the budget. A shorter
-       transient per grid point is the next step, not taken here.
+       237.3 s for the stage on 2 cores, still over the budget. The 3 ns
+       transient of each grid point was not shortened.
      - The characterisation stage time that .ci/run prints.
    * - signoff's energy window for the DISCHARGE fall and the CHARGE_N fall
        counts the overlap current, which the AND2 draws as the inverter
