@@ -2,7 +2,7 @@
 # Makefile    build and test of the hedgerail cell library
 # ============================================================================
 
-CELLS        := hr_tdpl_inv_1 hr_sabl_inv_1 hr_tdpl_and2_1 hr_sabl_and2_1
+CELLS        := hr_tdpl_inv_1 hr_sabl_inv_1 hr_tdpl_and2_1 hr_sabl_and2_1 hr_tdpl_xor2_1 hr_sabl_xor2_1
 CONFIG       := signoff/hedgerail.toml
 VENV         := build/venv
 PYTHON       := $(VENV)/bin/python
@@ -23,6 +23,7 @@ CHARACTERISER := hedgerail/characterise.py hedgerail/description.py hedgerail/li
 METER        := hedgerail/energy.py hedgerail/description.py hedgerail/spice.py
 INVERTERS    := energy_tdpl_inv energy_sabl_inv
 AND2         := energy_tdpl_and2 energy_sabl_and2
+XOR2         := energy_tdpl_xor2 energy_sabl_xor2
 
 .PHONY: all deps layout rules extract lef characterise specify energy views test pytest signoff figures clean
 .DELETE_ON_ERROR:
@@ -94,13 +95,16 @@ build/verilog/%_specify.vh: build/lib/hedgerail_$(TYPICAL).lib hedgerail/specify
 # runs leave each cycle's energy in build/energy/BENCH/CORNER/ORDER/energy.csv
 # and the supply current overlay of the typical corner.
 
-energy: build/energy/energy_inv.png build/energy/energy_and2.png
+energy: build/energy/energy_inv.png build/energy/energy_and2.png build/energy/energy_xor2.png
 
 build/energy/energy_inv.png: $(EXTRACTED) $(DESCRIPTIONS) $(METER) signoff/hedgerail.limits.toml $(VENV)/.installed
 	$(PYTHON) -m hedgerail.energy $(INVERTERS) --figure $@
 
 build/energy/energy_and2.png: $(EXTRACTED) $(DESCRIPTIONS) $(METER) signoff/hedgerail.limits.toml $(VENV)/.installed
 	$(PYTHON) -m hedgerail.energy $(AND2) --figure $@
+
+build/energy/energy_xor2.png: $(EXTRACTED) $(DESCRIPTIONS) $(METER) signoff/hedgerail.limits.toml $(VENV)/.installed
+	$(PYTHON) -m hedgerail.energy $(XOR2) --figure $@
 
 # ----------------------------------------------------------------------------
 # Committed views
@@ -114,10 +118,10 @@ views: lef characterise specify
 	cp $(LIBS) lib/
 	for cell in $(CELLS); do cp build/verilog/$${cell}_specify.vh cells/$$cell/; done
 
-figures: $(GDS) build/energy/energy_inv.png build/energy/energy_and2.png
+figures: $(GDS) build/energy/energy_inv.png build/energy/energy_and2.png build/energy/energy_xor2.png
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/figure.rb \
 	    -rd gds=build/gds/hr_tdpl_inv_1.gds -rd png=doc/figures/hr_tdpl_inv_1.png
-	cp build/energy/energy_inv.png build/energy/energy_and2.png doc/figures/
+	cp build/energy/energy_inv.png build/energy/energy_and2.png build/energy/energy_xor2.png doc/figures/
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

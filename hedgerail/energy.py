@@ -133,6 +133,8 @@ BENCHES = {bench.name: bench for bench in (
     Bench("energy_sabl_inv",  "hr_sabl_inv_1",  "hr_sabl_inv_1", "sabl", ("together",), True),
     Bench("energy_tdpl_and2", "hr_tdpl_and2_1", "hr_tdpl_inv_1", "tdpl", tuple(ORDERS), False),
     Bench("energy_sabl_and2", "hr_sabl_and2_1", "hr_sabl_inv_1", "sabl", tuple(ORDERS), True),
+    Bench("energy_tdpl_xor2", "hr_tdpl_xor2_1", "hr_tdpl_inv_1", "tdpl", tuple(ORDERS), False),
+    Bench("energy_sabl_xor2", "hr_sabl_xor2_1", "hr_sabl_inv_1", "sabl", tuple(ORDERS), True),
 )}
 
 FIGURES = ("e_max_fj", "e_min_fj", "e_mean_fj", "e_sigma_fj", "ned_pct", "nsd_pct",

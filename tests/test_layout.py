@@ -50,7 +50,8 @@ def test_built_cell_fills_the_pitch(cell):
 
     gates = db.Region(top.begin_shapes_rec(layout.layer(1, 0))) & db.Region(top.begin_shapes_rec(layout.layer(5, 0)))
     expected = {"hr_tdpl_inv_1":  18, "hr_sabl_inv_1":  14,
-                "hr_tdpl_and2_1": 21, "hr_sabl_and2_1": 16}[cell]
+                "hr_tdpl_and2_1": 21, "hr_sabl_and2_1": 16,
+                "hr_tdpl_xor2_1": 22, "hr_sabl_xor2_1": 18}[cell]
     assert gates.count() == expected
 
 
