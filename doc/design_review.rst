@@ -547,3 +547,46 @@ characteriser.
      - None in the design. The two 'tool:' rows of signoff/pending now
        cover every TDPL cell, with the AND2's values.
      - The switched-cell energy case of tests/test_characterise.py.
+
+2.8 Review of the XOR2 cells
+============================
+
+Drawing the XOR2 cells found the cases below. The bit pitch of the slice
+template, 35 sites, holds the drawn XOR2 of 33 tracks, so the architecture
+does not change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - In 33 tracks five nodes of the XOR2 (XS, ZS, M, N and F) each have
+       two diffusion nodes, and A and A_N two gates each. Kept in Metal1
+       and Metal2 away from the sense tracks, these joins found no routing
+       in any of 132 orders of the NMOS row that a search listed.
+     - medium, as it blocked the cell
+     - A, A_N and P1's gate each join in one poly line across the channel,
+       nested so that none cross, and XS runs on T4 beside Z. The cell
+       passes every drawn check. Its largest coupling from a network node
+       to the opposite sense node, 1.5 fF from XS to Z, is left, and the
+       extracted NED reads 0.85 to 1.03% against 0.02 to 0.14% for the
+       schematic.
+     - The XOR2 energy benches in every order, and signoff's drawn checks.
+   * - signoff's energy window counts the overlap current for the XOR2 as
+       for the other TDPL cells, 237 uA at typ and 135 uA at slow, and
+       reads its CHARGE_N fall at -49.3 fJ against the table's -12.3 fJ.
+     - low, as the tables follow a stated definition
+     - None in the design. The two 'tool:' rows of signoff/pending carry the
+       XOR2's values.
+     - The switched-cell energy case of tests/test_characterise.py.
+   * - signoff reads the SABL XOR2's B to Y_N rise with A high 6.2% slower
+       than the table at typ and 10.3% slower at slow, from a start state
+       with the same pin levels as the walk's side state. The SABL network
+       leaves its inner nodes floating between evaluations.
+     - medium
+     - None yet. The three items stand in signoff/pending with their
+       values, and the cause is not found.
+     - signoff's arcs check.

@@ -236,7 +236,52 @@ the order ``together`` at the typical corner, TDPL above SABL.
 .. image:: figures/energy_and2.png
    :width: 100%
 
-4.5 Planted faults
+4.5 Results of the XOR2
+-----------------------
+
+The figures of this section come from ``signoff run signoff/hedgerail.toml``
+on the commit that adds the XOR2 cells. The table below gives the XOR2
+figures beside the XOR/XNOR columns of the paper's Table 2, as context only.
+
+====================  ========  ========  ========  ========  ========  ========
+figure                TDPL typ  TDPL ss   SABL typ  SABL ss   paper     paper
+                                                              TDPL      SABL
+====================  ========  ========  ========  ========  ========  ========
+E max (fJ)            73.54     58.24     43.27     35.02     69.5      58.4
+E min (fJ)            72.15     57.17     31.23     25.24     68.0      39.4
+E mean (fJ)           72.68     57.58     37.25     30.15     68.7      48.9
+sigma (fJ)            0.252     0.185     5.01      4.09      0.4       8.5
+NED (%)               1.03      1.00      27.44     27.60     2.1       32.6
+NSD (%)               0.344     0.319     13.43     13.53     0.6       17.4
+idd_quiet_ua (uA)     0.190     0.343     0.138     0.185
+level_error_pct (%)   0.044     0.221     0.037     0.077
+====================  ========  ========  ========  ========  ========  ========
+
+Every specification row of the XOR2 holds at both corners. The table below
+gives the NED of each arrival order.
+
+==========  ========  ========  ========  ========
+order       TDPL typ  TDPL ss   SABL typ  SABL ss
+==========  ========  ========  ========  ========
+together    0.86%     0.89%     27.48%    27.60%
+a_late      0.85%     0.85%     27.44%    27.61%
+b_late      1.03%     1.00%     27.83%    27.78%
+==========  ========  ========  ========  ========
+
+The schematic of the TDPL XOR2 read 0.02 to 0.14% on the same bench, so no
+inner node of its network needs a pre-charge device. An early A joins M to
+one sense node's side and N to the other's, and whichever B then arrives,
+one of the two shares its charge with the winning side. The extracted cell
+spreads by about 1.4 fJ. Its largest coupling from a network node to the
+opposite sense node is 1.5 fF from XS to Z, along the XS join on T4.
+
+The picture below overlays the supply current of the order ``together`` at
+the typical corner, TDPL above SABL.
+
+.. image:: figures/energy_xor2.png
+   :width: 100%
+
+4.6 Planted faults
 ------------------
 
 Two planted faults show that the specification rows catch a gate that keeps
@@ -263,7 +308,7 @@ hr_tdpl_and2_1 in schematic and layout. Its [[fault]] names signoff's logic
 check, which found Y at 0 V where the model gives 1 in 6 of the walk's 182
 steps.
 
-4.6 Tests of the meter
+4.7 Tests of the meter
 ----------------------
 
 tests/test_energy.py compares each kind of figure with a hand calculation on

@@ -31,15 +31,16 @@ release. In the floorplan of section 1.3 every gate and every diffusion
 node takes one 0.48 um pin track. The NMOS row of the XOR2 holds 14 gates.
 These are the two output inverters, N1 to N4, the six devices of the fully
 connected XOR network and the footer in two fingers. Six nodes of that row
-have an odd number of devices (Y, Y_N, XS, ZS and the two inner nodes of the
-network), so the row breaks into at least three diffusion runs, of 12, 1 and
-1 gates. The runs take 25, 3 and 3 tracks, and one empty track separates
-them, which makes 33 tracks. The first and the last track of a cell stay
-empty, so the bit pitch is 35 sites. The PMOS row of the XOR2 has 8 gates
-and needs 17 tracks.
+have an odd number of devices (Y, Y_N, XS, ZS and the two inner nodes M and
+N of the network), so the row breaks into at least three diffusion runs.
+The drawn XOR2 (layout/lib/xor2.rb) breaks it into runs of 5, 4 and 5 gates
+on either side of one empty track each, and takes 33 tracks. Its PMOS row
+has 8 gates. The first and the last track of a cell stay empty, so the bit
+pitch stays at 35 sites. ``make layout`` of the commit that adds the XOR2
+cells built it, and signoff's drawn checks pass on it.
 
-The inverter takes 21 tracks and the AND2 31, and each is centred in the
-pitch. The AND2's NMOS row breaks into four runs, so that the inner node M
+The inverter takes 21 tracks, the AND2 31 and the XOR2 33, and each is
+centred in the pitch. The AND2's NMOS row breaks into four runs, so that the inner node M
 of its network has its two diffusion nodes four tracks apart and joins in
 Metal2 below the channel (section 1.3).
 
@@ -96,15 +97,23 @@ XS join on T4 beside X, whose charge XS follows. X and Z change places
 there, X on T3 and Z on T2. The AND2's P1 fingers and M's pre-charge device
 stand alone above breaks of the NMOS row and take their gates down to T1.
 
+The XOR2 joins the two gates of A, of A_N and of P1 each with one poly line
+across the channel, at y = 1.76, 2.07 and 2.465 um, nested so that no two
+cross. T1 then keeps the gate contacts of the middle of the row, and T4
+carries the long XS join. ZS crosses above the channel in Metal2, and VP
+above ZS. P1's fingers stand on tracks 7 and 25 beside P2 and P4, with whom
+they share VP.
+
 1.4 Pins and phase lines
 ------------------------
 
 Dual-rail pins are Metal2, 0.20 um wide, centred on vertical tracks at
-x = 0.24 + 0.48 k um. The first and the last track stay empty. A pin stays
+x = 0.24 + 0.48 k um. The XOR2's input pins run from 0.86 to 1.58 um, below
+T1, as its crossing wires take the channel above. The first and the last track stay empty. A pin stays
 0.11 um inside the row's top and bottom edges, so a pin of the row above or
 below is never nearer than the kit's Metal2 spacing. Inner wiring uses
-Metal1 and Metal2 off the pin tracks, and Metal3 and above stay free for
-routing.
+gate poly, Metal1 and Metal2 off the pin tracks, and Metal3 and above stay
+free for routing.
 
 The phase lines are Metal3, 0.20 um wide, on horizontal tracks at
 y = 0.21 + 0.42 k um.

@@ -99,6 +99,32 @@ hr_sabl_and2_1 has the same data arcs with CLK in place of CHARGE_N & EVAL
 and without DISCHARGE. CLK rises and falls to Y when A & B, and to Y_N when
 B_N | (A_N & B).
 
+The following table gives the arcs of hr_tdpl_xor2_1. Each rail of each
+input decides the gate once the other input has arrived.
+
+==========  ====  ======  ================================================
+related     edge  output  condition
+==========  ====  ======  ================================================
+A           rise  Y       CHARGE_N & EVAL & !DISCHARGE & B_N
+A_N         rise  Y       CHARGE_N & EVAL & !DISCHARGE & B
+B           rise  Y       CHARGE_N & EVAL & !DISCHARGE & A_N
+B_N         rise  Y       CHARGE_N & EVAL & !DISCHARGE & A
+EVAL        rise  Y       CHARGE_N & !DISCHARGE & ((A & B_N) | (A_N & B))
+DISCHARGE   rise  Y       !(CHARGE_N & EVAL & ((A & B_N) | (A_N & B)))
+DISCHARGE   fall  Y       !CHARGE_N
+A           rise  Y_N     CHARGE_N & EVAL & !DISCHARGE & B
+A_N         rise  Y_N     CHARGE_N & EVAL & !DISCHARGE & B_N
+B           rise  Y_N     CHARGE_N & EVAL & !DISCHARGE & A
+B_N         rise  Y_N     CHARGE_N & EVAL & !DISCHARGE & A_N
+EVAL        rise  Y_N     CHARGE_N & !DISCHARGE & ((A & B) | (A_N & B_N))
+DISCHARGE   rise  Y_N     !(CHARGE_N & EVAL & ((A & B) | (A_N & B_N)))
+DISCHARGE   fall  Y_N     !CHARGE_N
+==========  ====  ======  ================================================
+
+hr_sabl_xor2_1 has the same data arcs with CLK in place of CHARGE_N & EVAL
+and without DISCHARGE. CLK rises and falls to Y when (A & B_N) | (A_N & B),
+and to Y_N when (A & B) | (A_N & B_N).
+
 3.3 Method
 ----------
 
@@ -106,9 +132,9 @@ Each cell has a description, cells/CELL/CELL.yaml, with its functions, its
 arcs, its leakage states and a walk of input steps in the order of the
 phase protocol. The TDPL inverter's walk has five cycles, with data after
 EVAL, data before EVAL and no data before the discharge phase. Each AND2
-walk has 13 cycles, which put every input that can decide the gate, after
-the clock or before it, in every state of the other input in which it
-decides. The same walk, with a
+and XOR2 walk has 13 cycles, which put every input that can decide the
+gate, after the clock or before it, in every state of the other input in
+which it decides. The same walk, with a
 first vector that holds pre-charge, is the cell's ``vectors`` in
 signoff/hedgerail.toml.
 
@@ -144,12 +170,14 @@ by side took 72 s instead of 10 s on this machine, so every deck sets it to 1.
 3.4 Results
 -----------
 
-``make views`` of commit 4da57e0, which adds the AND2 cells, characterised
-the four cells at both corners in 102 ngspice runs, 75.6 s on 8 workers of
-this machine. .ci/run on a clean clone of that commit took 237.3 s on 2
-(``taskset -c 0,1``), over the stage budget of 3 minutes. The inverters
-alone had taken 36 runs and 63.2 s on 2 workers. The figures below come from
-the committed libraries of commit 4da57e0, at the specify reference point.
+``make views`` of commit a87353c, which adds the XOR2 cells, characterised
+the six cells at both corners in 178 ngspice runs, 116.6 s on 8 workers of
+this machine. .ci/run on a clean clone of that commit took 388.7 s on 2
+(``taskset -c 0,1``), over the stage budget of 3 minutes. The four cells
+before it had taken 102 runs and 237.3 s on 2 workers, and the inverters
+alone 36 runs and 63.2 s. The figures below come from the committed
+libraries of commit a87353c, at the specify reference point. The inverter
+and AND2 figures are the same as those of the commit that added the AND2.
 
 The following table gives the delay and output slew of each arc of Y. The
 Y_N arcs lie within 10% of them.
@@ -192,6 +220,36 @@ hr_sabl_and2_1  B_N         Y_N     rise  228 ps       155 ps      365 ps       
 hr_sabl_and2_1  CLK         Y_N     rise  279 ps       169 ps      452 ps       267 ps
 ==============  ==========  ======  ====  ===========  ==========  ===========  ==========
 
+The following table gives the arcs of the XOR2 cells at the same point.
+Each rail of A carries two gates, so A and A_N load their drivers with
+about 3 fF.
+
+==============  ==========  ======  ====  ===========  ==========  ===========  ==========
+cell            related     output  edge  delay, typ   slew, typ   delay, slow  slew, slow
+==============  ==========  ======  ====  ===========  ==========  ===========  ==========
+hr_tdpl_xor2_1  A           Y       rise  295 ps       178 ps      485 ps       283 ps
+hr_tdpl_xor2_1  A_N         Y       rise  291 ps       178 ps      477 ps       283 ps
+hr_tdpl_xor2_1  B           Y       rise  302 ps       178 ps      495 ps       283 ps
+hr_tdpl_xor2_1  B_N         Y       rise  305 ps       179 ps      501 ps       284 ps
+hr_tdpl_xor2_1  EVAL        Y       rise  308 ps       179 ps      507 ps       284 ps
+hr_tdpl_xor2_1  DISCHARGE   Y       rise  151 ps       135 ps      235 ps       210 ps
+hr_tdpl_xor2_1  DISCHARGE   Y       fall  83 ps        84 ps       143 ps       139 ps
+hr_tdpl_xor2_1  A           Y_N     rise  344 ps       192 ps      574 ps       308 ps
+hr_tdpl_xor2_1  A_N         Y_N     rise  324 ps       189 ps      536 ps       302 ps
+hr_tdpl_xor2_1  B           Y_N     rise  328 ps       187 ps      541 ps       299 ps
+hr_tdpl_xor2_1  B_N         Y_N     rise  334 ps       189 ps      553 ps       302 ps
+hr_tdpl_xor2_1  EVAL        Y_N     rise  336 ps       188 ps      558 ps       302 ps
+hr_sabl_xor2_1  A           Y       rise  266 ps       172 ps      431 ps       271 ps
+hr_sabl_xor2_1  A_N         Y       rise  270 ps       174 ps      442 ps       275 ps
+hr_sabl_xor2_1  B           Y       rise  281 ps       172 ps      456 ps       272 ps
+hr_sabl_xor2_1  B_N         Y       rise  289 ps       173 ps      473 ps       275 ps
+hr_sabl_xor2_1  CLK         Y       rise  294 ps       175 ps      480 ps       277 ps
+hr_sabl_xor2_1  CLK         Y       fall  191 ps       92 ps       296 ps       149 ps
+hr_sabl_xor2_1  A           Y_N     rise  332 ps       189 ps      553 ps       302 ps
+hr_sabl_xor2_1  B           Y_N     rise  311 ps       181 ps      508 ps       287 ps
+hr_sabl_xor2_1  CLK         Y_N     rise  327 ps       187 ps      539 ps       297 ps
+==============  ==========  ======  ====  ===========  ==========  ===========  ==========
+
 The following table gives the input capacitances at the typical corner.
 
 ==============  =======  =======  =======  =======  ========  =======  =========  =======
@@ -201,16 +259,21 @@ hr_tdpl_inv_1   1.44 fF  1.41 fF                    3.80 fF   4.36 fF  8.77 fF
 hr_sabl_inv_1   1.33 fF  1.31 fF                                                 6.55 fF
 hr_tdpl_and2_1  1.35 fF  1.54 fF  1.33 fF  1.43 fF  5.45 fF   4.58 fF  8.27 fF
 hr_sabl_and2_1  1.10 fF  1.40 fF  1.23 fF  1.43 fF                               6.76 fF
+hr_tdpl_xor2_1  3.43 fF  3.07 fF  1.08 fF  1.07 fF  3.96 fF   4.49 fF  9.10 fF
+hr_sabl_xor2_1  3.18 fF  2.94 fF  1.07 fF  1.08 fF                               6.81 fF
 ==============  =======  =======  =======  =======  ========  =======  =========  =======
 
 3.5 Sign-off
 ------------
 
-In the full ``signoff run`` of commit 4da57e0, signoff's logic, liberty and
-rebuilt checks pass on the four cells at both corners, and 249 of the 259
-items of its arcs check pass. Every delay and slew item passes. The ten
-others are energies of the two TDPL cells and stand in signoff/pending with
-two rows that start with 'tool:'.
+In the full ``signoff run`` of commit a87353c, signoff's logic, liberty and
+rebuilt checks pass on the six cells at both corners, and 414 of the 431
+items of its arcs check pass. Fourteen of the others are energies of the
+three TDPL cells and stand in signoff/pending with two rows that start with
+'tool:'. The last three are the SABL XOR2's B to Y_N rise with A high,
+which ngspice reads 6.2% slower than the table at typ and 10.3% at slow.
+They stand in signoff/pending as a miss whose cause is not found (design
+review, section 2.8).
 
 signoff measures an edge's energy over a window that opens before the edge
 and subtracts the static power of the state after it. A TDPL cell draws a
@@ -224,7 +287,10 @@ typical one, so it reads 31.66 to 36.55 fJ at slow against the table's
 22.13 fJ for the rise and fall of Y. The AND2 draws the same overlap current,
 and signoff reads -21.32 fJ for its CHARGE_N fall at typ against the
 table's 1.57 fJ, and 33.53 to 41.38 fJ for its DISCHARGE edges against
-19.38 to 24.93 fJ at both corners. The energy cases of
+19.38 to 24.93 fJ at both corners. The XOR2 draws it too, and signoff
+reads -49.3 fJ for its CHARGE_N fall at typ against -12.3 fJ, and 42.95 to
+48.23 fJ for its DISCHARGE edges at slow against 26.89 to 27.07 fJ. The
+energy cases of
 tests/test_characterise.py stand in for those items. They check the
 characteriser's energy against a hand calculation on a switched cell whose
 static current flows in every state.

@@ -10,8 +10,8 @@ routed by OpenROAD.
 
 ## 1. Cells
 
-The library holds the dual-rail inverter and AND2/NAND2 in both circuit
-styles. Every cell has the supply pins VDD and VSS as well as the signal pins
+The library holds the dual-rail inverter, AND2/NAND2 and XOR2/XNOR2 in both
+circuit styles. Every cell has the supply pins VDD and VSS as well as the signal pins
 below. Y_N is the complement of Y whenever the inputs are complete.
 
 | cell           | style | function of Y | signal pins                                 |
@@ -20,13 +20,16 @@ below. Y_N is the complement of Y whenever the inputs are complete.
 | hr_sabl_inv_1  | SABL  | !A            | A A_N CLK Y Y_N                             |
 | hr_tdpl_and2_1 | TDPL  | A & B         | A A_N B B_N CHARGE_N EVAL DISCHARGE Y Y_N   |
 | hr_sabl_and2_1 | SABL  | A & B         | A A_N B B_N CLK Y Y_N                       |
+| hr_tdpl_xor2_1 | TDPL  | A ^ B         | A A_N B B_N CHARGE_N EVAL DISCHARGE Y Y_N   |
+| hr_sabl_xor2_1 | SABL  | A ^ B         | A A_N B B_N CLK Y Y_N                       |
 
 The SABL twin is SABL as published, with one clock CLK on its pre-charge
 devices and its footer. Its CLK line lies on the EVAL track, so a row of
 twins runs from a phase generator's EVAL output. The AND2 cells use a fully
 connected pull-down network, whose NAND side fires on A_N only once B has
 arrived, and the TDPL AND2 pre-charges the network's inner node in every
-cycle.
+cycle. The XOR2 cells use the six-device network with B and B_N at the foot
+and A and A_N crossing above.
 
 The devices are the kit's thin-oxide sg13_lv_nmos and sg13_lv_pmos at
 L = 0.13 um and VDD = 1.2 V.
