@@ -73,28 +73,8 @@ module Hedgerail
       cell.poly_contact(k, y)
     end
 
-    # cross-coupling
-    [1, 25].each { |k| cell.poly_contact(k, t3) }
-    [5, 29].each { |k| cell.poly_contact(k, t2) }
-    cell.m1_run(1, 25, t3)
-    cell.m1_run(5, 29, t2)
-    cell.label_m1("X", cell.track_x(12), t3)
-    cell.label_m1("Z", cell.track_x(16), t2)
-
-    # ------------------------------------------------------------------------
-    # Sense nodes and outputs
-    # ------------------------------------------------------------------------
-
-    { 4 => t3, 26 => t2 }.each do |k, y|
-      [nmos_via, pmos_via].each { |row_y| cell.node_via(k, row_y) }
-      cell.via1_pad(k, y)
-      cell.m2_column(k, nmos_via, pmos_via)
-    end
-
-    { 0 => "Y_N", 30 => "Y" }.each do |k, net|
-      [nmos_via, pmos_via].each { |row_y| cell.node_via(k, row_y) }
-      cell.pin_m2(net, k, nmos_via, pmos_via)
-    end
+    # sense amplifier and outputs
+    cell.sense_amplifier(AND2_TRACKS, t3, t2, 12, 16)
 
     # ------------------------------------------------------------------------
     # Pull-down network

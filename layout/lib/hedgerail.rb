@@ -354,6 +354,33 @@ module Hedgerail
       text("Metal1_lbl", net, x, y)
     end
 
+    # Cross-coupling, sense-node columns and output pins of a gate block of
+    # the given number of tracks. X is taken from tracks 1 and last - 5 and
+    # Z from tracks 5 and last - 1, on the channel tracks x_y and z_y.
+    def sense_amplifier(tracks, x_y, z_y, x_label, z_label)
+      last     = tracks - 1
+      nmos_via = @template["devices.nmos_via_y"]
+      pmos_via = @template["devices.pmos_via_y"]
+
+      [1, last - 5].each { |k| poly_contact(k, x_y) }
+      [5, last - 1].each { |k| poly_contact(k, z_y) }
+      m1_run(1, last - 5, x_y)
+      m1_run(5, last - 1, z_y)
+      label_m1("X", track_x(x_label), x_y)
+      label_m1("Z", track_x(z_label), z_y)
+
+      { 4 => x_y, last - 4 => z_y }.each do |k, y|
+        [nmos_via, pmos_via].each { |row_y| node_via(k, row_y) }
+        via1_pad(k, y)
+        m2_column(k, nmos_via, pmos_via)
+      end
+
+      { 0 => "Y_N", last => "Y" }.each do |k, net|
+        [nmos_via, pmos_via].each { |row_y| node_via(k, row_y) }
+        pin_m2(net, k, nmos_via, pmos_via)
+      end
+    end
+
     # ------------------------------------------------------------------------
     # Output
     # ------------------------------------------------------------------------

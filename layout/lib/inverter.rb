@@ -46,28 +46,8 @@ module Hedgerail
     nmos.each { |k, net| cell.poly_contact(k, t1) unless pmos[k] == net }
     pmos.each { |k, net| cell.poly_contact(k, t4) unless nmos[k] == net }
 
-    # cross-coupling
-    [1, 15].each { |k| cell.poly_contact(k, t2) }
-    [5, 19].each { |k| cell.poly_contact(k, t3) }
-    cell.m1_run(1, 15, t2)
-    cell.m1_run(5, 19, t3)
-    cell.label_m1("X", cell.track_x(8), t2)
-    cell.label_m1("Z", cell.track_x(12), t3)
-
-    # ------------------------------------------------------------------------
-    # Sense nodes and outputs
-    # ------------------------------------------------------------------------
-
-    { 4 => t2, 16 => t3 }.each do |k, y|
-      [nmos_via, pmos_via].each { |row_y| cell.node_via(k, row_y) }
-      cell.via1_pad(k, y)
-      cell.m2_column(k, nmos_via, pmos_via)
-    end
-
-    { 0 => "Y_N", 20 => "Y" }.each do |k, net|
-      [nmos_via, pmos_via].each { |row_y| cell.node_via(k, row_y) }
-      cell.pin_m2(net, k, nmos_via, pmos_via)
-    end
+    # sense amplifier and outputs
+    cell.sense_amplifier(INVERTER_TRACKS, t2, t3, 8, 12)
 
     # ------------------------------------------------------------------------
     # Supplies, footer and header

@@ -101,28 +101,8 @@ module Hedgerail
       cell.poly_contact(9, XOR2_DISCHARGE_TAP)
     end
 
-    # cross-coupling
-    [1, 27].each { |k| cell.poly_contact(k, t2) }
-    [5, 31].each { |k| cell.poly_contact(k, t3) }
-    cell.m1_run(1, 27, t2)
-    cell.m1_run(5, 31, t3)
-    cell.label_m1("X", cell.track_x(14), t2)
-    cell.label_m1("Z", cell.track_x(18), t3)
-
-    # ------------------------------------------------------------------------
-    # Sense nodes and outputs
-    # ------------------------------------------------------------------------
-
-    { 4 => t2, 28 => t3 }.each do |k, y|
-      [nmos_via, pmos_via].each { |row_y| cell.node_via(k, row_y) }
-      cell.via1_pad(k, y)
-      cell.m2_column(k, nmos_via, pmos_via)
-    end
-
-    { 0 => "Y_N", 32 => "Y" }.each do |k, net|
-      [nmos_via, pmos_via].each { |row_y| cell.node_via(k, row_y) }
-      cell.pin_m2(net, k, nmos_via, pmos_via)
-    end
+    # sense amplifier and outputs
+    cell.sense_amplifier(XOR2_TRACKS, t2, t3, 14, 18)
 
     # ------------------------------------------------------------------------
     # Pull-down network
