@@ -76,6 +76,18 @@ def load_corners(path=LIMITS):
     return corners
 
 
+def spec_limit(row, bound, path=LIMITS):
+    """The min or max of a specification row of the limits file."""
+    try:
+        limits = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SpiceError(f"{path}: cannot read the limits ({error})") from error
+    for entry in limits.get("spec", []):
+        if entry.get("name") == row and bound in entry:
+            return float(entry[bound])
+    raise SpiceError(f"{path}: no {bound} for specification row {row}")
+
+
 def header(corner, netlist):
     models = kit_folder() / "models"
     lines = [f"* {corner.name}"]

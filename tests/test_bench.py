@@ -78,3 +78,28 @@ def test_silent_bench_fails(tmp_path, capsys):
 def test_silent_bench_fails_for_an_expected_name(tmp_path):
     with pytest.raises(spice.SpiceError, match="bench_silent.sp .*printed no y_level"):
         bench.run_bench(CASES / "bench_silent.sp", CELL, ["y_level"], NETLISTS, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Specification limits
+# ----------------------------------------------------------------------------
+
+def test_spec_limit_reads_the_bound():
+    assert spice.spec_limit("sabl_inv_ned", "min") == 10.0
+    assert spice.spec_limit("tdpl_inv_ned", "max") == 5.0
+
+
+@pytest.mark.parametrize("row, bound", [("tdpl_inv_ned", "min"), ("missing_row", "max")])
+def test_spec_limit_without_the_bound_fails(row, bound):
+    with pytest.raises(spice.SpiceError, match=f"no {bound} for specification row {row}"):
+        spice.spec_limit(row, bound)
+
+
+def test_spec_limit_of_a_garbled_file_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[spec]\nname = \"tdpl_inv_ned\"\n")
+
+    with pytest.raises(spice.SpiceError, match="cannot read the limits"):
+        spice.spec_limit("tdpl_inv_ned", "max", path)
+    with pytest.raises(spice.SpiceError, match="cannot read the limits"):
+        spice.spec_limit("tdpl_inv_ned", "max", tmp_path / "missing.toml")

@@ -2,7 +2,6 @@
 # test_r1.py    AND2 answer when its inputs arrive apart
 # ============================================================================
 
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -18,12 +17,7 @@ CORNERS    = [corner.name for corner in spice.load_corners()]
 NAMES      = ["supply", "y_b_then_a", "y_n_b_then_a", "y_a_then_b_n", "y_n_a_then_b_n", "level_error_pct"]
 
 
-def level_limit():
-    limits = tomllib.loads(spice.LIMITS.read_text())
-    return next(entry["max"] for entry in limits["spec"] if entry["name"] == "tdpl_and2_level")
-
-
-LEVEL_LIMIT_PCT = level_limit()
+LEVEL_LIMIT_PCT = spice.spec_limit("tdpl_and2_level", "max")
 
 
 @pytest.fixture(scope="module")

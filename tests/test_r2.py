@@ -2,7 +2,6 @@
 # test_r2.py    old and new end of the TDPL cycle
 # ============================================================================
 
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -16,12 +15,7 @@ CELL       = "hr_tdpl_inv_1"
 CORNERS    = [corner.name for corner in spice.load_corners()]
 
 
-def level_limit():
-    limits = tomllib.loads(spice.LIMITS.read_text())
-    return next(entry["max"] for entry in limits["spec"] if entry["name"] == "tdpl_inv_level")
-
-
-LEVEL_LIMIT_PCT = level_limit()
+LEVEL_LIMIT_PCT = spice.spec_limit("tdpl_inv_level", "max")
 
 
 @pytest.fixture(scope="module")

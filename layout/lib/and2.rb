@@ -136,9 +136,7 @@ module Hedgerail
       cell.pin_m2_span(net, k, pin_high, pin_low)
     end
 
-    # The SABL twin takes one clock on its footer and pre-charge gates
-    evaluate = discharge ? "EVAL" : cell.template["phase.sabl_clock.name"]
-    charge   = discharge ? "CHARGE_N" : evaluate
+    evaluate, charge = cell.clock_nets(discharge)
 
     [11, 15].each do |k|
       cell.via1_pad(k, t1, 1)

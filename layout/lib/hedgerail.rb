@@ -354,6 +354,13 @@ module Hedgerail
       text("Metal1_lbl", net, x, y)
     end
 
+    # Evaluation and pre-charge phase nets of a gate. The SABL twin takes one
+    # clock on its footer and pre-charge gates.
+    def clock_nets(discharge)
+      evaluate = discharge ? "EVAL" : @template["phase.sabl_clock.name"]
+      [evaluate, discharge ? "CHARGE_N" : evaluate]
+    end
+
     # Cross-coupling, sense-node columns and output pins of a gate block of
     # the given number of tracks. X is taken from tracks 1 and last - 5 and
     # Z from tracks 5 and last - 1, on the channel tracks x_y and z_y.

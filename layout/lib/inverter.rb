@@ -75,9 +75,7 @@ module Hedgerail
       cell.pin_m2_span(net, k, pmos_via - cell.template["pins.width"] / 2.0 - cell.template["devices.m2_space"])
     end
 
-    # The SABL twin takes one clock on its footer and pre-charge gates
-    evaluate = discharge ? "EVAL" : cell.template["phase.sabl_clock.name"]
-    charge   = discharge ? "CHARGE_N" : evaluate
+    evaluate, charge = cell.clock_nets(discharge)
 
     cell.m1_run(9, 11, t1)
     cell.via1_pad(10, t1)

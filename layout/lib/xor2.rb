@@ -182,9 +182,7 @@ module Hedgerail
       cell.pin_m2_span(net, k, pin_high, pin_low)
     end
 
-    # The SABL twin takes one clock on its footer and pre-charge gates
-    evaluate = discharge ? "EVAL" : cell.template["phase.sabl_clock.name"]
-    charge   = discharge ? "CHARGE_N" : evaluate
+    evaluate, charge = cell.clock_nets(discharge)
 
     cell.m1_run(15, 17, t1)
     cell.via1_pad(16, t1)
