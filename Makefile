@@ -134,7 +134,7 @@ TIMED         = $(if $(STAGE),$(STAGE) $@)
 test: pytest signoff
 
 pytest: deps
-	$(TIMED) $(PYTHON) -m pytest -q tests
+	$(TIMED) $(PYTHON) -m pytest -q -rxX tests
 
 signoff:
 	$(TIMED) signoff run $(CONFIG)

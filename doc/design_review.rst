@@ -11,18 +11,18 @@ section gives each case, the fix the design carries, and the test or run that
 covers it. Where the covering part is not built yet, the row names the part
 that will carry it.
 
-Nine of the covering parts are built so far. The slice rule deck
-rules/slice.drc runs through tests/test_slicecheck.py on every built cell and
-on the cases drawn by the scripts in tests/cases. The [[rebuilt]] entries in
-signoff/hedgerail.toml compare the built LEF, Liberty and specify blocks with
-the committed ones. The script .ci/run prints the wall time of every stage
-beside its release 1 budget row of architecture section 12. signoff's logic,
-liberty and arcs checks run on both inverters, hr_tdpl_inv_1 and
-hr_sabl_inv_1. The characteriser prints its ngspice run count, and the R2
-decks run through tests/test_r2.py. The energy meter hedgerail/energy.py
-runs through tests/test_energy.py, and signoff runs its benches on the
-inverters and the AND2 cells, with the two P1 faults and the AND2's
-swapped rails planted. The R1 deck runs through tests/test_r1.py.
+The slice rule deck rules/slice.drc runs through tests/test_slicecheck.py on
+every built cell and on the cases drawn by the scripts in tests/cases. The
+[[rebuilt]] entries in signoff/hedgerail.toml compare the built LEF, Liberty
+and specify blocks with the committed ones. The script .ci/run prints the
+wall time of every stage beside its release 1 budget row of architecture
+section 12. signoff's logic, liberty and arcs checks run on the six built
+cells, the TDPL and SABL inverters, AND2 and XOR2. The characteriser prints
+its ngspice run count, and the R2 decks run through tests/test_r2.py. The
+energy meter hedgerail/energy.py runs through tests/test_energy.py, and
+signoff runs its benches on the six cells with four planted faults. Two
+take P1 from the TDPL inverter, one swaps the AND2's rails and one deletes
+the AND2's P10. The R1 deck runs through tests/test_r1.py.
 
 2.1 Findings of the design review
 =================================
@@ -122,7 +122,7 @@ the test or run that covers each finding.
        tdpl_inv_p1_deleted. In the signoff run of the commit that adds
        them, the first read 177 uA at typ and 98.7 uA at slow against the
        1 uA row, and the second a level error of 32.1% at typ and 31.1% at
-       slow against 10% (energy, section 4.4).
+       slow against 10% (energy, section 4.6).
    * - R8
      - With DISCHARGE tied low the phase bench finds no edge, and a failed
        measurement voids the run instead of failing it.
@@ -139,7 +139,7 @@ the test or run that covers each finding.
        window edges. A shifted window reads (C1 + C2) VDD\ :sup:`2`.
      - tests/test_energy.py. The meter read 28.8 and 14.4 fJ in turn at
        1.2 V with C1 = 10 fF, and windows one phase late read 43.2 and
-       0 fJ, which the same check rejects (energy, section 4.5).
+       0 fJ, which the same check rejects (energy, section 4.7).
    * - R10
      - A gap measured from the rising edge of EVAL instead of its falling
        edge reads about 2,500 ps and passes min 30 with the order wrong.
@@ -244,8 +244,9 @@ covers it.
        a_late and b_late at both corners. In the signoff run of commit
        4da57e0 the TDPL AND2 read a NED of 1.00 to 1.21% over the orders
        and corners (energy, section 4.4). tests/test_energy.py runs the
-       AND2 schematic without M's pre-charge device with B late, which
-       reads 1.76% against 0.35% with both inputs together.
+       AND2 schematic without M's pre-charge device at the typical corner
+       together and with B late. In its run on the commit that adds the
+       P10 fault it printed 0.35% and 1.76%.
    * - S6
      - The full adder's bench with four arrival orders at two corners takes
        18 minutes of one core, and MUX2 and AO21 add 20. The release 3
@@ -304,6 +305,12 @@ covers it.
      - The AND2 energy benches in every arrival order. The extracted TDPL
        AND2 reads 1.00 to 1.21% with M pre-charged, where the schematic
        reads 0.20 to 0.27%. The rest is wiring coupling (section 2.7).
+       The [[fault]] tdpl_and2_p10_deleted deletes P10 from schematic and
+       layout. With B late it read 2.08% at typ and 2.04% at slow in the
+       signoff run of the commit that adds it, within the specification's
+       5% row. The project's own row tdpl_and2_ned_b_late, at most 1.6%
+       with B late, catches it, and the built cell reads 1.09% and 1.19%
+       there (energy, section 4.6).
 
 2.3 Design change: phase pins inside the cell side
 ==================================================

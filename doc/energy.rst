@@ -10,9 +10,10 @@ so it draws the same energy from its supply whatever its data and its output
 loads. The energy bench measures that energy for every input transition,
 after extraction and at both corners, and does the same for the gate's SABL
 twin, whose energy follows the data. The meter hedgerail/energy.py builds
-the bench, runs ngspice and prints the figures. signoff runs it as the
-[[bench]] entries energy_tdpl_inv and energy_sabl_inv on the netlists that
-it extracts, and its specification rows judge the figures.
+the bench, runs ngspice and prints the figures. signoff runs it as six
+[[bench]] entries on the netlists that it extracts, energy_tdpl_inv,
+energy_sabl_inv, energy_tdpl_and2, energy_sabl_and2, energy_tdpl_xor2 and
+energy_sabl_xor2, and its specification rows judge the figures.
 
 4.1 Bench
 ---------
@@ -228,7 +229,9 @@ extracted cell spreads by about 0.8 fJ through wiring coupling into its
 sense nodes, which the design review, section 2.7, traces. A first layout,
 whose M join ran beside Z, read 2.50 to 2.58%. Without M's pre-charge
 device, the schematic reads 1.76% with B late against 0.35% with both
-inputs together, so only the late orders show the charge that M shares.
+inputs together at the typical corner, in the run of tests/test_energy.py on
+the commit that adds the P10 fault. Only the order with B late shows the
+charge that M shares, and section 4.6 gives the extracted cell without P10.
 
 The picture below overlays the supply current of the 16 counted cycles of
 the order ``together`` at the typical corner, TDPL above SABL.
@@ -308,6 +311,21 @@ hr_tdpl_and2_1 in schematic and layout. Its [[fault]] names signoff's logic
 check, which found Y at 0 V where the model gives 1 in 6 of the walk's 182
 steps.
 
+A fourth fault, tdpl_and2_p10_deleted, deletes M's pre-charge device P10
+from the schematic and the layout of hr_tdpl_and2_1. The cell keeps its
+logic and stays within the specification's 5% row, because only the order
+with B late shows the charge that M then shares. The project's own row
+tdpl_and2_ned_b_late in signoff/hedgerail.toml bounds the NED of that order
+at 1.6%, between the built cell and the cell without P10. The table gives
+the figures of the signoff run of the commit that adds the fault.
+
+==========================  ========  ========
+NED with B late             typ       ss
+==========================  ========  ========
+built hr_tdpl_and2_1        1.09%     1.19%
+tdpl_and2_p10_deleted       2.08%     2.04%
+==========================  ========  ========
+
 4.7 Tests of the meter
 ----------------------
 
@@ -333,18 +351,33 @@ level_error_pct            X high at VDD - 60 mV                      5.0% withi
 
 Where the meter takes a largest or least value, a test puts the larger
 value first and then last, on synthetic waveforms and on the summary of a
-list of energies. A missing or garbled raw file, a missing netlist, a
-netlist without the cell, a pre-charge pin that never falls and a phase end
-whose edge is missing each stop the meter with a message that names them.
-A missing edge is never read as zero energy.
+list of energies. The tests of the worst over the arrival orders give every
+figure a different value in each order, once rising and once falling, for
+energy_tdpl_and2 and for its control energy_sabl_and2.
+
+A missing or garbled raw file, a missing netlist, a netlist without the
+cell, a pre-charge pin that never falls and a phase end whose edge is
+missing each stop the meter with a message that names them. A missing edge
+is never read as zero energy. The run must hold as many pre-charge starts as
+the input sequence has values, each phase end exactly one edge in each cycle
+window, and each input transition exactly once. Synthetic runs with one
+extra CHARGE_N fall, one extra CLK fall and one extra DISCHARGE pulse inside
+an evaluation must each stop the meter.
+
+Every ngspice run of the project, in the meter, the characteriser and the
+bench runner, is killed once it has run for 600 s and fails naming its
+deck and folder. The longest normal run, one arrival order of an XOR2 bench,
+took 75 s in the 8-core build of the commit that adds the guard. A test puts a fake
+ngspice that sleeps on PATH with the guard set to 2 s.
 
 The setting of the bench is compared with a second simulation on the
 extracted TDPL AND2 at the typical corner, in the order ``together``. At a
 maximum step of 2 ps every cycle's energy lies within 0.14% of the bench's
 10 ps run, and NED reads 0.986% against 0.999%, a ratio of 1.01. The test
 bounds are 0.5% and a NED ratio of 0.8 to 1.25. A second case runs the AND2
-schematic without M's pre-charge device with B late and asks for a NED above
-1%.
+schematic without M's pre-charge device at the typical corner, together and
+with B late, and asks for a NED above 1% with B late and above twice the
+NED with both inputs together.
 
 The same comparison runs on the extracted inverter, where every cycle lies
 within 0.2% and NED reads 0.382% at 2 ps against 0.385%. In its 10 ps run,

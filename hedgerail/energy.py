@@ -410,9 +410,11 @@ def edges(time, wave, vdd, edge):
 
 
 def edge_in(moments, start, stop, label):
+    """The one edge of a cycle window, which must hold exactly one."""
     inside = [moment for moment in moments if start < moment <= stop]
-    if not inside:
-        raise MeterError(f"{label}: no edge between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    if len(inside) != 1:
+        raise MeterError(f"{label}: {len(inside)} edges between {start * 1e9:.3f} and {stop * 1e9:.3f} ns, "
+                         f"not one")
     return inside[0]
 
 
@@ -453,6 +455,14 @@ def expected_levels(cell, end, value, pairs):
     return rails
 
 
+def check_transitions(cycles, transitions, label):
+    """Every transition of the inputs measured exactly once."""
+    seen = {(cycle["from"], cycle["to"]) for cycle in cycles}
+    if len(cycles) != transitions or len(seen) != transitions:
+        raise MeterError(f"{label}: {len(cycles)} cycles measured with {len(seen)} distinct transitions, "
+                         f"not each of the {transitions} once")
+
+
 def summary(energies):
     """Figures of a list of cycle energies, in joules."""
     if len(energies) < 2:
@@ -479,14 +489,16 @@ def analyse(waves, cell, style_name, values, vdd, label):
     nodes = {"Y": waves["v(y)"], "Y_N": waves["v(y_n)"], "X": waves["v(xdut.x)"], "Z": waves["v(xdut.z)"]}
     supply = -waves["i(vgate)"]
 
+    # A pre-charge start more or fewer than the sequence holds is a glitch or
+    # a lost edge, and fails the run instead of shifting every later window.
     precharge = style["precharge"]
     starts = [0.0] + edges(time, wave[precharge], vdd, "fall")
-    if len(starts) < len(values) + 1:
+    if len(starts) != len(values) + 1:
         raise MeterError(f"{label}: {precharge} starts {len(starts) - 1} pre-charges after the first, "
                          f"and the bench needs {len(values)}")
     charge = cumulative_charge(time, waves["v(qint)"], waves["v(reset)"], supply)
 
-    energies = window_energies(time, charge, starts[:len(values) + 1], vdd)
+    energies = window_energies(time, charge, starts, vdd)
 
     cycles = []
     for index in range(1, len(values)):
@@ -545,9 +557,7 @@ def run_order(bench, order, corner, vdd, header, netlists, folder, step=MAX_STEP
     waves = read_raw(folder / "energy.raw", saved_vectors(bench.style))
     figures, cycles = analyse(waves, cell, bench.style, values, vdd, label)
 
-    transitions = 4 ** len(pairs)
-    if len(cycles) != transitions:
-        raise MeterError(f"{label}: {len(cycles)} cycles measured, not the {transitions} transitions")
+    check_transitions(cycles, 4 ** len(pairs), label)
     devices = device_count(netlists[bench.cell], bench.cell)
     devices += len(pairs) * device_count(netlists[bench.driver], bench.driver)
     figures["transitions"] = len(cycles)

@@ -5,6 +5,7 @@
 import os
 import re
 import shutil
+import signal
 import subprocess
 import tomllib
 from dataclasses import dataclass
@@ -27,6 +28,11 @@ MODEL_SECTIONS = (
 # OSDI devices on two OpenMP threads unless told otherwise, and runs side by
 # side then slow each other down by a factor of ten, so each run gets one.
 OPTIONS = ".option num_threads=1 method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-12"
+
+# The longest run, one order of an XOR2 energy bench, takes about 75 s on a
+# loaded host. A run still going at 600 s is taken to hang, and its process
+# group is killed so that the stage fails with the deck's name.
+HANG_GUARD = 600
 
 MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S*)\s*$")
 
@@ -115,15 +121,25 @@ def run(deck, folder, label):
 
     environment = dict(os.environ, PDK=KIT)
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True)
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                   stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                                   start_new_session=True)
     except OSError as error:
         raise SpiceError(f"{label}: ngspice cannot start ({error.strerror})") from error
 
-    text = result.stdout + result.stderr
+    try:
+        stdout, stderr = process.communicate(timeout=HANG_GUARD)
+    except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGKILL)
+        stdout, stderr = process.communicate()
+        (folder / "ngspice.log").write_text(stdout + stderr)
+        raise SpiceError(f"{label}: ngspice ran past the hang guard of {HANG_GUARD} s on "
+                         f"{folder / 'deck.sp'} and was killed") from None
+
+    text = stdout + stderr
     (folder / "ngspice.log").write_text(text)
-    if result.returncode != 0:
-        raise SpiceError(f"{label}: ngspice exited with {result.returncode}, see {folder / 'ngspice.log'}")
+    if process.returncode != 0:
+        raise SpiceError(f"{label}: ngspice exited with {process.returncode}, see {folder / 'ngspice.log'}")
     for line in text.splitlines():
         if line.lower().startswith("error") or "failed!" in line:
             raise SpiceError(f"{label}: ngspice reported '{line.strip()}'")

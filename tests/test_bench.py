@@ -103,3 +103,37 @@ def test_spec_limit_of_a_garbled_file_fails(tmp_path):
         spice.spec_limit("tdpl_inv_ned", "max", path)
     with pytest.raises(spice.SpiceError, match="cannot read the limits"):
         spice.spec_limit("tdpl_inv_ned", "max", tmp_path / "missing.toml")
+
+
+# ----------------------------------------------------------------------------
+# Hang guard
+# ----------------------------------------------------------------------------
+# A fake ngspice on PATH sleeps in a child of its own shell, so the guard
+# must stop the whole process group and not only the shell.
+
+@pytest.fixture
+def slow_ngspice(tmp_path, monkeypatch):
+    def install(seconds):
+        tools = tmp_path / "tools"
+        tools.mkdir(exist_ok=True)
+        script = tools / "ngspice"
+        script.write_text(f"#!/bin/sh\nsleep {seconds}\necho done\n")
+        script.chmod(0o755)
+        monkeypatch.setenv("PATH", f"{tools}:{spice.os.environ['PATH']}")
+        monkeypatch.setattr(spice, "HANG_GUARD", 2)
+        return tmp_path / "run"
+    return install
+
+
+def test_run_past_the_guard_names_its_deck(slow_ngspice):
+    folder = slow_ngspice(60)
+
+    with pytest.raises(spice.SpiceError, match=rf"slow deck: ngspice ran past the hang guard of 2 s on "
+                                               rf"{folder / 'deck.sp'}"):
+        spice.run("* slow\n.end\n", folder, "slow deck")
+
+
+def test_run_within_the_guard_passes(slow_ngspice):
+    folder = slow_ngspice(0.2)
+
+    assert spice.run("* quick\n.end\n", folder, "quick deck").strip() == "done"

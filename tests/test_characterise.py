@@ -124,6 +124,49 @@ def test_bent_table_adds_its_midpoint():
     assert added == [characterise.midpoints(characterise.SLEWS)[1]]
 
 
+# A curve leaves the line at the first midpoint by 1.05 or 0.95 times the
+# bound that doc/timing_views.rst states, 3% of the simulated value or 1.5 ps.
+# The share sets the bound on a 500 ps curve and the floor on a 20 ps one.
+
+SHARE = 0.03
+FLOOR = 1.5e-12
+
+
+def leaving(base, factor):
+    """Offset from the line that is factor times the bound of the result."""
+    share = factor * SHARE * base / (1 - factor * SHARE)
+    if SHARE * (base + share) >= FLOOR:
+        return share
+    offset = factor * FLOOR
+    assert SHARE * (base + offset) < FLOOR
+    return offset
+
+
+def line_results(along_slew, quantity, base, factor):
+    axis = characterise.SLEWS if along_slew else characterise.LOADS
+    other = characterise.LOADS[1] if along_slew else characterise.SLEWS[1]
+    first, second = characterise.midpoints(axis)
+    levels = {axis[0]: base, first: 1.05 * base, axis[1]: 1.1 * base, second: 1.15 * base, axis[2]: 1.2 * base}
+    levels[first] += leaving(levels[first], factor)
+
+    results = {}
+    for value, level in levels.items():
+        point = {"delay": base, "slew": base, "energy": 0.0}
+        point[quantity] = level
+        results[(value, other) if along_slew else (other, value)] = characterise.Point(**point)
+    return results, axis, other, first
+
+
+@pytest.mark.parametrize("factor, bends", [(1.05, True), (0.95, False)], ids=["past", "within"])
+@pytest.mark.parametrize("base", [500e-12, 20e-12], ids=["share", "floor"])
+@pytest.mark.parametrize("quantity", ["delay", "slew"])
+@pytest.mark.parametrize("along_slew", [True, False], ids=["slew axis", "load axis"])
+def test_bend_bound(along_slew, quantity, base, factor, bends):
+    results, axis, other, middle = line_results(along_slew, quantity, base, factor)
+
+    assert characterise.bends(results, axis, other, along_slew)[:1] == ([middle] if bends else [])
+
+
 # ----------------------------------------------------------------------------
 # Bad inputs
 # ----------------------------------------------------------------------------

@@ -281,6 +281,32 @@ def test_control_takes_the_least_spread(first, last):
     assert figures["idd_quiet_ua"] == pytest.approx(0.05)
 
 
+# Every figure differs between the orders, and the order that sets it stands
+# first in one case and last in the other.
+
+WORST = {"e_max_fj": max, "e_min_fj": min, "e_mean_fj": numpy.mean, "e_sigma_fj": max, "ned_pct": max,
+         "nsd_pct": max, "idd_quiet_ua": max, "level_error_pct": max}
+LEAST = dict(WORST, e_sigma_fj=min, ned_pct=min, nsd_pct=min)
+BASES = {"e_max_fj": 70.0, "e_min_fj": 50.0, "e_mean_fj": 60.0, "e_sigma_fj": 2.0, "ned_pct": 1.0,
+         "nsd_pct": 3.0, "idd_quiet_ua": 0.1, "level_error_pct": 0.2}
+
+
+@pytest.mark.parametrize("name, rules", [("energy_tdpl_and2", WORST), ("energy_sabl_and2", LEAST)],
+                         ids=["tdpl", "control"])
+@pytest.mark.parametrize("factors", [(1.0, 1.3, 1.7), (1.7, 1.3, 1.0)], ids=["rising", "falling"])
+def test_each_figure_is_chosen_over_unequal_orders(name, rules, factors):
+    bench = energy.BENCHES[name]
+    own = {order: dict({figure: base * factor for figure, base in BASES.items()}, transitions=16,
+                       device_cycles=935) for order, factor in zip(bench.orders, factors)}
+    figures = energy.combine(bench, own)
+
+    for figure in energy.FIGURES:
+        expected = rules[figure]([own[order][figure] for order in bench.orders])
+        assert figures[figure] == pytest.approx(expected), figure
+        for order in bench.orders:
+            assert figures[f"{figure}_{order}"] == pytest.approx(own[order][figure])
+
+
 def test_single_order_prints_no_order_names():
     figures = energy.combine(BENCH, {"together": order_figures(0.4, 0.05)})
 
@@ -303,8 +329,54 @@ def test_missing_phase_end_is_named():
     changes = energy.phase_changes("tdpl", len(VALUES))
     changes["DISCHARGE"] = []
 
-    with pytest.raises(energy.MeterError, match=r"cycle 1, end of evaluation \(DISCHARGE rise\): no edge between"):
+    with pytest.raises(energy.MeterError, match=r"cycle 1, end of evaluation \(DISCHARGE rise\): 0 edges between"):
         analyse(synthetic_waves(changes))
+
+
+def glitch(changes, pin, start, width=200e-12):
+    """Changes of one phase pin with a pulse of the opposite level added."""
+    before = max((moment, value) for moment, value in [(0.0, 0)] + changes[pin] if moment <= start)[1]
+    return dict(changes, **{pin: sorted(changes[pin] + [(start, 1 - before), (start + width, before)])})
+
+
+def test_extra_precharge_start_is_refused():
+    middle = 2 * energy.CYCLE + energy.EVAL_RISE + 1.0e-9
+    changes = glitch(energy.phase_changes("tdpl", len(VALUES)), "CHARGE_N", middle)
+
+    with pytest.raises(energy.MeterError, match="CHARGE_N starts 6 pre-charges after the first, .* needs 5"):
+        analyse(synthetic_waves(changes))
+
+
+def test_extra_clock_fall_is_refused():
+    cell = description.load("hr_sabl_inv_1")
+    changes = energy.phase_changes("sabl", len(VALUES))
+    time = numpy.arange(0.0, len(VALUES) * energy.CYCLE + energy.TAIL, STEP)
+    clock = glitch(changes, "CLK", 3 * energy.CYCLE + energy.EVAL_RISE + 1.0e-9)["CLK"]
+    waves = dict(synthetic_waves(), **{"v(clk)": ramp(time, clock)})
+
+    with pytest.raises(energy.MeterError, match="CLK starts 6 pre-charges after the first, .* needs 5"):
+        energy.analyse(waves, cell, "sabl", VALUES, VDD, "synthetic")
+
+
+def test_extra_discharge_pulse_is_refused():
+    middle = 2 * energy.CYCLE + energy.EVAL_RISE + 1.0e-9
+    changes = glitch(energy.phase_changes("tdpl", len(VALUES)), "DISCHARGE", middle)
+
+    with pytest.raises(energy.MeterError, match=r"cycle 2, end of evaluation \(DISCHARGE rise\): 2 edges between"):
+        analyse(synthetic_waves(changes))
+
+
+@pytest.mark.parametrize("transitions, message", [
+    ([(0, 1), (1, 1), (1, 0)], "3 cycles measured with 3 distinct transitions, not each of the 4 once"),
+    ([(0, 1), (1, 1), (1, 0), (0, 1)], "4 cycles measured with 3 distinct transitions, not each of the 4 once"),
+    ([(0, 1), (1, 1), (1, 0), (0, 0), (0, 1)], "5 cycles measured with 4 distinct transitions"),
+], ids=["one short", "one repeated", "one extra"])
+def test_every_transition_is_measured_once(transitions, message):
+    cycles = [{"from": first, "to": second} for first, second in transitions]
+
+    with pytest.raises(energy.MeterError, match=message):
+        energy.check_transitions(cycles, 4, "synthetic")
+    energy.check_transitions([{"from": a, "to": b} for a in (0, 1) for b in (0, 1)], 4, "synthetic")
 
 
 def test_missing_raw_file(tmp_path):
@@ -480,7 +552,14 @@ def test_late_b_resolves_the_shared_charge(tmp_path):
     if not EXTRACTED.is_file():
         pytest.fail(MAKE_EXTRACT)
     netlists = {AND2.cell: NO_PRECHARGE, AND2.driver: EXTRACTED}
-    result = energy.run_order(AND2, "b_late", TYPICAL.name, VDD, energy.own_header(TYPICAL, netlists, AND2),
-                              netlists, tmp_path)
+    header = energy.own_header(TYPICAL, netlists, AND2)
 
-    assert result.figures["ned_pct"] > 1.0
+    def run(order):
+        return energy.run_order(AND2, order, TYPICAL.name, VDD, header, netlists, tmp_path / order)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        together, late = (result.figures["ned_pct"] for result in pool.map(run, ("together", "b_late")))
+    print(f"AND2 schematic without P10 at {TYPICAL.name}: NED {together:.2f}% together, {late:.2f}% with B late")
+
+    assert late > 1.0
+    assert late > 2 * together

@@ -39,10 +39,11 @@ with open(REPOSITORY / "signoff" / "hedgerail.toml", "rb") as configuration:
 def listed(entry):
     # A case whose entry gives miss stays in the run as a listed miss, so a
     # wrong rule set there does not fail CI. A case that cannot be judged
-    # raises SliceCheckError, which the mark lets through as a failure.
+    # raises SliceCheckError, which the mark lets through as a failure. A
+    # listed miss that starts to pass fails the run, so the list stays true.
     marks = []
     if entry.miss:
-        marks.append(pytest.mark.xfail(reason=entry.miss, raises=AssertionError, strict=False))
+        marks.append(pytest.mark.xfail(reason=entry.miss, raises=AssertionError, strict=True))
     return pytest.param(entry, marks=marks, id=entry.name)
 
 
@@ -131,6 +132,12 @@ def test_legal_cell_passes(runs, entry):
 @pytest.mark.parametrize("entry", [listed(entry) for entry in BAD])
 def test_case_breaks_its_rules(runs, entry):
     assert judge_case(entry, runs["results"][entry.name]) == entry.rules
+
+
+def test_listed_miss_that_passes_fails_the_run():
+    mark = listed(cases.Case("hr_tdpl_listed", "SL.d", None, miss="seen passing")).marks[0]
+
+    assert mark.name == "xfail" and mark.kwargs["strict"] is True
 
 
 @pytest.mark.parametrize("entry", BROKEN, ids=[entry.name for entry in BROKEN])

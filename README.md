@@ -57,6 +57,11 @@ CSV of every cycle's energy and a picture of the supply current.
 signoff's output is signed off. Every item not met yet stands as a row in
 signoff/pending, which .ci/run prints at the end of each CI run.
 
+A test case that fails and stays in as a listed miss carries an xfail mark
+with the reason seen, and pytest lists every such case in its summary. The
+mark is strict, so a listed miss that starts to pass fails the run until
+its mark is removed.
+
 .ci/run builds the library stage by stage and then calls `make test`. It
 prints each stage's wall time beside the stage's release 1 budget, and a
 table of all stages before the pending list. Nothing gates on these times.
@@ -92,7 +97,6 @@ not committed.
 | hedgerail                    | Python package of the build steps |
 | tests                        | pytest files |
 | tests/cases                  | test inputs written here: rule deck drawings, small cells and decks |
-| tests/fixtures               | small inputs of the tests |
 | tests/faults                 | planted faults, one patch each, which signoff applies to a copy |
 | signoff                      | sign-off configuration, locked limits and the pending list |
 | lef                          | committed LEF of the library |
