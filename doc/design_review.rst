@@ -245,8 +245,8 @@ covers it.
        4da57e0 the TDPL AND2 read a NED of 1.00 to 1.21% over the orders
        and corners (energy, section 4.4). tests/test_energy.py runs the
        AND2 schematic without M's pre-charge device at the typical corner
-       together and with B late. In its run on the commit that adds the
-       P10 fault it printed 0.35% and 1.76%.
+       together and with B late. In its run on commit 930e8b8 it printed
+       0.35% and 1.76%.
    * - S6
      - The full adder's bench with four arrival orders at two corners takes
        18 minutes of one core, and MUX2 and AO21 add 20. The release 3
@@ -307,7 +307,7 @@ covers it.
        reads 0.20 to 0.27%. The rest is wiring coupling (section 2.7).
        The [[fault]] tdpl_and2_p10_deleted deletes P10 from schematic and
        layout. With B late it read 2.08% at typ and 2.04% at slow in the
-       signoff run of the commit that adds it, within the specification's
+       signoff run of commit 930e8b8, within the specification's
        5% row. The project's own row tdpl_and2_ned_b_late, at most 1.6%
        with B late, catches it, and the built cell reads 1.09% and 1.19%
        there (energy, section 4.6).

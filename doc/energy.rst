@@ -230,8 +230,8 @@ sense nodes, which the design review, section 2.7, traces. A first layout,
 whose M join ran beside Z, read 2.50 to 2.58%. Without M's pre-charge
 device, the schematic reads 1.76% with B late against 0.35% with both
 inputs together at the typical corner, in the run of tests/test_energy.py on
-the commit that adds the P10 fault. Only the order with B late shows the
-charge that M shares, and section 4.6 gives the extracted cell without P10.
+commit 930e8b8. Only the order with B late shows the charge that M shares,
+and section 4.6 gives the extracted cell without P10.
 
 The picture below overlays the supply current of the 16 counted cycles of
 the order ``together`` at the typical corner, TDPL above SABL.
@@ -317,7 +317,7 @@ logic and stays within the specification's 5% row, because only the order
 with B late shows the charge that M then shares. The project's own row
 tdpl_and2_ned_b_late in signoff/hedgerail.toml bounds the NED of that order
 at 1.6%, between the built cell and the cell without P10. The table gives
-the figures of the signoff run of the commit that adds the fault.
+the figures of the signoff run of commit 930e8b8.
 
 ==========================  ========  ========
 NED with B late             typ       ss
@@ -358,17 +358,17 @@ energy_tdpl_and2 and for its control energy_sabl_and2.
 A missing or garbled raw file, a missing netlist, a netlist without the
 cell, a pre-charge pin that never falls and a phase end whose edge is
 missing each stop the meter with a message that names them. A missing edge
-is never read as zero energy. The run must hold as many pre-charge starts as
-the input sequence has values, each phase end exactly one edge in each cycle
-window, and each input transition exactly once. Synthetic runs with one
+is never read as zero energy. A run must hold as many pre-charge starts as
+the input sequence has values, one edge of each phase end in each cycle
+window, and each input transition once. Synthetic runs with one
 extra CHARGE_N fall, one extra CLK fall and one extra DISCHARGE pulse inside
 an evaluation must each stop the meter.
 
 Every ngspice run of the project, in the meter, the characteriser and the
 bench runner, is killed once it has run for 600 s and fails naming its
 deck and folder. The longest normal run, one arrival order of an XOR2 bench,
-took 75 s in the 8-core build of the commit that adds the guard. A test puts a fake
-ngspice that sleeps on PATH with the guard set to 2 s.
+took 75 s in the 8-core build of commit 930e8b8. A test puts a fake ngspice
+that sleeps on PATH with the guard set to 2 s.
 
 The setting of the bench is compared with a second simulation on the
 extracted TDPL AND2 at the typical corner, in the order ``together``. At a

@@ -2,6 +2,7 @@
 # test_bench.py    tests of the SPICE bench runner
 # ============================================================================
 
+import os
 from pathlib import Path
 
 import pytest
@@ -119,7 +120,7 @@ def slow_ngspice(tmp_path, monkeypatch):
         script = tools / "ngspice"
         script.write_text(f"#!/bin/sh\nsleep {seconds}\necho done\n")
         script.chmod(0o755)
-        monkeypatch.setenv("PATH", f"{tools}:{spice.os.environ['PATH']}")
+        monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
         monkeypatch.setattr(spice, "HANG_GUARD", 2)
         return tmp_path / "run"
     return install
