@@ -3,6 +3,7 @@
 # ============================================================================
 
 CELLS        := hr_tdpl_inv_1 hr_sabl_inv_1 hr_tdpl_and2_1 hr_sabl_and2_1 hr_tdpl_xor2_1 hr_sabl_xor2_1
+TDPL_CELLS   := $(filter hr_tdpl_%,$(CELLS))
 CONFIG       := signoff/hedgerail.toml
 VENV         := build/venv
 PYTHON       := $(VENV)/bin/python
@@ -25,10 +26,10 @@ INVERTERS    := energy_tdpl_inv energy_sabl_inv
 AND2         := energy_tdpl_and2 energy_sabl_and2
 XOR2         := energy_tdpl_xor2 energy_sabl_xor2
 
-.PHONY: all deps layout rules extract lef characterise specify energy views test pytest signoff figures clean
+.PHONY: all deps layout rules extract balance lef characterise specify outputs energy views test pytest signoff figures clean
 .DELETE_ON_ERROR:
 
-all: layout rules extract lef characterise specify energy
+all: layout rules extract balance lef characterise specify outputs energy
 
 # ----------------------------------------------------------------------------
 # Tools
@@ -68,6 +69,10 @@ extract: $(EXTRACTED)
 build/extracted/%.spice: build/gds/%.gds
 	signoff extract $(CONFIG) $*
 
+# Sense-node couplings of each TDPL cell against their mirror images
+balance: $(TDPL_CELLS:%=build/extracted/%.spice) deps
+	$(PYTHON) -m hedgerail.balance $(TDPL_CELLS:%=build/extracted/%.spice)
+
 lef: build/lef/hedgerail.lef
 
 build/lef/hedgerail.lef: $(GDS) hedgerail/lef.py hedgerail/template.py layout/slice_template.yaml $(VENV)/.installed
@@ -84,6 +89,9 @@ $(LIBS) &: $(EXTRACTED) build/lef/hedgerail.lef $(DESCRIPTIONS) $(CHARACTERISER)
 	$(PYTHON) -m hedgerail.characterise $(CELLS)
 
 specify: $(SPECIFY)
+
+outputs: $(LIBS) deps
+	$(PYTHON) -m hedgerail.outputs --lib build/lib/hedgerail_$(TYPICAL).lib $(CELLS)
 
 build/verilog/%_specify.vh: build/lib/hedgerail_$(TYPICAL).lib hedgerail/specify.py hedgerail/liberty.py $(VENV)/.installed
 	$(PYTHON) -m hedgerail.specify --lib $< $*

@@ -6,7 +6,7 @@
 2. Design review
 ================
 
-Two reviews of the plan of hedgerail found the failing cases below. This
+Three reviews of the plan of hedgerail found the failing cases below. This
 section gives each case, the fix the design carries, and the test or run that
 covers it. Where the covering part is not built yet, the row names the part
 that will carry it.
@@ -22,7 +22,10 @@ its ngspice run count, and the R2 decks run through tests/test_r2.py. The
 energy meter hedgerail/energy.py runs through tests/test_energy.py, and
 signoff runs its benches on the six cells with four planted faults. Two
 take P1 from the TDPL inverter, one swaps the AND2's rails and one deletes
-the AND2's P10. The R1 deck runs through tests/test_r1.py.
+the AND2's P10. The R1 deck runs through tests/test_r1.py. The balance
+check hedgerail/balance.py and the output rise check hedgerail/outputs.py
+run in .ci/run on the extracted cells and the typical Liberty, through
+tests/test_balance.py and tests/test_outputs.py.
 
 2.1 Findings of the design review
 =================================
@@ -597,3 +600,115 @@ does not change.
      - None yet. The three items stand in signoff/pending with their
        values, and the cause is not found.
      - signoff's arcs check.
+
+2.9 Third review and the dense floorplan
+========================================
+
+The third review of the plan, in section 5 of the hedgerail design review,
+found five cases. T1 to T3 concern the cycle energy in Liberty and are not
+covered yet. T4 and T5 concern the dense floorplan, and the table names
+the runs that cover them. The cells are drawn to the architecture's rows
+for the device rows, the sense nodes, the output stage and the bit pitch,
+at 21 sites. The AND2 and the XOR2 miss the sense-node row, as the first
+table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - T4
+     - N3's gate X lies between Z and ZS in every cell, so a rule that no
+       node of one side lies beside the other cannot hold, and the shared
+       node VP escapes it. The first XOR2 coupled ZS 1.64 fF to VP against
+       0.12 fF for XS.
+     - medium
+     - A balance rule. For every net and each mirror pair, a coupling and
+       its mirror image may differ by at most 0.1 fF, and a shared net is
+       its own image. hedgerail/balance.py reads it from the extracted
+       netlists, with the pairs and the limit in the slice template.
+     - ``make balance`` in the extraction stage of .ci/run, and
+       tests/test_balance.py. The dense inverter reads 0.030 fF. The AND2
+       (0.104 fF) and XOR2 (0.852 fF) stand in signoff/pending with the
+       couplings that give them (slice template, section 1.7).
+   * - T5
+     - The dense floorplan adds four output fingers to every cell. The
+       extracted inverters took 354 s of processor time to characterise
+       against 305 s for the first floorplan, 16% more, where the stage
+       was already over its 3-minute row.
+     - medium
+     - The arc runs take a largest time step of 4 ps instead of 2 ps. A
+       characterisation of the six extracted dense cells at both
+       corners with each step, compared table by table, found every delay
+       and slew within 1% or 1 ps (largest 1.26% and 0.57 ps) and every
+       energy within 0.8%, with the same indices. The inverters then took
+       215 s, and the six cells 599.3 s on 2 workers.
+     - The characterisation stage time that .ci/run prints, against the
+       837 s that the first floorplan took there on 2 cores. The 3-minute
+       row is still not met.
+
+Drawing the dense cells found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - A PCell device carries its own contact columns, so two PCells of
+       unequal width cannot share a diffusion node, and a shared node of
+       PCells keeps two contact columns.
+     - high, as it blocked the contacted gate pitch
+     - Devices are drawn from the kit's layers in rows that a floorplan
+       line gives, checked against the cell's schematic. A row that
+       claims a node its device cannot share stops the build and names
+       the cell and the node.
+     - The bad-floorplan cases of tests/test_layout.py, with a wrong node,
+       a missing finger, a node without contact at a row's end and a node
+       of unequal widths, and signoff's LVS on the six cells.
+   * - P10 (0.30 um) beside P5 (0.58 um) on a shared node ends its poly
+       0.04 um from P5's Activ, against the kit's 0.07 um.
+     - medium
+     - The row refuses a contacted node between devices of unequal width,
+       and P10 stands between breaks of its own.
+     - The unequal-widths case of tests/test_layout.py.
+   * - The row was centred on a 0.01 um step, so a row whose true offset
+       was an odd multiple of 0.005 um stood 5 nm off the axis and broke
+       the mirror.
+     - low
+     - Rows are centred on the 0.005 um grid.
+     - The mirror cases of tests/test_layout.py, which flip the inverters'
+       Activ and gates about the axis.
+   * - The output stage of the first floorplan, 0.58 um of PMOS, let Y
+       rise in 473 to 501 ps at 40 fF.
+     - medium
+     - P8 and P9 take three fingers of 0.58 um. Y rises in 176 to 192 ps,
+       and the TDPL inverter draws 4.9% more energy a cycle, the AND2 2.6%
+       less and the XOR2 1.4% less.
+     - ``make outputs`` in the characterisation stage, with
+       tests/test_outputs.py, and the spec rows tdpl_inv_energy,
+       tdpl_and2_energy and tdpl_xor2_energy of signoff/hedgerail.toml.
+   * - The dense XOR2 reads a NED of 1.98% (typ) and 1.68% (slow) with B
+       late. Averaging its extracted couplings showed that the balance
+       rule does not see the cause. Couplings made equal under the X and Z
+       mirror alone left 1.75% with B late, while couplings made equal
+       under M and N, B and B_N and A and A_N gave 0.52%. The wiring of M
+       and N must look alike.
+     - medium, as the row of 5% holds with a wide margin
+     - None yet. A floorplan that is its own mirror image with M and N
+       as images exists in rows, but its joins did not fit in 21 or 23
+       sites in the time given. The first dense XOR2 stays.
+     - The XOR2 energy benches in every order. The averaging probe was run
+       while drawing and not kept.
+   * - Without P10 the dense AND2 reads a NED of 2.49% (typ) and 2.37%
+       (slow) with B late, against 0.71% and 0.70% for the built cell.
+     - low, as the bound catches it
+     - The own spec row tdpl_and2_ned_b_late keeps its bound of 1.6%,
+       0.8 points from either figure.
+     - signoff's faults check, tdpl_and2_p10_deleted.

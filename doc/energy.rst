@@ -129,11 +129,10 @@ energy, beside its deck in its run folder, BENCH/CORNER/ORDER.
 4.3 Results of the inverters
 ----------------------------
 
-The figures of this section and the next come from ``signoff run
-signoff/hedgerail.toml`` on commit 4da57e0, which adds the AND2 cells. The
-inverters' figures are the same as in the run of the commit that added the
-meter. signoff ran every bench on its own extraction of the cells at both
-corners. Its report.json and
+The figures of this section and the next two come from ``signoff run
+signoff/hedgerail.toml`` on commit COMMIT_DENSE, which draws the dense
+floorplan. signoff ran every bench on its own extraction of the cells at
+both corners. Its report.json and
 spec/values.csv record NED, idd_quiet_ua and level_error_pct, the figures
 that a specification row judges. The other figures are taken from the bench
 logs of the same run, build/signoff/hedgerail/spec/BENCH/CORNER/command.log,
@@ -145,14 +144,14 @@ gates are of another process, sizing and supply.
 figure                TDPL typ  TDPL ss   SABL typ  SABL ss   paper     paper
                                                               TDPL      SABL
 ====================  ========  ========  ========  ========  ========  ========
-E max (fJ)            61.39     48.83     36.69     29.85     65.6      52.3
-E min (fJ)            61.15     48.63     24.41     19.91     65.3      31.1
-E mean (fJ)           61.27     48.73     30.48     24.81     65.5      41.7
-sigma (fJ)            0.116     0.098     5.85      4.73      0.1       10.9
-NED (%)               0.385     0.407     33.47     33.33     0.4       40.4
-NSD (%)               0.190     0.202     19.19     19.07     0.2       26.1
-idd_quiet_ua (uA)     0.058     0.080     0.027     0.037
-level_error_pct (%)   0.008     0.018     0.009     0.020
+E max (fJ)            64.32     50.87     38.62     31.29     65.6      52.3
+E min (fJ)            64.28     50.84     26.71     21.63     65.3      31.1
+E mean (fJ)           64.30     50.86     32.73     26.51     65.5      41.7
+sigma (fJ)            0.015     0.015     5.89      4.77      0.1       10.9
+NED (%)               0.050     0.065     30.83     30.87     0.4       40.4
+NSD (%)               0.024     0.030     17.99     17.99     0.2       26.1
+idd_quiet_ua (uA)     0.041     0.057     0.020     0.028
+level_error_pct (%)   0.006     0.012     0.007     0.015
 ====================  ========  ========  ========  ========  ========  ========
 
 Here typ is typ_1p20V_25C and ss is slow_1p08V_125C. The specification
@@ -161,7 +160,9 @@ idd_quiet_ua at most 1 uA and level_error_pct at most 10%, and the SABL
 control row asks for a NED of at least 10%.
 
 TDPL draws 2.0 times the mean energy of its SABL twin at the typical corner,
-against 1.6 in the paper. Part of the difference is the current that P3 and
+against 1.6 in the paper. The first floorplan drew 61.27 fJ with a NED of
+0.385% at typ. The dense inverter draws 4.9% more, as its output PMOS is
+three times as wide, and its mirrored floorplan brings the NED to 0.050%. Part of the difference is the current that P3 and
 P5 draw against N1 and N4 while pre-charge and discharge overlap, 40 ps in
 these runs.
 
@@ -171,17 +172,17 @@ the energy.csv files of the same run.
 ==============  ==========  ==========
 transition      TDPL (fJ)   SABL (fJ)
 ==============  ==========  ==========
-0 to 0          61.16       35.95
-0 to 1          61.38       24.41
-1 to 1          61.39       24.87
-1 to 0          61.15       36.69
+0 to 0          64.32       38.61
+0 to 1          64.29       26.97
+1 to 1          64.28       26.71
+1 to 0          64.31       38.62
 ==============  ==========  ==========
 
 A SABL cycle that evaluates A = 0 draws about 12 fJ more than one that
 evaluates A = 1, since Y then rises and carries 12 fF of load, 8 fF to VDD
 and 4 fF to VSS, where Y_N carries 4 fF. In TDPL both outputs rise in every
-cycle. Its cycles differ by at most 0.24 fJ, and the two that evaluate
-A = 1 draw the more.
+cycle. Its cycles differ by at most 0.03 fJ, and the two that evaluate
+A = 0 draw the more.
 
 The picture below overlays the supply current of the gate under test in the
 four counted cycles at the typical corner, TDPL above SABL, as in Figure 5
@@ -203,14 +204,14 @@ its orders.
 figure                TDPL typ  TDPL ss   SABL typ  SABL ss   paper     paper
                                                               TDPL      SABL
 ====================  ========  ========  ========  ========  ========  ========
-E max (fJ)            75.29     60.00     41.49     33.67     68.3      56.3
-E min (fJ)            74.30     59.19     28.54     23.17     66.4      35.2
-E mean (fJ)           74.82     59.59     31.96     25.92     67.3      50.5
-sigma (fJ)            0.301     0.257     4.90      3.99      0.6       8.0
-NED (%)               1.12      1.21      30.53     30.53     2.7       37.5
-NSD (%)               0.402     0.431     15.29     15.35     0.9       15.9
-idd_quiet_ua (uA)     0.126     0.167     0.092     0.118
-level_error_pct (%)   0.038     0.082     0.023     0.047
+E max (fJ)            73.18     57.99     41.28     33.39     68.3      56.3
+E min (fJ)            72.44     57.41     28.01     22.66     66.4      35.2
+E mean (fJ)           72.84     57.73     31.55     25.49     67.3      50.5
+sigma (fJ)            0.290     0.232     5.10      4.15      0.6       8.0
+NED (%)               1.00      0.99      31.83     31.86     2.7       37.5
+NSD (%)               0.398     0.402     16.14     16.24     0.9       15.9
+idd_quiet_ua (uA)     0.066     0.086     0.079     0.105
+level_error_pct (%)   0.015     0.032     0.016     0.033
 ====================  ========  ========  ========  ========  ========  ========
 
 Every specification row of the AND2 holds at both corners. The table below
@@ -219,15 +220,18 @@ gives the NED of each arrival order.
 ==========  ========  ========  ========  ========
 order       TDPL typ  TDPL ss   SABL typ  SABL ss
 ==========  ========  ========  ========  ========
-together    1.00%     1.06%     30.53%    30.53%
-a_late      1.12%     1.21%     30.88%    30.95%
-b_late      1.09%     1.19%     31.10%    31.10%
+together    0.68%     0.68%     31.83%    31.86%
+a_late      1.00%     0.99%     32.08%    32.11%
+b_late      0.71%     0.70%     31.87%    31.87%
 ==========  ========  ========  ========  ========
 
 The schematic of the TDPL AND2 read 0.20 to 0.27% on the same bench. The
-extracted cell spreads by about 0.8 fJ through wiring coupling into its
-sense nodes, which the design review, section 2.7, traces. A first layout,
-whose M join ran beside Z, read 2.50 to 2.58%. Without M's pre-charge
+extracted dense cell spreads by about 0.7 fJ through wiring coupling, and
+misses the NED of 0.5% that the dense floorplan aims at with 1.00% when A
+arrives late. Its balance check reads 0.104 fF from F, which couples 0.109 fF
+to XS against 0.006 fF to ZS (slice template, section 1.7). The first
+floorplan read 1.00 to 1.21%, and a first layout of it, whose M join ran
+beside Z, read 2.50 to 2.58%. Without M's pre-charge
 device, the schematic reads 1.76% with B late against 0.35% with both
 inputs together at the typical corner, in the run of tests/test_energy.py on
 commit 930e8b8. Only the order with B late shows the charge that M shares,
@@ -242,22 +246,21 @@ the order ``together`` at the typical corner, TDPL above SABL.
 4.5 Results of the XOR2
 -----------------------
 
-The figures of this section come from ``signoff run signoff/hedgerail.toml``
-on the commit that adds the XOR2 cells. The table below gives the XOR2
-figures beside the XOR/XNOR columns of the paper's Table 2, as context only.
+The table below gives the XOR2 figures beside the XOR/XNOR columns of the
+paper's Table 2, as context only.
 
 ====================  ========  ========  ========  ========  ========  ========
 figure                TDPL typ  TDPL ss   SABL typ  SABL ss   paper     paper
                                                               TDPL      SABL
 ====================  ========  ========  ========  ========  ========  ========
-E max (fJ)            73.54     58.24     43.27     35.02     69.5      58.4
-E min (fJ)            72.15     57.17     31.23     25.24     68.0      39.4
-E mean (fJ)           72.68     57.58     37.25     30.15     68.7      48.9
-sigma (fJ)            0.252     0.185     5.01      4.09      0.4       8.5
-NED (%)               1.03      1.00      27.44     27.60     2.1       32.6
-NSD (%)               0.344     0.319     13.43     13.53     0.6       17.4
-idd_quiet_ua (uA)     0.190     0.343     0.138     0.185
-level_error_pct (%)   0.044     0.221     0.037     0.077
+E max (fJ)            73.06     57.49     41.75     33.61     69.5      58.4
+E min (fJ)            71.12     56.08     28.49     22.90     68.0      39.4
+E mean (fJ)           71.65     56.50     35.12     28.27     68.7      48.9
+sigma (fJ)            0.616     0.421     5.91      4.79      0.4       8.5
+NED (%)               1.98      1.68      31.06     31.16     2.1       32.6
+NSD (%)               0.853     0.739     16.79     16.92     0.6       17.4
+idd_quiet_ua (uA)     0.142     0.192     0.124     0.167
+level_error_pct (%)   0.020     0.044     0.020     0.044
 ====================  ========  ========  ========  ========  ========  ========
 
 Every specification row of the XOR2 holds at both corners. The table below
@@ -266,17 +269,20 @@ gives the NED of each arrival order.
 ==========  ========  ========  ========  ========
 order       TDPL typ  TDPL ss   SABL typ  SABL ss
 ==========  ========  ========  ========  ========
-together    0.86%     0.89%     27.48%    27.60%
-a_late      0.85%     0.85%     27.44%    27.61%
-b_late      1.03%     1.00%     27.83%    27.78%
+together    0.69%     0.68%     31.06%    31.19%
+a_late      0.61%     0.57%     31.75%    31.86%
+b_late      1.98%     1.68%     31.15%    31.16%
 ==========  ========  ========  ========  ========
 
 The schematic of the TDPL XOR2 read 0.02 to 0.14% on the same bench, so no
 inner node of its network needs a pre-charge device. An early A joins M to
 one sense node's side and N to the other's, and whichever B then arrives,
-one of the two shares its charge with the winning side. The extracted cell
-spreads by about 1.4 fJ. Its largest coupling from a network node to the
-opposite sense node is 1.5 fF from XS to Z, along the XS join on T4.
+one of the two shares its charge with the winning side. The extracted dense
+cell spreads by about 1.9 fJ and misses the NED of 0.5% with B late, at
+1.98% (typ) and 1.68% (slow), against 1.03% and 1.00% for the first
+floorplan. Its M join couples 0.966 fF to XS against 0.114 fF to ZS, and
+the design review, section 2.9, finds that M and N wired alike would bring
+B late near 0.5%.
 
 The picture below overlays the supply current of the order ``together`` at
 the typical corner, TDPL above SABL.
@@ -298,7 +304,7 @@ The table gives the figures of the signoff run of 4.3.
 fault                change                                    caught by            typ       ss
 ===================  ========================================  ===================  ========  ========
 tdpl_inv_p1_as_sabl  P1 removed, P2 and P4 sources on VDD      tdpl_inv_idd_quiet   177 uA    98.7 uA
-tdpl_inv_p1_deleted  P1 removed, VP joins only P2 and P4       tdpl_inv_level       32.1%     31.1%
+tdpl_inv_p1_deleted  P1 removed, VP joins only P2 and P4       tdpl_inv_level       21.2%     20.5%
 ===================  ========================================  ===================  ========  ========
 
 With P2 and P4 on VDD, the cross-coupled pull-ups fight N1 and N4 through
@@ -317,13 +323,15 @@ logic and stays within the specification's 5% row, because only the order
 with B late shows the charge that M then shares. The project's own row
 tdpl_and2_ned_b_late in signoff/hedgerail.toml bounds the NED of that order
 at 1.6%, between the built cell and the cell without P10. The table gives
-the figures of the signoff run of commit 930e8b8.
+the figures of the signoff run of 4.3. The dense AND2 without P10 shows a
+stronger signature than the first floorplan's (2.08% and 2.04%), and the
+bound lies 0.8 points from either figure.
 
 ==========================  ========  ========
 NED with B late             typ       ss
 ==========================  ========  ========
-built hr_tdpl_and2_1        1.09%     1.19%
-tdpl_and2_p10_deleted       2.08%     2.04%
+built hr_tdpl_and2_1        0.71%     0.70%
+tdpl_and2_p10_deleted       2.49%     2.37%
 ==========================  ========  ========
 
 4.7 Tests of the meter

@@ -147,7 +147,8 @@ walk. The walk also gives the input capacitances, as the charge that each
 input source delivers over its edges divided by the swing.
 
 Each arc then runs in one ngspice process. Every grid point starts from a
-saved side state, set with ``.ic`` on the inner nodes, and lasts 3 ns. Where
+saved side state, set with ``.ic`` on the inner nodes, and lasts 3 ns
+with a time step of at most 4 ps. Where
 an arc has several side states, a first process runs every state at the
 grid's fastest corner (20 ps, 2 fF) and its slowest (200 ps, 40 fF). Only
 the states with the longest delay at either corner then run the grid, and
@@ -170,84 +171,91 @@ by side took 72 s instead of 10 s on this machine, so every deck sets it to 1.
 3.4 Results
 -----------
 
-``make views`` of commit a87353c, which adds the XOR2 cells, characterised
-the six cells at both corners in 178 ngspice runs, 116.6 s on 8 workers of
-this machine. .ci/run on a clean clone of that commit took 388.7 s on 2
-(``taskset -c 0,1``), over the stage budget of 3 minutes. The four cells
-before it had taken 102 runs and 237.3 s on 2 workers, and the inverters
-alone 36 runs and 63.2 s. The figures below come from the committed
-libraries of commit a87353c, at the specify reference point. The inverter
-and AND2 figures are the same as those of the commit that added the AND2.
+``make views`` of commit COMMIT_DENSE, which draws the dense floorplan,
+characterised the six cells at both corners in 178 ngspice runs, 335.7 s on
+8 workers of this machine. On 2 workers (``taskset -c 0,1``) the
+characteriser took 599.3 s, against 837 s for the whole stage in .ci/run on
+a clean clone of commit 2c08e88 on the same machine. The 3-minute stage
+budget is not met. The figures below come from the committed libraries of
+commit COMMIT_DENSE, at the specify reference point.
 
-The following table gives the delay and output slew of each arc of Y. The
-Y_N arcs lie within 10% of them.
+The following table gives the delay and output slew of each arc of Y of
+the inverters. The Y_N arcs lie within 2% of them.
 
 =============  ==========  ====  ===========  ==========  ===========  ==========
 cell           related     edge  delay, typ   slew, typ   delay, slow  slew, slow
 =============  ==========  ====  ===========  ==========  ===========  ==========
-hr_tdpl_inv_1  A_N         rise  196 ps       148 ps      313 ps       232 ps
-hr_tdpl_inv_1  EVAL        rise  201 ps       149 ps      323 ps       233 ps
-hr_tdpl_inv_1  DISCHARGE   rise  139 ps       133 ps      214 ps       206 ps
-hr_tdpl_inv_1  DISCHARGE   fall  84 ps        83 ps       146 ps       134 ps
-hr_sabl_inv_1  A_N         rise  184 ps       144 ps      290 ps       225 ps
-hr_sabl_inv_1  CLK         rise  191 ps       146 ps      303 ps       227 ps
-hr_sabl_inv_1  CLK         fall  154 ps       82 ps       238 ps       133 ps
+hr_tdpl_inv_1  A_N         rise  143 ps       72 ps       225 ps       113 ps
+hr_tdpl_inv_1  EVAL        rise  147 ps       72 ps       234 ps       114 ps
+hr_tdpl_inv_1  DISCHARGE   rise  92 ps        54 ps       138 ps       84 ps
+hr_tdpl_inv_1  DISCHARGE   fall  87 ps        86 ps       149 ps       139 ps
+hr_sabl_inv_1  A_N         rise  138 ps       69 ps       216 ps       109 ps
+hr_sabl_inv_1  CLK         rise  142 ps       70 ps       223 ps       110 ps
+hr_sabl_inv_1  CLK         fall  162 ps       87 ps       248 ps       141 ps
 =============  ==========  ====  ===========  ==========  ===========  ==========
 
 The following table gives the same for the arcs of the AND2 cells. Y_N
-rises on B_N alone 10 to 15% sooner than on the other data arcs, as B_N
-discharges the NAND side through one device.
+rises on B_N alone 16 to 18% sooner than on B, as B_N discharges the NAND
+side through one device.
 
 ==============  ==========  ======  ====  ===========  ==========  ===========  ==========
 cell            related     output  edge  delay, typ   slew, typ   delay, slow  slew, slow
 ==============  ==========  ======  ====  ===========  ==========  ===========  ==========
-hr_tdpl_and2_1  A           Y       rise  278 ps       175 ps      456 ps       278 ps
-hr_tdpl_and2_1  B           Y       rise  309 ps       175 ps      509 ps       278 ps
-hr_tdpl_and2_1  EVAL        Y       rise  315 ps       175 ps      521 ps       278 ps
-hr_tdpl_and2_1  DISCHARGE   Y       rise  148 ps       134 ps      230 ps       208 ps
-hr_tdpl_and2_1  DISCHARGE   Y       fall  78 ps        77 ps       135 ps       124 ps
-hr_tdpl_and2_1  A_N         Y_N     rise  269 ps       171 ps      437 ps       269 ps
-hr_tdpl_and2_1  B           Y_N     rise  304 ps       170 ps      496 ps       269 ps
-hr_tdpl_and2_1  B_N         Y_N     rise  257 ps       159 ps      417 ps       250 ps
-hr_tdpl_and2_1  EVAL        Y_N     rise  311 ps       170 ps      510 ps       269 ps
-hr_sabl_and2_1  A           Y       rise  260 ps       169 ps      424 ps       267 ps
-hr_sabl_and2_1  B           Y       rise  266 ps       169 ps      431 ps       266 ps
-hr_sabl_and2_1  CLK         Y       rise  270 ps       170 ps      438 ps       268 ps
-hr_sabl_and2_1  CLK         Y       fall  182 ps       90 ps       281 ps       145 ps
-hr_sabl_and2_1  A_N         Y_N     rise  267 ps       168 ps      435 ps       265 ps
-hr_sabl_and2_1  B           Y_N     rise  264 ps       166 ps      427 ps       262 ps
-hr_sabl_and2_1  B_N         Y_N     rise  228 ps       155 ps      365 ps       244 ps
-hr_sabl_and2_1  CLK         Y_N     rise  279 ps       169 ps      452 ps       267 ps
+hr_tdpl_and2_1  A           Y       rise  174 ps       84 ps       281 ps       134 ps
+hr_tdpl_and2_1  B           Y       rise  213 ps       86 ps       344 ps       136 ps
+hr_tdpl_and2_1  EVAL        Y       rise  218 ps       85 ps       355 ps       136 ps
+hr_tdpl_and2_1  DISCHARGE   Y       rise  92 ps        54 ps       139 ps       84 ps
+hr_tdpl_and2_1  DISCHARGE   Y       fall  83 ps        82 ps       141 ps       132 ps
+hr_tdpl_and2_1  A_N         Y_N     rise  175 ps       85 ps       280 ps       135 ps
+hr_tdpl_and2_1  B           Y_N     rise  209 ps       84 ps       337 ps       134 ps
+hr_tdpl_and2_1  B_N         Y_N     rise  173 ps       76 ps       276 ps       120 ps
+hr_tdpl_and2_1  EVAL        Y_N     rise  216 ps       84 ps       351 ps       134 ps
+hr_tdpl_and2_1  DISCHARGE   Y_N     rise  92 ps        54 ps       139 ps       84 ps
+hr_tdpl_and2_1  DISCHARGE   Y_N     fall  82 ps        81 ps       140 ps       131 ps
+hr_sabl_and2_1  A           Y       rise  172 ps       81 ps       275 ps       127 ps
+hr_sabl_and2_1  B           Y       rise  177 ps       80 ps       281 ps       127 ps
+hr_sabl_and2_1  CLK         Y       rise  183 ps       81 ps       292 ps       127 ps
+hr_sabl_and2_1  CLK         Y       fall  174 ps       90 ps       266 ps       145 ps
+hr_sabl_and2_1  A_N         Y_N     rise  181 ps       82 ps       289 ps       129 ps
+hr_sabl_and2_1  B           Y_N     rise  180 ps       80 ps       286 ps       127 ps
+hr_sabl_and2_1  B_N         Y_N     rise  152 ps       72 ps       239 ps       113 ps
+hr_sabl_and2_1  CLK         Y_N     rise  191 ps       81 ps       305 ps       128 ps
+hr_sabl_and2_1  CLK         Y_N     fall  178 ps       90 ps       273 ps       146 ps
 ==============  ==========  ======  ====  ===========  ==========  ===========  ==========
 
 The following table gives the arcs of the XOR2 cells at the same point.
 Each rail of A carries two gates, so A and A_N load their drivers with
-about 3 fF.
+about 2 fF.
 
 ==============  ==========  ======  ====  ===========  ==========  ===========  ==========
 cell            related     output  edge  delay, typ   slew, typ   delay, slow  slew, slow
 ==============  ==========  ======  ====  ===========  ==========  ===========  ==========
-hr_tdpl_xor2_1  A           Y       rise  295 ps       178 ps      485 ps       283 ps
-hr_tdpl_xor2_1  A_N         Y       rise  291 ps       178 ps      477 ps       283 ps
-hr_tdpl_xor2_1  B           Y       rise  302 ps       178 ps      495 ps       283 ps
-hr_tdpl_xor2_1  B_N         Y       rise  305 ps       179 ps      501 ps       284 ps
-hr_tdpl_xor2_1  EVAL        Y       rise  308 ps       179 ps      507 ps       284 ps
-hr_tdpl_xor2_1  DISCHARGE   Y       rise  151 ps       135 ps      235 ps       210 ps
-hr_tdpl_xor2_1  DISCHARGE   Y       fall  83 ps        84 ps       143 ps       139 ps
-hr_tdpl_xor2_1  A           Y_N     rise  344 ps       192 ps      574 ps       308 ps
-hr_tdpl_xor2_1  A_N         Y_N     rise  324 ps       189 ps      536 ps       302 ps
-hr_tdpl_xor2_1  B           Y_N     rise  328 ps       187 ps      541 ps       299 ps
-hr_tdpl_xor2_1  B_N         Y_N     rise  334 ps       189 ps      553 ps       302 ps
-hr_tdpl_xor2_1  EVAL        Y_N     rise  336 ps       188 ps      558 ps       302 ps
-hr_sabl_xor2_1  A           Y       rise  266 ps       172 ps      431 ps       271 ps
-hr_sabl_xor2_1  A_N         Y       rise  270 ps       174 ps      442 ps       275 ps
-hr_sabl_xor2_1  B           Y       rise  281 ps       172 ps      456 ps       272 ps
-hr_sabl_xor2_1  B_N         Y       rise  289 ps       173 ps      473 ps       275 ps
-hr_sabl_xor2_1  CLK         Y       rise  294 ps       175 ps      480 ps       277 ps
-hr_sabl_xor2_1  CLK         Y       fall  191 ps       92 ps       296 ps       149 ps
-hr_sabl_xor2_1  A           Y_N     rise  332 ps       189 ps      553 ps       302 ps
-hr_sabl_xor2_1  B           Y_N     rise  311 ps       181 ps      508 ps       287 ps
-hr_sabl_xor2_1  CLK         Y_N     rise  327 ps       187 ps      539 ps       297 ps
+hr_tdpl_xor2_1  A           Y       rise  172 ps       85 ps       276 ps       134 ps
+hr_tdpl_xor2_1  A_N         Y       rise  183 ps       87 ps       291 ps       139 ps
+hr_tdpl_xor2_1  B           Y       rise  199 ps       86 ps       319 ps       137 ps
+hr_tdpl_xor2_1  B_N         Y       rise  184 ps       85 ps       294 ps       134 ps
+hr_tdpl_xor2_1  EVAL        Y       rise  201 ps       86 ps       325 ps       137 ps
+hr_tdpl_xor2_1  DISCHARGE   Y       rise  91 ps        55 ps       137 ps       86 ps
+hr_tdpl_xor2_1  DISCHARGE   Y       fall  92 ps        95 ps       156 ps       154 ps
+hr_tdpl_xor2_1  A           Y_N     rise  179 ps       85 ps       287 ps       135 ps
+hr_tdpl_xor2_1  A_N         Y_N     rise  184 ps       87 ps       293 ps       137 ps
+hr_tdpl_xor2_1  B           Y_N     rise  194 ps       86 ps       310 ps       137 ps
+hr_tdpl_xor2_1  B_N         Y_N     rise  191 ps       85 ps       306 ps       136 ps
+hr_tdpl_xor2_1  EVAL        Y_N     rise  196 ps       86 ps       316 ps       137 ps
+hr_tdpl_xor2_1  DISCHARGE   Y_N     rise  92 ps        56 ps       138 ps       86 ps
+hr_tdpl_xor2_1  DISCHARGE   Y_N     fall  92 ps        95 ps       157 ps       155 ps
+hr_sabl_xor2_1  A           Y       rise  160 ps       82 ps       255 ps       130 ps
+hr_sabl_xor2_1  A_N         Y       rise  183 ps       87 ps       291 ps       137 ps
+hr_sabl_xor2_1  B           Y       rise  194 ps       84 ps       311 ps       133 ps
+hr_sabl_xor2_1  B_N         Y       rise  186 ps       83 ps       297 ps       131 ps
+hr_sabl_xor2_1  CLK         Y       rise  199 ps       84 ps       321 ps       134 ps
+hr_sabl_xor2_1  CLK         Y       fall  173 ps       92 ps       265 ps       149 ps
+hr_sabl_xor2_1  A           Y_N     rise  174 ps       83 ps       277 ps       131 ps
+hr_sabl_xor2_1  A_N         Y_N     rise  185 ps       86 ps       295 ps       137 ps
+hr_sabl_xor2_1  B           Y_N     rise  186 ps       82 ps       296 ps       130 ps
+hr_sabl_xor2_1  B_N         Y_N     rise  191 ps       83 ps       306 ps       132 ps
+hr_sabl_xor2_1  CLK         Y_N     rise  194 ps       84 ps       313 ps       133 ps
+hr_sabl_xor2_1  CLK         Y_N     fall  171 ps       92 ps       261 ps       148 ps
 ==============  ==========  ======  ====  ===========  ==========  ===========  ==========
 
 The following table gives the input capacitances at the typical corner.
@@ -255,42 +263,43 @@ The following table gives the input capacitances at the typical corner.
 ==============  =======  =======  =======  =======  ========  =======  =========  =======
 cell            A        A_N      B        B_N      CHARGE_N  EVAL     DISCHARGE  CLK
 ==============  =======  =======  =======  =======  ========  =======  =========  =======
-hr_tdpl_inv_1   1.44 fF  1.41 fF                    3.80 fF   4.36 fF  8.77 fF
-hr_sabl_inv_1   1.33 fF  1.31 fF                                                 6.55 fF
-hr_tdpl_and2_1  1.35 fF  1.54 fF  1.33 fF  1.43 fF  5.45 fF   4.58 fF  8.27 fF
-hr_sabl_and2_1  1.10 fF  1.40 fF  1.23 fF  1.43 fF                               6.76 fF
-hr_tdpl_xor2_1  3.43 fF  3.07 fF  1.08 fF  1.07 fF  3.96 fF   4.49 fF  9.10 fF
-hr_sabl_xor2_1  3.18 fF  2.94 fF  1.07 fF  1.08 fF                               6.81 fF
+hr_tdpl_inv_1   1.31 fF  1.32 fF                    3.13 fF   3.61 fF  6.67 fF
+hr_sabl_inv_1   1.30 fF  1.30 fF                                                  6.90 fF
+hr_tdpl_and2_1  1.31 fF  1.32 fF  1.22 fF  1.18 fF  3.74 fF   3.68 fF  6.66 fF
+hr_sabl_and2_1  1.20 fF  1.25 fF  1.15 fF  1.17 fF                                7.08 fF
+hr_tdpl_xor2_1  2.27 fF  2.19 fF  1.24 fF  1.04 fF  3.36 fF   3.50 fF  7.51 fF
+hr_sabl_xor2_1  1.96 fF  1.92 fF  1.24 fF  1.05 fF                                6.09 fF
 ==============  =======  =======  =======  =======  ========  =======  =========  =======
 
 3.5 Sign-off
 ------------
 
-In the full ``signoff run`` of commit a87353c, signoff's logic, liberty and
-rebuilt checks pass on the six cells at both corners, and 414 of the 431
-items of its arcs check pass. Fourteen of the others are energies of the
+In the full ``signoff run`` of commit COMMIT_DENSE, signoff's logic, liberty
+and rebuilt checks pass on the six cells at both corners, and 418 of the
+431 items of its arcs check pass. Ten of the others are energies of the
 three TDPL cells and stand in signoff/pending with two rows that start with
-'tool:'. The last three are the SABL XOR2's B to Y_N rise with A high,
-which ngspice reads 6.2% slower than the table at typ and 10.3% at slow.
-They stand in signoff/pending as a miss whose cause is not found (design
-review, section 2.8).
+'tool:'. The last three are the SABL XOR2's A to Y rise with B_N high, which
+ngspice reads 6.4% slower than the table at typ and 6.9% at slow, and its
+A_N to Y slew with B high at slow, 6.0% faster. They stand in
+signoff/pending as misses whose cause is not found (design review, section
+2.8). The B to Y_N rise with A high, which the first floorplan missed by
+6.2% and 10.3%, passes.
 
 signoff measures an edge's energy over a window that opens before the edge
 and subtracts the static power of the state after it. A TDPL cell draws a
 large static current in the overlap of CHARGE_N and DISCHARGE, 237 uA at the
-typical corner and 135 uA at the slow one. For the CHARGE_N fall, which
-starts the overlap, signoff therefore subtracts that current over a part of
-the window in which it did not flow, and reads -28.79 fJ at typ against the
-table's -12.08 fJ. For the DISCHARGE fall, which ends the overlap, its
-window counted 74 ps of that current at the slow corner and 21 ps at the
-typical one, so it reads 31.66 to 36.55 fJ at slow against the table's
-22.13 fJ for the rise and fall of Y. The AND2 draws the same overlap current,
-and signoff reads -21.32 fJ for its CHARGE_N fall at typ against the
-table's 1.57 fJ, and 33.53 to 41.38 fJ for its DISCHARGE edges against
-19.38 to 24.93 fJ at both corners. The XOR2 draws it too, and signoff
-reads -49.3 fJ for its CHARGE_N fall at typ against -12.3 fJ, and 42.95 to
-48.23 fJ for its DISCHARGE edges at slow against 26.89 to 27.07 fJ. The
-energy cases of
+typical corner and 135 uA at the slow one in an operating point of each
+extracted cell. For the CHARGE_N fall, which starts the overlap, signoff
+therefore subtracts that current over a part of the window in which it did
+not flow. It reads -28.21 fJ for the inverter at typ against the table's
+-12.39 fJ, -16.37 fJ for the AND2 against -2.19 fJ, and -33.85 fJ for the
+XOR2 against -12.48 fJ, and at slow -21.21, -10.64 and -19.25 fJ against
+-6.871, 1.277 and -6.946 fJ. For the DISCHARGE fall, which ends the
+overlap, its window counts a share of that current that follows ngspice's
+time steps. At typ it reads 57.51 to 65.3 fJ for the rise and fall of the
+inverter's outputs against the table's 29.25 and 29.29 fJ, and 50.62 to
+58.48 fJ for the AND2's against 25.72 and 25.76 fJ. Those items of the XOR2
+and all of them at slow pass. The energy cases of
 tests/test_characterise.py stand in for those items. They check the
 characteriser's energy against a hand calculation on a switched cell whose
 static current flows in every state.

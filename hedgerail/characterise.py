@@ -22,6 +22,9 @@ ROOT = Path(__file__).resolve().parents[1]
 # ----------------------------------------------------------------------------
 
 SLEWS = [20e-12, 60e-12, 200e-12]
+
+# The last load is the most an output is meant to drive, and Liberty states
+# it as max_capacitance
 LOADS = [2e-15, 10e-15, 40e-15]
 
 # A midpoint whose linear interpolation misses by more than this joins the grid
@@ -36,9 +39,11 @@ WALK_STEP   = 1e-9
 WALK_RAMP   = 50e-12
 WALK_SAMPLE = 10e-12
 
+# ngspice takes the print step as its largest time step. At 4 ps every table
+# lies within 1% or 1 ps of a 2 ps run, in about 60% of the time.
 EDGE_START  = 50e-12
 ARC_STOP    = 3e-9
-ARC_PRINT   = 2e-12
+ARC_PRINT   = 4e-12
 
 SLEW_SPAN   = (liberty.SLEW_UPPER_PCT - liberty.SLEW_LOWER_PCT) / 100
 
@@ -486,7 +491,8 @@ def characterise(names, corners, netlists, lef, out, build, workers, description
                     for pin in cell.inputs]
             for pin, function in cell.outputs.items():
                 pin_arcs = [arcs[(corner.name, name, index)] for index, arc in enumerate(cell.arcs) if arc.pin == pin]
-                pins.append(liberty.Pin(pin, "output", function=function.text, arcs=pin_arcs))
+                pins.append(liberty.Pin(pin, "output", function=function.text, arcs=pin_arcs,
+                                        max_load=LOADS[-1]))
             library_cells.append(liberty.Cell(name, areas[name], pins, leakages[(corner.name, name)]))
 
         library = liberty.Library(f"hedgerail_{corner.name}", corner.vdd, corner.temp, SLEWS, LOADS, library_cells)

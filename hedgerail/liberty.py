@@ -57,6 +57,7 @@ class Pin:
     function:    str = ""
     arcs:        list = field(default_factory=list)
     energy:      dict = field(default_factory=dict)
+    max_load:    float = 0.0
 
 
 @dataclass
@@ -155,6 +156,8 @@ def pin_lines(pin):
             lines.append("      }")
     else:
         lines.append(f'      function : "{pin.function}";')
+        if pin.max_load:
+            lines.append(f"      max_capacitance : {number(pin.max_load * FARAD)};")
         for arc in pin.arcs:
             lines += timing_lines(arc)
         for arc in pin.arcs:
@@ -258,12 +261,15 @@ class Group:
         return next((child for child in self.groups(kind) if child.arguments[:1] == [name]), None)
 
 
+TRAILING_SPACE = re.compile(r"\s*\Z")
+
+
 def tokens(text, where):
     text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S).replace("\\\n", " ")
     position = 0
     result = []
     while position < len(text):
-        if text[position:].strip() == "":
+        if TRAILING_SPACE.match(text, position):
             break
         match = LIBERTY_TOKEN.match(text, position)
         if not match:

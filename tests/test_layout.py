@@ -4,6 +4,7 @@
 
 import os
 import pathlib
+import re
 import subprocess
 import tomllib
 
@@ -49,10 +50,17 @@ def test_built_cell_fills_the_pitch(cell):
     assert boundary.bbox().height() * layout.dbu == pytest.approx(slice_template["slice"]["height"])
 
     gates = db.Region(top.begin_shapes_rec(layout.layer(1, 0))) & db.Region(top.begin_shapes_rec(layout.layer(5, 0)))
-    expected = {"hr_tdpl_inv_1":  18, "hr_sabl_inv_1":  14,
-                "hr_tdpl_and2_1": 21, "hr_sabl_and2_1": 16,
-                "hr_tdpl_xor2_1": 22, "hr_sabl_xor2_1": 18}[cell]
-    assert gates.count() == expected
+    assert gates.count() == fingers(cell)
+
+
+def fingers(cell):
+    """Gate fingers of a cell's schematic."""
+    count = 0
+    for line in (ROOT / "cells" / cell / f"{cell}.spice").read_text().splitlines():
+        match = re.match(r"X\S+\s.*\bsg13_lv_[np]mos\b.*?\bng=(\d+)", line)
+        if match:
+            count += int(match.group(1))
+    return count
 
 
 # ----------------------------------------------------------------------------
@@ -77,11 +85,35 @@ def test_missing_template_file_fails(tmp_path):
     assert "hr_sabl_inv_1" in result.stderr and "not found" in result.stderr
 
 
-def test_empty_pcell_names_cell_and_device(tmp_path):
-    empty = tmp_path / "no_kit"
-    empty.mkdir()
-    result = draw("hr_tdpl_inv_1", tmp_path / "out.gds", klayout_path=empty, home=empty)
+@pytest.mark.parametrize("case, cell, message", [
+    ("wrong_node",     "hr_tdpl_inv_1",  "node X cannot be shared by XN7"),
+    ("missing_finger", "hr_tdpl_inv_1",  "device XN7 has 2 finger(s) in the schematic and 1 in the floorplan"),
+    ("bare_end",       "hr_tdpl_inv_1",  "bare node XS ends the n row"),
+    ("unequal_widths", "hr_tdpl_and2_1", "node VDD of the p row joins devices of unequal width"),
+])
+def test_bad_floorplan_names_cell_and_node(tmp_path, case, cell, message):
+    command = ["klayout", "-zz", "-r", str(ROOT / "tests/cases/floorplans" / f"{case}.rb"),
+               "-rd", f"out={tmp_path / 'out.gds'}"]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=120,
+                            env=dict(os.environ, KLAYOUT_PATH=str(KIT)))
     assert result.returncode != 0
-    assert "hr_tdpl_inv_1" in result.stderr
-    assert "PCell SG13_dev.nmos" in result.stderr
+    assert f"{cell}: {message}" in result.stderr
     assert not (tmp_path / "out.gds").exists()
+
+
+# ----------------------------------------------------------------------------
+# Mirror
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", ["hr_tdpl_inv_1", "hr_sabl_inv_1"])
+def test_inverter_devices_mirror_about_the_axis(cell):
+    layout = db.Layout()
+    layout.read(str(ROOT / "build/gds" / f"{cell}.gds"))
+    top = layout.cell(cell)
+    width = db.Region(top.begin_shapes_rec(layout.layer(189, 4))).bbox().width()
+
+    mirror = db.Trans(db.Trans.M90, width, 0)
+    activ  = db.Region(top.begin_shapes_rec(layout.layer(1, 0))).merged()
+    gates  = activ & db.Region(top.begin_shapes_rec(layout.layer(5, 0)))
+    for name, shapes in (("Activ", activ), ("gates", gates)):
+        assert (shapes ^ shapes.transformed(mirror)).is_empty(), f"{name} are not mirrored"

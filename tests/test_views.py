@@ -143,3 +143,20 @@ def test_verilog_includes_its_specify_block(cell):
 
     assert f'`include "{cell}_specify.vh"' in text
     assert (REPOSITORY / "cells" / cell / f"{cell}_specify.vh").is_file()
+
+
+# ----------------------------------------------------------------------------
+# Output load
+# ----------------------------------------------------------------------------
+
+def test_output_pin_states_its_largest_load():
+    stated = liberty.pin_lines(liberty.Pin("Y", "output", function="A", max_load=40e-15))
+    assert "      max_capacitance : 0.04;" in stated
+
+    unstated = liberty.pin_lines(liberty.Pin("Y", "output", function="A"))
+    assert not any("max_capacitance" in line for line in unstated)
+
+
+def test_committed_outputs_state_the_largest_table_load():
+    text = (Path(__file__).resolve().parents[1] / "lib" / "hedgerail_typ_1p20V_25C.lib").read_text()
+    assert text.count("max_capacitance : 0.04;") == text.count("direction : output;") == 12

@@ -23,9 +23,9 @@ XN11 XS B_N       F   VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 XN7  F  CLK       VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=2 m=1
 
 * output inverters
-XP8  Y_N X        VDD VDD sg13_lv_pmos w=0.58u l=0.13u ng=1 m=1
+XP8  Y_N X        VDD VDD sg13_lv_pmos w=1.74u l=0.13u ng=3 m=1
 XN8  Y_N X        VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
-XP9  Y   Z        VDD VDD sg13_lv_pmos w=0.58u l=0.13u ng=1 m=1
+XP9  Y   Z        VDD VDD sg13_lv_pmos w=1.74u l=0.13u ng=3 m=1
 XN9  Y   Z        VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 
 .ends hr_sabl_and2_1

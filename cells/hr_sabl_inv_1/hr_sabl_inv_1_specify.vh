@@ -5,8 +5,8 @@
 // at an input slew of 60 ps and a load of 10 fF.
 
 	specify
-		(A +=> Y_N) = 0.198;
-		(A_N +=> Y) = 0.184;
-		(CLK +=> Y) = (0.191, 0.154);
-		(CLK +=> Y_N) = (0.197, 0.158);
+		(A +=> Y_N) = 0.140;
+		(A_N +=> Y) = 0.138;
+		(CLK +=> Y) = (0.142, 0.162);
+		(CLK +=> Y_N) = (0.140, 0.162);
 	endspecify

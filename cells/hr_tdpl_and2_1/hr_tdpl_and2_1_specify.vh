@@ -5,13 +5,13 @@
 // at an input slew of 60 ps and a load of 10 fF.
 
 	specify
-		(A +=> Y) = 0.278;
-		(A_N +=> Y_N) = 0.269;
-		(B +=> Y) = 0.309;
-		(B +=> Y_N) = 0.304;
-		(B_N +=> Y_N) = 0.257;
-		(DISCHARGE +=> Y) = (0.148, 0.078);
-		(DISCHARGE +=> Y_N) = (0.146, 0.075);
-		(EVAL +=> Y) = 0.315;
-		(EVAL +=> Y_N) = 0.311;
+		(A +=> Y) = 0.174;
+		(A_N +=> Y_N) = 0.175;
+		(B +=> Y) = 0.213;
+		(B +=> Y_N) = 0.209;
+		(B_N +=> Y_N) = 0.173;
+		(DISCHARGE +=> Y) = (0.092, 0.083);
+		(DISCHARGE +=> Y_N) = (0.092, 0.082);
+		(EVAL +=> Y) = 0.218;
+		(EVAL +=> Y_N) = 0.216;
 	endspecify

@@ -5,10 +5,10 @@
 // at an input slew of 60 ps and a load of 10 fF.
 
 	specify
-		(A +=> Y_N) = 0.201;
-		(A_N +=> Y) = 0.196;
-		(DISCHARGE +=> Y) = (0.139, 0.084);
-		(DISCHARGE +=> Y_N) = (0.136, 0.077);
-		(EVAL +=> Y) = 0.201;
-		(EVAL +=> Y_N) = 0.207;
+		(A +=> Y_N) = 0.142;
+		(A_N +=> Y) = 0.143;
+		(DISCHARGE +=> Y) = (0.092, 0.087);
+		(DISCHARGE +=> Y_N) = (0.092, 0.087);
+		(EVAL +=> Y) = 0.147;
+		(EVAL +=> Y_N) = 0.147;
 	endspecify

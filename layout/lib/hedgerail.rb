@@ -10,9 +10,6 @@ module Hedgerail
   ROOT     = File.expand_path("../..", __dir__)
   TEMPLATE = File.join(ROOT, "layout", "slice_template.yaml")
 
-  # PCell layers that carry no mask data; dropped after flattening
-  DEVICE_MARKERS = [[5, 2], [8, 2], [40, 0], [51, 0], [63, 0]]
-
   class BuildError < StandardError; end
 
   # --------------------------------------------------------------------------
@@ -37,13 +34,227 @@ module Hedgerail
   end
 
   # --------------------------------------------------------------------------
+  # Schematic
+  # --------------------------------------------------------------------------
+  # The cell's own SPICE schematic names each device's nets, width and
+  # fingers, so a floorplan line lists device names only.
+
+  Device = Struct.new(:name, :kind, :drain, :gate, :source, :width, :fingers)
+
+  class Schematic
+    attr_reader :devices
+
+    def initialize(path, cell_name)
+      raise BuildError, "#{cell_name}: schematic #{path} not found" unless File.exist?(path)
+      @cell_name = cell_name
+      @devices = {}
+      File.readlines(path, chomp: true).each do |line|
+        next unless line =~ /\AX(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_lv_(nmos|pmos)\s+(.*)\z/
+        name, drain, gate, source, type, parameters = $1, $2, $3, $4, $5, $6
+        width   = parameters[/\bw=([0-9.]+)u/, 1]
+        fingers = parameters[/\bng=(\d+)/, 1] || "1"
+        raise BuildError, "#{cell_name}: device X#{name} has no width" unless width
+        @devices[name] = Device.new(name, type == "nmos" ? :n : :p, drain, gate, source,
+                                    width.to_f / fingers.to_i, fingers.to_i)
+      end
+      raise BuildError, "#{cell_name}: schematic #{path} holds no sg13_lv devices" if @devices.empty?
+    end
+
+    def fetch(name)
+      @devices.fetch(name) { raise BuildError, "#{@cell_name}: no device X#{name} in the schematic" }
+    end
+
+    # Every device drawn with as many fingers as the schematic gives it
+    def check_placed(placed)
+      counts = Hash.new(0)
+      placed.each { |device| counts[device.name] += 1 }
+      @devices.each_value do |device|
+        next if counts[device.name] == device.fingers
+        raise BuildError, "#{@cell_name}: device X#{device.name} has #{device.fingers} finger(s) " \
+                          "in the schematic and #{counts[device.name]} in the floorplan"
+      end
+    end
+  end
+
+  # --------------------------------------------------------------------------
+  # Device row
+  # --------------------------------------------------------------------------
+  # Columns are diffusion nodes and gates are fingers, both counted from the
+  # left along the floorplan line, so that a twin without some devices keeps
+  # the same indices. Contacted nodes sit half the contacted gate pitch from
+  # their gates, bare nodes half the poly pitch.
+
+  class DeviceRow
+    attr_reader :columns, :gates
+
+    def initialize(cell, kind, words, drop, rename)
+      @cell     = cell
+      @kind     = kind
+      @template = cell.template
+      @band     = @template[kind == :n ? "devices.nmos_activ" : "devices.pmos_activ"]
+      @columns  = []
+      @gates    = []
+      @items    = []
+
+      words.each do |word|
+        expect_node = @items.empty? || @items.last[0] != :column
+        if word == "|"
+          raise BuildError, "#{cell.name}: a break in the #{kind} row must follow a node" if expect_node
+          @items << [:break]
+        elsif expect_node
+          contacted = !(word.start_with?("(") && word.end_with?(")"))
+          net = contacted ? word : word[1..-2]
+          @items << [:column, @columns.size]
+          @columns << { net: rename.fetch(net, net), contacted: contacted }
+        else
+          drawn  = !drop.include?(word)
+          device = drawn ? cell.schematic.fetch(word) : nil
+          @items << [:gate, @gates.size]
+          @gates << { device: word, net: device&.gate, drawn: drawn, spec: device }
+        end
+      end
+      if @items.empty? || @items.last[0] != :column
+        raise BuildError, "#{cell.name}: the #{kind} row must end on a node"
+      end
+
+      check_nets
+    end
+
+    # Each drawn device joins the two nodes beside it
+    def check_nets
+      each_drawn_gate do |gate, left, right|
+        device = gate[:spec]
+        if device.kind != @kind
+          raise BuildError, "#{@cell.name}: device X#{device.name} stands in the #{@kind} row"
+        end
+        nets = [device.drain, device.source]
+        [left, right].each do |node|
+          next if nets.include?(node[:net])
+          raise BuildError, "#{@cell.name}: node #{node[:net]} cannot be shared by X#{device.name}, " \
+                            "whose diffusion nets are #{nets.join(' and ')}"
+        end
+        if [left[:net], right[:net]].sort != nets.sort
+          raise BuildError, "#{@cell.name}: node #{left[:net]} stands on both sides of X#{device.name}"
+        end
+      end
+    end
+
+    def each_drawn_gate
+      @items.each_with_index do |(type, index), position|
+        next unless type == :gate && @gates[index][:drawn]
+        yield @gates[index], @columns[@items[position - 1][1]], @columns[@items[position + 1][1]]
+      end
+    end
+
+    def drawn_devices
+      @gates.select { |gate| gate[:drawn] }.map { |gate| gate[:spec] }
+    end
+
+    # X of every column and gate
+    def place(at)
+      pitch = @template["devices.gate_pitch"]
+      bare  = (@template["devices.length"] + @template["devices.poly_space"]) / 2.0
+      step  = ->(column) { column[:contacted] ? pitch / 2.0 : bare }
+      x = 0.0
+      last_column = nil
+      after_break = false
+      @items.each do |type, index|
+        case type
+        when :break
+          after_break = true
+        when :column
+          column = @columns[index]
+          x += after_break ? pitch : step.(column) if last_column
+          column[:x] = x
+          last_column = column
+          after_break = false
+        when :gate
+          x += step.(last_column)
+          @gates[index][:x] = x
+        end
+      end
+
+      shift = at || @cell.snap((@cell.width - @columns.last[:x]) / 2.0)
+      @columns.each { |column| column[:x] = (column[:x] + shift).round(4) }
+      @gates.each { |gate| gate[:x] = (gate[:x] + shift).round(4) }
+    end
+
+    # ------------------------------------------------------------------------
+    # Drawing
+    # ------------------------------------------------------------------------
+
+    def draw
+      bottom    = @band[0]
+      enclosure = @template["devices.activ_contact_enclosure"]
+      contact   = @template["devices.contact"]
+      endcap    = @template["devices.poly_endcap"]
+      half      = @template["devices.length"] / 2.0
+      reach     = contact / 2.0 + enclosure
+      neighbours = Hash.new { |table, key| table[key] = [] }
+
+      each_drawn_gate do |gate, left, right|
+        width = gate[:spec].width
+        x1 = left[:x]  - (left[:contacted]  ? reach : 0)
+        x2 = right[:x] + (right[:contacted] ? reach : 0)
+        @cell.box("Activ", x1, bottom, x2, bottom + width)
+        gate[:bottom] = bottom - endcap
+        gate[:top]    = bottom + width + endcap
+        @cell.box("GatPoly", gate[:x] - half, gate[:bottom], gate[:x] + half, gate[:top])
+        neighbours[left.object_id]  << width
+        neighbours[right.object_id] << width
+      end
+
+      @columns.each do |column|
+        widths = neighbours[column.object_id]
+        column[:used] = !widths.empty?
+        next unless column[:used]
+        unless column[:contacted]
+          next if widths.size == 2
+          raise BuildError, "#{@cell.name}: bare node #{column[:net]} ends the #{@kind} row"
+        end
+        # A narrow gate beside a wider node would end its poly closer to
+        # that node's Activ than the kit allows
+        if widths.uniq.size > 1
+          raise BuildError, "#{@cell.name}: node #{column[:net]} of the #{@kind} row joins devices of " \
+                            "unequal width"
+        end
+        contacts(column, bottom + enclosure, bottom + widths.min - enclosure, widths.max)
+      end
+    end
+
+    # Contacts stacked in the narrower neighbour's Activ, under a strap
+    def contacts(column, low, high, widest)
+      contact = @template["devices.contact"]
+      space   = @template["devices.contact_space"]
+      count   = ((high - low + space) / (contact + space) + 1e-6).floor
+      if count < 1
+        raise BuildError, "#{@cell.name}: node #{column[:net]} is too narrow for a contact"
+      end
+      stack  = count * contact + (count - 1) * space
+      first  = (low + high - stack) / 2.0 + contact / 2.0
+      count.times { |k| @cell.cut(column[:x], first + k * (contact + space)) }
+
+      endcap = @template["devices.m1_contact_endcap"]
+      strap  = [widest, @cell.snap(@template["devices.m1_min_area"] / contact)].max
+      low_y  = [@band[0], first - contact / 2.0 - endcap].min
+      high_y = [@band[0] + strap, first + (count - 1) * (contact + space) + contact / 2.0 + endcap].max
+      if column[:net] == "VSS" && @kind == :n
+        low_y = @template["rails.vss_y"]
+      elsif column[:net] == "VDD" && @kind == :p
+        high_y = @template["rails.vdd_y"]
+      end
+      @cell.box("Metal1", column[:x] - contact / 2.0, low_y, column[:x] + contact / 2.0, high_y)
+      column[:strap] = [low_y, high_y]
+    end
+  end
+
+  # --------------------------------------------------------------------------
   # Cell
   # --------------------------------------------------------------------------
 
   class Cell
 
-    attr_reader   :name, :layout, :top, :template, :width, :height, :sites
-    attr_accessor :origin
+    attr_reader :name, :layout, :top, :template, :width, :height, :sites, :schematic
 
     def initialize(name, sites = nil)
       @name     = name
@@ -56,8 +267,9 @@ module Hedgerail
       @site   = @template["site.width"]
       @width  = (@sites * @site).round(3)
       @height = @template["slice.height"]
-      @devices = []
-      @origin  = 0
+      @devices   = []
+      @rows      = {}
+      @schematic = Schematic.new($schematic || File.join(ROOT, "cells", name, "#{name}.spice"), name)
     end
 
     # Units and layers
@@ -83,9 +295,13 @@ module Hedgerail
 
     # Tracks
 
-    # Pin track k, counted from the track that origin names
+    # Pin track k, counted from the cell's left side
     def track_x(k)
-      @template["pins.track_x0"] + (k + @origin) * @template["pins.track_pitch"]
+      @template["pins.track_x0"] + k * @template["pins.track_pitch"]
+    end
+
+    def track_count
+      ((@width - 2 * @template["pins.track_x0"]) / @template["pins.track_pitch"]).round + 1
     end
 
     # A SABL twin's clock runs on the track of the phase it takes
@@ -145,108 +361,110 @@ module Hedgerail
     end
 
     # ------------------------------------------------------------------------
-    # Devices
+    # Device rows
     # ------------------------------------------------------------------------
 
-    # A row of single-finger PCell transistors, one gate per odd track. Two
-    # neighbours one gate pitch apart share the node between them, which is
-    # filled with Activ; each keeps its own contact column. A device named in
-    # widths is narrower than the band and stands on the band's lower edge.
-    def row(kind, gates, widths = {})
-      band    = @template[kind == :n ? "devices.nmos_activ" : "devices.pmos_activ"]
-      full    = (band[1] - band[0]).round(3)
-      devices = Hash.new { |cache, width| cache[width] = pcell(kind, width) }
-      half    = devices[full].bbox.center.x * @layout.dbu
-
-      tracks = gates.keys.sort
-      tracks.each do |k|
-        x = track_x(k) - half
-        device = devices[widths.fetch(k, full)]
-        @top.insert(RBA::CellInstArray.new(device.cell_index, RBA::Trans.new(nm(x), nm(band[0]))))
-        @devices << [kind, k, gates[k]]
-      end
-
-      tracks.each_cons(2) do |left, right|
-        next unless right - left == 2
-        top = band[0] + [widths.fetch(left, full), widths.fetch(right, full)].min
-        box("Activ", track_x(left) + half, band[0], track_x(right) - half, top)
-      end
+    # A device row from a floorplan line such as "Y_N N8 VSS N7 F N5 (XS) N2 X".
+    # Words alternate between diffusion nodes and schematic devices, named
+    # without their leading X; a node in brackets carries no contact, and "|"
+    # breaks the diffusion. Devices in drop are left out and break the row
+    # where they stood, and rename maps a node to the net it becomes. The row
+    # is centred on the cell unless at gives the x of its first node.
+    def row(kind, line, drop: [], rename: {}, at: nil)
+      words = line.split
+      layout_row = DeviceRow.new(self, kind, words, drop, rename)
+      layout_row.place(at)
+      layout_row.draw
+      @rows[kind] = layout_row
+      @devices.concat(layout_row.drawn_devices)
     end
 
-    def pcell(kind, width)
-      name   = kind == :n ? "nmos" : "pmos"
-      params = { "w" => "#{width}u", "l" => "#{@template["devices.length"]}u", "ng" => "1" }
-      device = begin
-        @layout.create_cell(name, "SG13_dev", params)
-      rescue RuntimeError => error
-        raise BuildError, "PCell SG13_dev.#{name} failed: #{error.message.lines.first.strip}"
-      end
-      if device.nil? || device.bbox.empty?
-        raise BuildError, "PCell SG13_dev.#{name} #{params} came out empty"
-      end
-      device
+    def column(kind, index)
+      device_row(kind).columns.fetch(index) { raise BuildError, "#{@name}: no column #{index} in the #{kind} row" }[:x]
     end
 
-    # Gate poly joined across the channel, for a column with one gate net
-    def poly_through(k)
+    def gate(kind, index)
+      device_row(kind).gates.fetch(index) { raise BuildError, "#{@name}: no gate #{index} in the #{kind} row" }[:x]
+    end
+
+    def gate_net(kind, index)
+      device_row(kind).gates.fetch(index)[:net]
+    end
+
+    def gate_drawn?(kind, index)
+      device_row(kind).gates.fetch(index)[:drawn]
+    end
+
+    def drawn_gate(kind, index)
+      gate = device_row(kind).gates.fetch(index) { raise BuildError, "#{@name}: no gate #{index} in the #{kind} row" }
+      raise BuildError, "#{@name}: gate #{gate[:device]} of the #{kind} row is not drawn" unless gate[:drawn]
+      gate
+    end
+
+    def device_row(kind)
+      @rows.fetch(kind) { raise BuildError, "#{@name}: no #{kind} row drawn yet" }
+    end
+
+    # Gate poly from a row's channel-side end to y
+    def gate_to(kind, index, y)
+      gate = drawn_gate(kind, index)
       half = @template["devices.length"] / 2.0
-      endcap = @template["devices.poly_endcap"]
-      low  = @template["devices.nmos_activ"][1] + endcap
-      high = @template["devices.pmos_activ"][0] - endcap
-      box("GatPoly", track_x(k) - half, low, track_x(k) + half, high)
+      edge = kind == :n ? gate[:top] : gate[:bottom]
+      box("GatPoly", gate[:x] - half, edge, gate[:x] + half, y)
     end
 
-    # Gate poly stretched from a row to a channel track
-    def poly_to(kind, k, y)
+    # Gate poly across the channel, for an NMOS and a PMOS gate of one net
+    def gate_through(n_index, p_index)
+      lower = drawn_gate(:n, n_index)
+      upper = drawn_gate(:p, p_index)
+      if (lower[:x] - upper[:x]).abs > 1e-6 || lower[:net] != upper[:net]
+        raise BuildError, "#{@name}: gates #{lower[:device]} and #{upper[:device]} do not line up on one net"
+      end
       half = @template["devices.length"] / 2.0
-      endcap = @template["devices.poly_endcap"]
-      edge = kind == :n ? @template["devices.nmos_activ"][1] + endcap : @template["devices.pmos_activ"][0] - endcap
-      box("GatPoly", track_x(k) - half, edge, track_x(k) + half, y)
+      box("GatPoly", lower[:x] - half, lower[:top], lower[:x] + half, upper[:bottom])
     end
 
-    # Poly contact with its Metal1 pad
-    def poly_contact(k, y)
-      x = track_x(k)
+    # Poly bar joining gate columns at height y
+    def poly_bar(x1, x2, y)
+      half = @template["devices.length"] / 2.0
+      left, right = [x1, x2].minmax
+      box("GatPoly", left - half, y - half, right + half, y + half)
+    end
+
+    # Poly contact with its Metal1 pad, the pad's endcaps along x or y
+    def poly_contact(x, y, along = :x)
       contact = @template["devices.contact"]
       pad     = contact / 2.0 + @template["devices.poly_contact_enclosure"]
       box("GatPoly", x - pad, y - pad, x + pad, y + pad)
-      box("Cont", x - contact / 2.0, y - contact / 2.0, x + contact / 2.0, y + contact / 2.0)
-      m1_pad(x, y)
+      cut(x, y)
+      m1_pad(x, y, along)
     end
 
-    def m1_pad(x, y)
-      contact = @template["devices.contact"]
-      endcap  = @template["devices.m1_contact_endcap"]
-      box("Metal1", x - contact / 2.0 - endcap, y - contact / 2.0, x + contact / 2.0 + endcap, y + contact / 2.0)
+    def cut(x, y)
+      half = @template["devices.contact"] / 2.0
+      box("Cont", x - half, y - half, x + half, y + half)
     end
 
-    # ------------------------------------------------------------------------
-    # Nodes and wires
-    # ------------------------------------------------------------------------
-
-    # Metal1 across both contact columns of the node on track k
-    def node_bridge(k, y)
-      x = track_x(k)
-      reach = @template["devices.node_reach"]
-      via   = @template["devices.via"]
-      half  = via / 2.0 + @template["devices.m1_via_enclosure"]
-      box("Metal1", x - reach, y - half, x + reach, y + half)
-    end
-
-    # Via1 at the centre of the node on track k
-    def node_via(k, y)
-      node_bridge(k, y)
-      via1(track_x(k), y)
-    end
-
-    # Node on track k tied to the rail of its row
-    def node_to_rail(kind, k)
-      x = track_x(k)
-      reach = @template["devices.node_reach"]
-      if kind == :n
-        box("Metal1", x - reach, @template["rails.vss_y"], x + reach, @template["devices.nmos_activ"][1])
+    def m1_pad(x, y, along = :x)
+      half   = @template["devices.contact"] / 2.0
+      endcap = @template["devices.m1_contact_endcap"]
+      if along == :x
+        box("Metal1", x - half - endcap, y - half, x + half + endcap, y + half)
       else
-        box("Metal1", x - reach, @template["devices.pmos_activ"][0], x + reach, @template["rails.vdd_y"])
+        box("Metal1", x - half, y - half - endcap, x + half, y + half + endcap)
+      end
+    end
+
+    # ------------------------------------------------------------------------
+    # Wires and vias
+    # ------------------------------------------------------------------------
+
+    # Metal wire of the kit's least width centred on a path of points
+    def wire(layer_name, *points, width: nil)
+      width ||= layer_name == "Metal1" ? @template["devices.contact"] : @template["pins.width"]
+      half = width / 2.0
+      points.each_cons(2) do |(x1, y1), (x2, y2)|
+        box(layer_name, [x1, x2].min - half, [y1, y2].min - half, [x1, x2].max + half, [y1, y2].max + half)
       end
     end
 
@@ -260,44 +478,44 @@ module Hedgerail
       box("Via2", x - via / 2.0, y - via / 2.0, x + via / 2.0, y + via / 2.0)
     end
 
-    # Via1 with a Metal1 landing that stretches along x. A landing that
-    # stands alone grows towards side (-1 or +1) to the kit's least area.
-    def via1_pad(k, y, side = 0)
-      x = track_x(k)
-      via    = @template["devices.via"]
-      endcap = @template["devices.m1_via_endcap"]
-      margin = @template["devices.m1_via_enclosure"]
-      height = via + 2 * margin
-      reach  = via / 2.0 + endcap
-      left = right = reach
-      if side != 0
-        grown = snap(@template["devices.m1_min_area"] / height - reach)
-        side < 0 ? left = grown : right = grown
-      end
-      box("Metal1", x - left, y - height / 2.0, x + right, y + height / 2.0)
+    # Via1 with Metal1 and Metal2 landings, each with its endcaps along x or y
+    def via1_stack(x, y, m1: :x, m2: :y)
       via1(x, y)
+      landing("Metal1", x, y, m1, @template["devices.m1_via_enclosure"], @template["devices.m1_via_endcap"])
+      landing("Metal2", x, y, m2, @template["devices.m2_via_enclosure"], @template["devices.m2_via_endcap"])
     end
 
-    # Metal1 wire along a channel track between two tracks
-    def m1_run(k1, k2, y)
-      contact = @template["devices.contact"]
-      endcap  = @template["devices.m1_contact_endcap"]
-      x1 = track_x([k1, k2].min) - contact / 2.0 - endcap
-      x2 = track_x([k1, k2].max) + contact / 2.0 + endcap
-      box("Metal1", x1, y - contact / 2.0, x2, y + contact / 2.0)
+    # Via2 with its Metal2 landing, on a phase line
+    def via2_stack(x, y, m2: :y)
+      via2(x, y)
+      landing("Metal2", x, y, m2, @template["devices.m2_via_enclosure"], @template["devices.m2_via_endcap"])
     end
 
-    # Vertical Metal2 on track k covering the vias at y1 and y2. A short
-    # stub widens to the kit's least Metal2 area.
-    def m2_column(k, y1, y2)
-      x = track_x(k)
-      reach = @template["devices.via"] / 2.0 + @template["devices.m2_via_endcap"]
-      low, high = [y1, y2].minmax
-      low  -= reach
-      high += reach
-      width = [@template["pins.width"], snap(@template["devices.m2_min_area"] / (high - low), 2)].max
-      box("Metal2", x - width / 2.0, low, x + width / 2.0, high)
-      [x - width / 2.0, low, x + width / 2.0, high]
+    def landing(layer_name, x, y, along, side, endcap)
+      half  = @template["devices.via"] / 2.0
+      long  = half + endcap
+      short = half + side
+      if along == :x
+        box(layer_name, x - long, y - short, x + long, y + short)
+      else
+        box(layer_name, x - short, y - long, x + short, y + long)
+      end
+    end
+
+    # Via1 on the contact strap of a diffusion node, with a Metal2 landing
+    def node_via(kind, index, y, m2: :y)
+      column = device_row(kind).columns.fetch(index)
+      unless column[:contacted]
+        raise BuildError, "#{@name}: node #{column[:net]} of the #{kind} row has no contact for a via"
+      end
+      via1_stack(column[:x], y, m1: :y, m2: m2)
+    end
+
+    # Metal2 and Via2 from a via landing at (x, y) to a phase line
+    def phase_drop(x, y, phase)
+      line = phase_y(phase)
+      wire("Metal2", [x, y], [x, line])
+      via2_stack(x, line)
     end
 
     # Round up to the grid, or to steps of twice the grid for centred shapes
@@ -306,29 +524,9 @@ module Hedgerail
       (value / grid - 1e-6).ceil * grid
     end
 
-    # Horizontal Metal2 at y covering the vias on tracks k1 and k2
-    def m2_run(k1, k2, y)
-      half  = @template["pins.width"] / 2.0
-      reach = @template["devices.via"] / 2.0 + @template["devices.m2_via_endcap"]
-      left, right = [k1, k2].minmax
-      box("Metal2", track_x(left) - reach, y - half, track_x(right) + reach, y + half)
-    end
-
-    # Metal2 and Via2 from the via landing on track k to a phase line
-    def phase_drop(k, pad_y, phase)
-      m2_column(k, pad_y, phase_y(phase))
-      via2(track_x(k), phase_y(phase))
-    end
-
     # ------------------------------------------------------------------------
     # Pins and labels
     # ------------------------------------------------------------------------
-
-    def pin_m2(net, k, y1, y2)
-      x1, low, x2, high = m2_column(k, y1, y2)
-      box("Metal2_pin", x1, low, x2, high)
-      text("Metal2_lbl", net, track_x(k), (low + high) / 2.0)
-    end
 
     # Input pin from the row's lower clearance, or from y_bottom, up to
     # y_top, which stays clear of the next Metal2 above it on the same track
@@ -336,6 +534,9 @@ module Hedgerail
       half = @template["pins.width"] / 2.0
       low  = y_bottom || @template["pins.row_clearance"]
       x = track_x(k)
+      if k < 1 || k > track_count - 2
+        raise BuildError, "#{@name}: pin #{net} on track #{k}, outside tracks 1 to #{track_count - 2}"
+      end
       box("Metal2", x - half, low, x + half, y_top)
       box("Metal2_pin", x - half, low, x + half, y_top)
       text("Metal2_lbl", net, x, (low + y_top) / 2.0)
@@ -361,50 +562,17 @@ module Hedgerail
       [evaluate, discharge ? "CHARGE_N" : evaluate]
     end
 
-    # Cross-coupling, sense-node columns and output pins of a gate block of
-    # the given number of tracks. X is taken from tracks 1 and last - 5 and
-    # Z from tracks 5 and last - 1, on the channel tracks x_y and z_y.
-    def sense_amplifier(tracks, x_y, z_y, x_label, z_label)
-      last     = tracks - 1
-      nmos_via = @template["devices.nmos_via_y"]
-      pmos_via = @template["devices.pmos_via_y"]
-
-      [1, last - 5].each { |k| poly_contact(k, x_y) }
-      [5, last - 1].each { |k| poly_contact(k, z_y) }
-      m1_run(1, last - 5, x_y)
-      m1_run(5, last - 1, z_y)
-      label_m1("X", track_x(x_label), x_y)
-      label_m1("Z", track_x(z_label), z_y)
-
-      { 4 => x_y, last - 4 => z_y }.each do |k, y|
-        [nmos_via, pmos_via].each { |row_y| node_via(k, row_y) }
-        via1_pad(k, y)
-        m2_column(k, nmos_via, pmos_via)
-      end
-
-      { 0 => "Y_N", last => "Y" }.each do |k, net|
-        [nmos_via, pmos_via].each { |row_y| node_via(k, row_y) }
-        pin_m2(net, k, nmos_via, pmos_via)
-      end
-    end
-
     # ------------------------------------------------------------------------
     # Output
     # ------------------------------------------------------------------------
 
     def write(path)
-      @top.each_child_cell do |index|
-        DEVICE_MARKERS.each do |number, datatype|
-          marker = @layout.find_layer(number, datatype)
-          @layout.cell(index).shapes(marker).clear if marker
-        end
-      end
-      @top.flatten(true)
       @layout.cleanup
 
       if @top.bbox.empty? || @devices.empty?
         raise BuildError, "the cell came out empty"
       end
+      @schematic.check_placed(@devices)
       %w[Activ GatPoly Cont Metal1].each do |name|
         if @top.shapes(layer(name)).is_empty?
           raise BuildError, "no #{name} shapes, a PCell reported an error"

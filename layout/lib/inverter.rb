@@ -8,96 +8,230 @@ require_relative 'hedgerail'
 module Hedgerail
 
   # --------------------------------------------------------------------------
-  # Columns
+  # Rows
   # --------------------------------------------------------------------------
-  # Tracks counted from the first node of the block. Gates sit on odd
-  # tracks and nodes on even ones. The NMOS row reads
-  # Y_N | X | VSS | DIS | X | Z | XS | A | F | EVAL | VSS | EVAL | F | A_N | ZS | X | Z | DIS | VSS | Z | Y
-  # and the PMOS row mirrors it about the middle track, with P1 split into
-  # two fingers.
+  # The cell is its own mirror image about the middle column, X and its
+  # devices on the left and Z on the right. NMOS gate i lies under PMOS
+  # gate i + 1, so N1 and N4, N2 and N3, and N8 and N9 share their poly
+  # with the PMOS gate above.
 
-  INVERTER_TRACKS = 21
-  INVERTER_MIDDLE = INVERTER_TRACKS / 2
-  INVERTER_NMOS = { 1 => "X", 3 => "DISCHARGE", 5 => "Z", 7 => "A", 9 => "EVAL",
-                    11 => "EVAL", 13 => "A_N", 15 => "X", 17 => "DISCHARGE", 19 => "Z" }
-  INVERTER_PMOS = { 1 => "X", 3 => "CHARGE_N", 5 => "Z", 7 => "DISCHARGE",
-                    13 => "DISCHARGE", 15 => "X", 17 => "CHARGE_N", 19 => "Z" }
+  INVERTER_NMOS = "Y_N N8 VSS N7 F N5 XS N2 X N1 VSS N4 Z N3 ZS N6 F N7 VSS N9 Y"
+  INVERTER_PMOS = "Y_N P8 VDD P8 Y_N P8 VDD P3 X P2 VP P1 VDD P1 VP P4 Z P5 VDD P9 Y P9 VDD P9 Y"
+
+  INVERTER_TDPL = { drop: [],            rename: {} }
+  INVERTER_SABL = { drop: %w[P1 N1 N4], rename: { "VP" => "VDD" } }
+
+  # left half, counted along the rows
+  INVERTER_NODE = { n: { "Y_N" => [0],    "F"   => 2, "X" => 4 },
+                    p: { "Y_N" => [0, 2], "VDD" => 3, "X" => 4, "VP" => 5 } }
+  INVERTER_GATE = { n: { "N8" => 0, "N7" => 1, "N5" => 2, "N2" => 3, "N1" => 4 },
+                    p: { "P8" => [0, 1, 2], "P3" => 3, "P2" => 4, "P1" => 5 } }
+
+  INVERTER_MIRROR = { "A" => "A_N", "Y_N" => "Y" }
+  INVERTER_TRACK  = { "A" => 2, "Y_N" => 5 }  # pin tracks, counted out from the middle
+
+  # --------------------------------------------------------------------------
+  # Heights
+  # --------------------------------------------------------------------------
+  # X crosses the middle below Z. A via landing on one and a poly pad on
+  # the other need 0.365 between the two, and the SABL pair sits higher,
+  # since it has no DISCHARGE contact underneath.
+
+  INVERTER_CROSS_Y     = { tdpl: [1.73, 2.095], sabl: [1.83, 2.195] }
+  INVERTER_FOOT_Y      = 0.53
+  INVERTER_SENSE_Y     = 0.985
+  INVERTER_GATE_Y      = 1.365
+  INVERTER_OUTPUT_Y    = 1.89
+  INVERTER_CHARGE_Y    = 2.435
+  INVERTER_DISCHARGE_Y = 2.445
+  INVERTER_CLOCK_Y     = 3.465
+
+  # DISCHARGE Metal1 over Z, half height
+  INVERTER_DISCHARGE_HALF = 0.09
 
   def self.inverter(cell, discharge)
-    nmos = INVERTER_NMOS.reject { |_, net| !discharge && net == "DISCHARGE" }
-    pmos = INVERTER_PMOS.reject { |_, net| !discharge && net == "DISCHARGE" }
-    t1, t2, t3, t4 = (0..3).map { |index| cell.channel_y(index) }
-    nmos_via = cell.template["devices.nmos_via_y"]
-    low_via  = cell.template["devices.nmos_low_via_y"]
+    style = discharge ? INVERTER_TDPL : INVERTER_SABL
+    evaluate, charge = cell.clock_nets(discharge)
+    x_cross, z_cross = INVERTER_CROSS_Y[discharge ? :tdpl : :sabl]
+
+    via      = cell.template["devices.via"]
+    landing  = via / 2.0 + cell.template["devices.m1_via_endcap"]
+    side     = via / 2.0 + cell.template["devices.m1_via_enclosure"]
+    pad      = cell.template["devices.contact"] / 2.0 + cell.template["devices.poly_contact_enclosure"]
+    reach    = cell.template["devices.length"] / 2.0
+    m2_half  = cell.template["pins.width"] / 2.0
+    m2_space = cell.template["devices.m2_space"]
+    m2_area  = cell.template["devices.m2_min_area"]
+    patch    = cell.snap(cell.template["devices.m1_min_area"] / (2 * side))
+    nmos_top = cell.template["devices.nmos_activ"][1]
+    pmos_low = cell.template["devices.pmos_activ"][0]
     pmos_via = cell.template["devices.pmos_via_y"]
+    middle   = cell.width / 2.0
+    centre   = (cell.track_count - 1) / 2
 
     cell.frame
-    cell.origin = (cell.sites - INVERTER_TRACKS) / 2
-    cell.row(:n, nmos)
-    cell.row(:p, pmos)
+    cell.row(:n, INVERTER_NMOS, **style)
+    cell.row(:p, INVERTER_PMOS, **style)
+    last_node = { n: cell.device_row(:n).columns.size - 1, p: cell.device_row(:p).columns.size - 1 }
+    last_gate = { n: cell.device_row(:n).gates.size - 1,   p: cell.device_row(:p).gates.size - 1 }
 
-    # ------------------------------------------------------------------------
-    # Gates
-    # ------------------------------------------------------------------------
+    [false, true].each do |right|
+      node    = ->(kind, index) { right ? last_node[kind] - index : index }
+      gate    = ->(kind, index) { right ? last_gate[kind] - index : index }
+      net     = ->(name) { right ? INVERTER_MIRROR[name] : name }
+      outward = right ? 1 : -1
 
-    [1, 5, 15, 19].each { |k| cell.poly_through(k) }
-    nmos.each { |k, net| cell.poly_to(:n, k, t1) unless pmos[k] == net }
-    pmos.each { |k, net| cell.poly_to(:p, k, t4) unless nmos[k] == net }
-    nmos.each { |k, net| cell.poly_contact(k, t1) unless pmos[k] == net }
-    pmos.each { |k, net| cell.poly_contact(k, t4) unless nmos[k] == net }
+      # ----------------------------------------------------------------------
+      # Sense node
+      # ----------------------------------------------------------------------
+      # The NMOS node of X and the PMOS node of P2 and P3 stand one column
+      # apart, with Z's gate between them, so X climbs in Metal2 and takes
+      # Metal1 only to the gates it drives.
 
-    # sense amplifier and outputs
-    cell.sense_amplifier(INVERTER_TRACKS, t2, t3, 8, 12)
+      sense   = cell.column(:n, node.(:n, INVERTER_NODE[:n]["X"]))
+      upper   = cell.column(:p, node.(:p, INVERTER_NODE[:p]["X"]))
+      output  = cell.gate(:p, gate.(:p, INVERTER_GATE[:p]["P8"].last))
+      cross   = cell.gate(:n, gate.(:n, last_gate[:n] - INVERTER_GATE[:n]["N2"]))
+      cross_y = right ? z_cross : x_cross
 
-    # ------------------------------------------------------------------------
-    # Supplies, footer and header
-    # ------------------------------------------------------------------------
+      # NMOS node to the far gates of N3 and P4
+      cell.node_via(:n, node.(:n, INVERTER_NODE[:n]["X"]), INVERTER_SENSE_Y)
+      cell.wire("Metal2", [sense, INVERTER_SENSE_Y], [sense, z_cross + landing - m2_half])
+      cell.via1_stack(sense, cross_y, m1: :x, m2: :y)
+      cell.wire("Metal1", [sense, cross_y], [cross, cross_y])
+      cell.poly_contact(cross, cross_y, :x)
 
-    [2, 10, 18].each { |k| cell.node_to_rail(:n, k) }
+      # PMOS node and output gates
+      cell.node_via(:p, node.(:p, INVERTER_NODE[:p]["X"]), pmos_via)
+      cell.wire("Metal2", [upper, pmos_via], [upper, INVERTER_OUTPUT_Y])
+      cell.wire("Metal2", [output, INVERTER_OUTPUT_Y], [sense, INVERTER_OUTPUT_Y])
+      cell.via1_stack(output, INVERTER_OUTPUT_Y, m1: :x, m2: :x)
+      cell.poly_contact(output, INVERTER_OUTPUT_Y, :x)
+      cell.box("Metal1", output - patch / 2.0, INVERTER_OUTPUT_Y - side,
+                         output + patch / 2.0, INVERTER_OUTPUT_Y + side)
 
-    [8, 12].each { |k| cell.node_via(k, low_via) }
-    cell.m2_run(8, 12, low_via)
+      fingers = INVERTER_GATE[:p]["P8"].map { |index| gate.(:p, index) }
+      cell.gate_through(gate.(:n, INVERTER_GATE[:n]["N8"]), fingers[1])
+      [fingers.first, fingers.last].each { |index| cell.gate_to(:p, index, INVERTER_OUTPUT_Y) }
+      cell.poly_bar(cell.gate(:p, fingers.first), output, INVERTER_OUTPUT_Y)
 
-    if discharge
-      [2, 8, 12, 18].each { |k| cell.node_to_rail(:p, k) }
-      [6, 14].each { |k| cell.node_via(k, pmos_via) }
-      cell.m2_run(6, 14, pmos_via)
-    else
-      [2, 6, 14, 18].each { |k| cell.node_to_rail(:p, k) }
-    end
+      # cross-coupled pair
+      cell.gate_through(gate.(:n, INVERTER_GATE[:n]["N2"]), gate.(:p, INVERTER_GATE[:p]["P2"]))
 
-    # ------------------------------------------------------------------------
-    # Inputs and phases
-    # ------------------------------------------------------------------------
+      # ----------------------------------------------------------------------
+      # Output
+      # ----------------------------------------------------------------------
 
-    { 7 => "A", 13 => "A_N" }.each do |k, net|
-      cell.via1_pad(k, t1, k < INVERTER_MIDDLE ? -1 : 1)
-      cell.pin_m2_span(net, k, pmos_via - cell.template["pins.width"] / 2.0 - cell.template["devices.m2_space"])
-    end
+      lower = INVERTER_NODE[:n]["Y_N"].map { |index| cell.column(:n, node.(:n, index)) }
+      ends  = INVERTER_NODE[:p]["Y_N"].map { |index| cell.column(:p, node.(:p, index)) }
+      ends.each  { |x| cell.wire("Metal1", [x, pmos_low], [x, INVERTER_CHARGE_Y]) }
+      lower.each { |x| cell.wire("Metal1", [x, nmos_top], [x, INVERTER_CHARGE_Y]) }
+      cell.wire("Metal1", [ends.first, INVERTER_CHARGE_Y], [ends.last, INVERTER_CHARGE_Y], width: 2 * side)
 
-    evaluate, charge = cell.clock_nets(discharge)
+      k    = centre + outward * INVERTER_TRACK["Y_N"]
+      span = cell.snap(m2_area / (4 * m2_half))
+      cell.via1_stack(cell.track_x(k), INVERTER_CHARGE_Y, m1: :x, m2: :y)
+      cell.pin_m2_span(net.("Y_N"), k, INVERTER_CHARGE_Y + span, INVERTER_CHARGE_Y - span)
 
-    cell.m1_run(9, 11, t1)
-    cell.via1_pad(10, t1)
-    cell.phase_drop(10, t1, evaluate)
-    cell.phase_line(evaluate)
+      # ----------------------------------------------------------------------
+      # Input and footer
+      # ----------------------------------------------------------------------
 
-    [3, 17].each do |k|
-      cell.via1_pad(k, t4, k < INVERTER_MIDDLE ? -1 : 1)
-      cell.phase_drop(k, t4, charge)
-    end
-    cell.phase_line(charge) unless charge == evaluate
+      input = cell.gate(:n, gate.(:n, INVERTER_GATE[:n]["N5"]))
+      k     = centre + outward * INVERTER_TRACK["A"]
+      cell.gate_to(:n, gate.(:n, INVERTER_GATE[:n]["N5"]), INVERTER_GATE_Y)
+      cell.poly_contact(input, INVERTER_GATE_Y, :x)
+      cell.wire("Metal1", [input, INVERTER_GATE_Y], [cell.track_x(k), INVERTER_GATE_Y])
+      cell.via1_stack(cell.track_x(k), INVERTER_GATE_Y, m1: :x, m2: :y)
+      cell.pin_m2_span(net.("A"), k, INVERTER_OUTPUT_Y - m2_half - m2_space,
+                                     INVERTER_FOOT_Y + m2_half + m2_space)
 
-    if discharge
-      [3, 17].each do |k|
-        cell.via1_pad(k, t1, k < INVERTER_MIDDLE ? -1 : 1)
-        cell.phase_drop(k, t1, "DISCHARGE")
+      footer = cell.gate(:n, gate.(:n, INVERTER_GATE[:n]["N7"]))
+      phase  = cell.phase_y(evaluate)
+      drop   = INVERTER_GATE_Y - phase + 2 * landing
+      cell.gate_to(:n, gate.(:n, INVERTER_GATE[:n]["N7"]), INVERTER_GATE_Y)
+      cell.poly_contact(footer, INVERTER_GATE_Y, :x)
+      cell.via1_stack(footer, INVERTER_GATE_Y, m1: :x, m2: :y)
+      cell.phase_drop(footer, INVERTER_GATE_Y, evaluate)
+      cell.box("Metal1", footer - outward * landing, INVERTER_GATE_Y - side,
+                         footer + outward * (patch - landing), INVERTER_GATE_Y + side)
+      cell.box("Metal2", footer - outward * m2_half, phase - landing,
+                         footer + outward * (cell.snap(m2_area / drop) - m2_half), INVERTER_GATE_Y + landing)
+
+      cell.via1_stack(cell.column(:n, node.(:n, INVERTER_NODE[:n]["F"])), INVERTER_FOOT_Y, m1: :x, m2: :x)
+
+      # ----------------------------------------------------------------------
+      # Pre-charge
+      # ----------------------------------------------------------------------
+
+      precharge = cell.gate(:p, gate.(:p, INVERTER_GATE[:p]["P3"]))
+      supply    = cell.column(:p, node.(:p, INVERTER_NODE[:p]["VDD"]))
+      cell.gate_to(:p, gate.(:p, INVERTER_GATE[:p]["P3"]), INVERTER_CHARGE_Y)
+      cell.poly_contact(precharge, INVERTER_CHARGE_Y, :x)
+      cell.wire("Metal1", [precharge, INVERTER_CHARGE_Y], [supply, INVERTER_CHARGE_Y])
+      cell.via1_stack(supply, INVERTER_CHARGE_Y, m1: :x, m2: :y)
+      if charge == evaluate
+        cell.wire("Metal2", [supply, INVERTER_CHARGE_Y], [supply, INVERTER_CLOCK_Y])
+      else
+        cell.phase_drop(supply, INVERTER_CHARGE_Y, charge)
+        cell.box("Metal2", supply - m2_half, INVERTER_CHARGE_Y - landing,
+                           supply + m2_half, INVERTER_CHARGE_Y - landing + m2_area / (2 * m2_half))
       end
-      cell.m1_run(7, 13, t4)
-      cell.via1_pad(9, t4)
-      cell.phase_drop(9, t4, "DISCHARGE")
-      cell.phase_line("DISCHARGE")
     end
+
+    # ------------------------------------------------------------------------
+    # Shared nets
+    # ------------------------------------------------------------------------
+
+    # footer
+    foot = INVERTER_NODE[:n]["F"]
+    cell.wire("Metal2", [cell.column(:n, foot), INVERTER_FOOT_Y],
+                        [cell.column(:n, last_node[:n] - foot), INVERTER_FOOT_Y])
+
+    # header, kept while P1 is left out
+    unless style[:rename]["VP"]
+      header = INVERTER_NODE[:p]["VP"]
+      [header, last_node[:p] - header].each { |index| cell.node_via(:p, index, pmos_via, m2: :x) }
+      cell.wire("Metal2", [cell.column(:p, header), pmos_via],
+                          [cell.column(:p, last_node[:p] - header), pmos_via])
+    end
+
+    # The SABL clock joins P3 and P5 over the PMOS row, because a Metal1
+    # run under it would pass Z only.
+    if charge == evaluate
+      supply = cell.column(:p, INVERTER_NODE[:p]["VDD"])
+      cell.wire("Metal2", [supply, INVERTER_CLOCK_Y], [cell.width - supply, INVERTER_CLOCK_Y])
+      cell.phase_drop(middle, INVERTER_CLOCK_Y, charge)
+    end
+
+    # DISCHARGE takes a contact under X and, while P1 is drawn, one over Z,
+    # and its Metal2 reaches as far past Z as it starts below X.
+    pulldown = [INVERTER_GATE[:n]["N1"], last_gate[:n] - INVERTER_GATE[:n]["N1"]]
+    if pulldown.all? { |index| cell.gate_drawn?(:n, index) }
+      x1, x2  = pulldown.map { |index| cell.gate(:n, index) }
+      header  = pulldown.all? { |index| cell.gate_drawn?(:p, index + 1) }
+      between = (x_cross + z_cross) / 2.0
+      straps  = { INVERTER_GATE_Y => side }
+      straps[INVERTER_DISCHARGE_Y] = INVERTER_DISCHARGE_HALF if header
+
+      pulldown.each { |index| cell.gate_through(index, index + 1) } if header
+      straps.each do |y, strap|
+        cell.box("GatPoly", x1 - reach, y - pad, x2 + reach, y + pad)
+        cell.cut(middle, y)
+        cell.box("Metal1", x1, y - strap, x2, y + strap)
+      end
+      cell.via1_stack(middle, INVERTER_GATE_Y, m1: :x, m2: :y)
+      cell.phase_drop(middle, INVERTER_GATE_Y, "DISCHARGE")
+      cell.wire("Metal2", [middle, INVERTER_GATE_Y], [middle, 2 * between - INVERTER_GATE_Y + landing - m2_half])
+    end
+
+    # ------------------------------------------------------------------------
+    # Phase lines
+    # ------------------------------------------------------------------------
+
+    cell.phase_line(evaluate)
+    cell.phase_line(charge) unless charge == evaluate
+    cell.phase_line("DISCHARGE") if discharge
   end
 
 end

@@ -8,201 +8,248 @@ require_relative 'hedgerail'
 module Hedgerail
 
   # --------------------------------------------------------------------------
-  # Columns
+  # Floorplan
   # --------------------------------------------------------------------------
-  # Tracks counted from the first node of the block. Gates sit on odd
-  # tracks and nodes on even ones. The NMOS row breaks on tracks 11 and 21
-  # into
-  # Y_N | X | VSS | DIS | X | Z | XS | A | M | A_N | ZS
-  # M | B | F | EVAL | VSS | EVAL | F | B_N | N
-  # XS | A_N | N | A | ZS | X | Z | DIS | VSS | Z | Y
-  # and the PMOS row keeps the inverter's two ends. P1's fingers stand on
-  # tracks 7 and 25 and share VP with P2 and P4.
-  #
-  # A, A_N and P1's gate each join in one poly line across the channel, at
-  # three heights that nest, so that T1 keeps the gate contacts of the
-  # middle and T4 carries XS. ZS crosses above the channel in Metal2, and
-  # VP above ZS.
+  # The sense amplifier sits in the middle with X and Z on one column each
+  # through both rows, so that both cross links stay in the pocket between
+  # them. The A pair network fills the left end and the B pair network the
+  # right end. N, ZS, F and XS run in Metal2 over the NMOS row, M one lane
+  # up in the channel and VP over the PMOS row.
 
-  XOR2_TRACKS = 33
-  XOR2_MIDDLE = XOR2_TRACKS / 2
-  XOR2_NMOS   = { 1 => "X", 3 => "DISCHARGE", 5 => "Z", 7 => "A", 9 => "A_N",
-                  13 => "B", 15 => "EVAL", 17 => "EVAL", 19 => "B_N", 23 => "A_N",
-                  25 => "A", 27 => "X", 29 => "DISCHARGE", 31 => "Z" }
-  XOR2_PMOS   = { 1 => "X", 3 => "CHARGE_N", 5 => "Z", 7 => "DISCHARGE",
-                  25 => "DISCHARGE", 27 => "X", 29 => "CHARGE_N", 31 => "Z" }
-  XOR2_HEADER = [7, 25]
+  XOR2_NMOS = "M N6 XS N13 N N12 ZS N5 M | Y_N N8 VSS N1 X N2 XS | " \
+              "ZS N3 Z N4 VSS N9 Y | M N10 F N7 VSS N7 F N11 N"
+  XOR2_PMOS = "VDD P1 VP | Y_N P8 VDD P8 Y_N P8 VDD P3 X P2 VP | " \
+              "VP P4 Z P5 VDD P9 Y P9 VDD P9 Y | VP P1 VDD"
 
-  # Poly line heights in um. Each line keeps the kit's 0.18 um poly space
-  # to the T1 contact pads or to the line below it, and the tap's landing
-  # keeps the Metal1 space to T4.
-  XOR2_A_N_LINE       = 1.76
-  XOR2_A_LINE         = 2.07
-  XOR2_DISCHARGE_LINE = 2.465
-  XOR2_DISCHARGE_TAP  = 2.80
+  # First node of each row from the mirror axis, in um
+  XOR2_NMOS_START = -4.335
+  XOR2_PMOS_START = -3.825
+
+  # Metal2 lanes, in um
+  XOR2_N_LANE   = 0.21
+  XOR2_ZS_LANE  = 0.62
+  XOR2_XS_LANE  = 1.03
+  XOR2_M_LANE   = 1.44
+  XOR2_VP_LANE  = 3.14
+
+  # Channel heights, in um
+  XOR2_GATE_ROW  = 1.40
+  XOR2_LINK_ROW  = 1.79
+  XOR2_STACK_ROW = 1.89
+  XOR2_PIN_ROW   = 1.95
+  XOR2_CHARGE    = 2.395
+  XOR2_A_ROW     = 2.40
+  XOR2_BAR_ROW   = 2.45
+
+  # Pin tracks, counted out from the middle
+  XOR2_PINS = { "A" => -9, "A_N" => -6, "Y_N" => -4, "Y" => 4, "B" => 6, "B_N" => 9 }
+
+  # Drop lists and renames of each style
+  XOR2_TDPL_DROP   = %w[]
+  XOR2_SABL_DROP   = %w[P1 N1 N4]
+  XOR2_SABL_RENAME = { "VP" => "VDD" }
+
+  # --------------------------------------------------------------------------
+  # Helpers
+  # --------------------------------------------------------------------------
+
+  # Poly contact with Via1 and Via2 on top, landing on a phase line. The
+  # Metal1 and Metal2 patches bring the stack up to the least areas.
+  def self.xor2_phase_stack(cell, x, y, m1_left, m1_right, m1_half)
+    cell.poly_contact(x, y, :y)
+    cell.via1_stack(x, y, m1: :y, m2: :x)
+    cell.box("Metal1", m1_left, y - m1_half, m1_right, y + m1_half)
+    cell.box("Metal2", x - 0.25, y - 0.14, x + 0.25, y + 0.15)
+    cell.via2_stack(x, y, m2: :x)
+  end
+
+  # Metal1 span of a pad on the inner gate, widened over the supply column
+  def self.xor2_outward(x, u)
+    [x + 0.305 * (u <=> 0), x - 0.11 * (u <=> 0)].minmax
+  end
+
+  # Metal1 from a node strap up to a lane, with Via1 and Metal2 landing
+  def self.xor2_riser(cell, x, top)
+    half = cell.template["devices.contact"] / 2.0
+    cell.box("Metal1", x - half, cell.template["devices.nmos_activ"][1], x + half, top)
+    cell.via1_stack(x, top, m1: :y, m2: :x)
+  end
+
+  # --------------------------------------------------------------------------
+  # Cell
+  # --------------------------------------------------------------------------
 
   def self.xor2(cell, discharge)
-    nmos = XOR2_NMOS.reject { |_, net| !discharge && net == "DISCHARGE" }
-    pmos = XOR2_PMOS.reject { |_, net| !discharge && net == "DISCHARGE" }
-    t1, t2, t3, t4 = (0..3).map { |index| cell.channel_y(index) }
-    nmos_via    = cell.template["devices.nmos_via_y"]
-    low_via     = cell.template["devices.nmos_low_via_y"]
-    pmos_via    = cell.template["devices.pmos_via_y"]
-    pmos_band   = cell.template["devices.pmos_activ"]
-    vdd_y       = cell.template["rails.vdd_y"]
-    half        = cell.template["devices.length"] / 2.0
-    contact     = cell.template["devices.contact"]
-    reach       = cell.template["devices.node_reach"]
-    landing     = cell.template["devices.via"] / 2.0 + cell.template["devices.m1_via_endcap"]
-    landing_top = cell.template["devices.via"] / 2.0 + cell.template["devices.m1_via_enclosure"]
-    m2_reach    = cell.template["devices.via"] / 2.0 + cell.template["devices.m2_via_endcap"]
-    m2_space    = cell.template["devices.m2_space"]
-    pin_width   = cell.template["pins.width"]
-    pin_half    = pin_width / 2.0
+    drop   = discharge ? XOR2_TDPL_DROP : XOR2_SABL_DROP
+    rename = discharge ? {} : XOR2_SABL_RENAME
+    mid    = cell.width / 2.0
+    at     = ->(u) { (mid + u).round(3) }
+    n_activ = cell.template["devices.nmos_activ"]
+    p_activ = cell.template["devices.pmos_activ"]
+    low_via = cell.template["devices.nmos_low_via_y"]
 
     cell.frame
-    cell.origin = (cell.sites - XOR2_TRACKS) / 2
-    cell.row(:n, nmos)
-    cell.row(:p, pmos)
+    cell.row(:n, XOR2_NMOS, drop: drop, at: at.(XOR2_NMOS_START))
+    cell.row(:p, XOR2_PMOS, drop: drop, rename: rename, at: at.(XOR2_PMOS_START))
+
+    evaluate, charge = cell.clock_nets(discharge)
 
     # ------------------------------------------------------------------------
     # Gates
     # ------------------------------------------------------------------------
 
-    [1, 5, 27, 31].each { |k| cell.poly_through(k) }
-    [3, 13, 15, 17, 19, 29].each do |k|
-      next unless nmos.has_key?(k)
-      cell.poly_to(:n, k, t1)
-      cell.poly_contact(k, t1)
-    end
-    [3, 29].each do |k|
-      cell.poly_to(:p, k, t4)
-      cell.poly_contact(k, t4)
+    # N8/P8, N2/P2, N3/P4, N9/P9
+    [[4, 3], [6, 5], [7, 6], [9, 8]].each { |n, p| cell.gate_through(n, p) }
+
+    # output inverter fingers
+    [[1, 2, 3], [10, 9, 8]].each do |fingers|
+      fingers.first(2).each { |p| cell.gate_to(:p, p, XOR2_BAR_ROW) }
+      cell.poly_bar(cell.gate(:p, fingers[0]), cell.gate(:p, fingers[2]), XOR2_BAR_ROW)
     end
 
-    # input lines
-    { XOR2_A_N_LINE => [9, 23], XOR2_A_LINE => [7, 25] }.each do |y, (left, right)|
-      [left, right].each { |k| cell.poly_to(:n, k, y + half) }
-      cell.box("GatPoly", cell.track_x(left) - half, y - half, cell.track_x(right) + half, y + half)
-    end
-    [23, 25].each { |k| cell.poly_contact(k, t1) }
+    # ------------------------------------------------------------------------
+    # Sense amplifier
+    # ------------------------------------------------------------------------
 
-    # P1 gates, tapped above the channel where the PMOS row is empty
-    if discharge
-      XOR2_HEADER.each { |k| cell.poly_to(:p, k, XOR2_DISCHARGE_LINE - half) }
-      left, right = XOR2_HEADER
-      cell.box("GatPoly", cell.track_x(left) - half, XOR2_DISCHARGE_LINE - half,
-               cell.track_x(right) + half, XOR2_DISCHARGE_LINE + half)
-      # The tap's poly is filled down to the line, because a narrow neck
-      # leaves a notch under the pad
-      x   = cell.track_x(9)
-      pad = contact / 2.0 + cell.template["devices.poly_contact_enclosure"]
-      cell.box("GatPoly", x - pad, XOR2_DISCHARGE_LINE, x + pad, XOR2_DISCHARGE_TAP)
-      cell.poly_contact(9, XOR2_DISCHARGE_TAP)
-    end
+    # X and Z straight through the channel
+    half = cell.template["devices.contact"] / 2.0
+    [-0.765, 0.765].each { |u| cell.box("Metal1", at.(u) - half, n_activ[1], at.(u) + half, p_activ[0]) }
 
-    # sense amplifier and outputs
-    cell.sense_amplifier(XOR2_TRACKS, t2, t3, 14, 18)
+    # X reaches P8 and P4, Z reaches P9 on the same row and P2 higher up
+    cell.poly_contact(at.(-1.415), XOR2_GATE_ROW, :y)
+    cell.poly_contact(at.(0.395), XOR2_GATE_ROW, :y)
+    cell.wire("Metal1", [at.(-1.415), XOR2_GATE_ROW], [at.(0.395), XOR2_GATE_ROW])
+    cell.poly_contact(at.(1.415), XOR2_GATE_ROW, :y)
+    cell.wire("Metal1", [at.(0.765), XOR2_GATE_ROW], [at.(1.415), XOR2_GATE_ROW])
+    cell.poly_contact(at.(-0.395), XOR2_LINK_ROW, :y)
+    cell.wire("Metal1", [at.(-0.395), XOR2_LINK_ROW], [at.(0.765), XOR2_LINK_ROW])
+
+    # Y_N and Y
+    [-1.785, 1.785].each { |u| cell.box("Metal1", at.(u) - half, n_activ[1], at.(u) + half, p_activ[0]) }
+    [[-2.805, -1.785], [2.805, 1.785]].each do |outer, inner|
+      cell.box("Metal1", at.(outer) - half, XOR2_BAR_ROW - half, at.(outer) + half, p_activ[0])
+      cell.wire("Metal1", [at.(outer), XOR2_BAR_ROW], [at.(inner), XOR2_BAR_ROW])
+    end
 
     # ------------------------------------------------------------------------
     # Pull-down network
     # ------------------------------------------------------------------------
 
-    # M, F and N
-    [[8, 12], [14, 18], [20, 24]].each do |nodes|
-      nodes.each { |k| cell.node_via(k, low_via) }
-      cell.m2_run(nodes.min, nodes.max, low_via)
+    # N along the row's foot, rising to each end
+    [-3.315, 4.335].each do |u|
+      cell.via1_stack(at.(u), low_via, m1: :x, m2: :y)
+      cell.wire("Metal2", [at.(u), XOR2_N_LANE], [at.(u), low_via])
     end
-    cell.label_m1("M", cell.track_x(8), low_via)
-    cell.label_m1("N", cell.track_x(24), low_via)
+    cell.wire("Metal2", [at.(-3.315), XOR2_N_LANE], [at.(4.335), XOR2_N_LANE])
 
-    # Nodes 10 and 22 rise in Metal1 to T1, because M and N pass below them
-    [10, 22].each do |k|
-      x = cell.track_x(k)
-      cell.node_bridge(k, nmos_via)
-      cell.box("Metal1", x - landing, nmos_via, x + landing, t1)
-      cell.via1_pad(k, t1)
+    # ZS and F on one lane, XS above
+    [[-2.805, 0.255, XOR2_ZS_LANE], [2.805, 3.825, XOR2_ZS_LANE],
+     [-3.825, -0.255, XOR2_XS_LANE]].each do |left, right, y|
+      [left, right].each { |u| cell.via1_stack(at.(u), y, m1: :x, m2: :x) }
+      cell.wire("Metal2", [at.(left), y], [at.(right), y])
     end
 
-    # XS on T4
-    cell.node_via(6, nmos_via)
-    cell.m2_column(6, nmos_via, t4)
-    cell.m2_column(22, t1, t4)
-    [6, 22].each { |k| cell.via1_pad(k, t4) }
-    cell.m1_run(6, 22, t4)
-    cell.label_m1("XS", cell.track_x(14), t4)
-
-    # ZS in Metal2 above the T4 vias
-    zs_y = t4 + m2_reach + m2_space + pin_half
-    cell.node_via(26, nmos_via)
-    cell.m2_column(26, nmos_via, zs_y)
-    cell.m2_column(10, t1, zs_y)
-    cell.m2_run(10, 26, zs_y)
-    cell.label_m1("ZS", cell.track_x(10), t1)
+    # M in the channel
+    [-4.335, -2.295, 2.295].each { |u| xor2_riser(cell, at.(u), XOR2_M_LANE) }
+    cell.wire("Metal2", [at.(-4.335), XOR2_M_LANE], [at.(2.295), XOR2_M_LANE])
 
     # ------------------------------------------------------------------------
-    # Supplies, footer and header
+    # Inputs
     # ------------------------------------------------------------------------
 
-    [2, 16, 30].each { |k| cell.node_to_rail(:n, k) }
-    [2, 30].each { |k| cell.node_to_rail(:p, k) }
+    # A high, A_N low
+    [0, 2].each { |k| cell.gate_to(:n, k, XOR2_A_ROW) }
+    cell.poly_contact(at.(-4.08), XOR2_A_ROW, :y)
+    cell.poly_contact(at.(-3.175), XOR2_A_ROW, :y)
+    cell.wire("Metal1", [at.(-4.32), XOR2_A_ROW], [at.(-3.175), XOR2_A_ROW])
+    cell.box("Metal1", at.(-4.465), XOR2_A_ROW - 0.13, at.(-4.0), XOR2_A_ROW + 0.13)
 
-    if discharge
-      # P1's outer nodes are tied from their single contact column, which
-      # keeps the tap on track 9 clear of the tie
-      { 8 => -1, 24 => 1 }.each do |k, side|
-        x = cell.track_x(k) + side * (reach - contact / 2.0)
-        cell.box("Metal1", x - contact / 2.0, pmos_band[0], x + contact / 2.0, vdd_y)
-      end
+    [1, 3].each { |k| cell.gate_to(:n, k, XOR2_GATE_ROW) }
+    cell.poly_contact(at.(-3.57), XOR2_GATE_ROW, :x)
+    cell.poly_contact(at.(-2.665), XOR2_GATE_ROW, :y)
+    cell.wire("Metal1", [at.(-3.57), XOR2_GATE_ROW], [at.(-2.665), XOR2_GATE_ROW])
+    cell.wire("Metal1", [at.(-2.88), XOR2_GATE_ROW], [at.(-2.88), XOR2_PIN_ROW])
+    cell.box("Metal1", at.(-2.96), XOR2_GATE_ROW - 0.13, at.(-2.585), XOR2_GATE_ROW + 0.13)
 
-      # VP joins above ZS, from node 6 and from T4 beside node 26
-      vp_y = zs_y + m2_reach + m2_space + pin_half
-      cell.node_via(6, pmos_via)
-      cell.m2_column(6, pmos_via, vp_y)
-      x = cell.track_x(26)
-      cell.box("Metal1", x - reach, t4, x + reach, pmos_via)
-      cell.via1_pad(27, t4)
-      cell.box("Metal1", x, t4 - landing_top, cell.track_x(27), t4 + landing_top)
-      cell.m2_column(27, t4, vp_y)
-      cell.m2_run(6, 27, vp_y)
-    else
-      [6, 26].each { |k| cell.node_to_rail(:p, k) }
+    # B and B_N
+    [10, 13].each { |k| cell.gate_to(:n, k, XOR2_GATE_ROW) }
+    cell.poly_contact(at.(2.665), XOR2_GATE_ROW, :y)
+    cell.wire("Metal1", [at.(2.665), XOR2_GATE_ROW], [at.(2.665), XOR2_PIN_ROW], [at.(2.88), XOR2_PIN_ROW])
+    cell.box("Metal1", at.(2.585), XOR2_PIN_ROW - 0.105, at.(3.025), XOR2_PIN_ROW + 0.105)
+    cell.poly_contact(at.(4.195), XOR2_GATE_ROW, :y)
+    cell.box("Metal1", at.(4.115), 1.26, at.(4.425), 1.56)
+
+    centre   = (cell.track_count - 1) / 2
+    track    = ->(net) { centre + XOR2_PINS[net] }
+    pin_low  = XOR2_PIN_ROW - 0.15
+    pin_high = pin_low + 0.75
+    { "A" => XOR2_A_ROW, "A_N" => XOR2_PIN_ROW, "Y_N" => XOR2_PIN_ROW + 0.1,
+      "Y" => XOR2_PIN_ROW + 0.1, "B" => XOR2_PIN_ROW }.each do |net, y|
+      k = track.(net)
+      cell.via1_stack(cell.track_x(k), y, m1: :x, m2: :y)
+      cell.pin_m2_span(net, k, [pin_high, y + 0.2].max, [pin_low, y - 0.2].min)
     end
+    cell.via1_stack(cell.track_x(track.("B_N")), XOR2_GATE_ROW, m1: :x, m2: :y)
+    cell.pin_m2_span("B_N", track.("B_N"), XOR2_GATE_ROW + 0.45, XOR2_GATE_ROW - 0.30)
 
     # ------------------------------------------------------------------------
-    # Inputs and phases
+    # Phases
     # ------------------------------------------------------------------------
 
-    # Input pins hang below T1, because ZS and XS cross the channel above
-    pin_low  = low_via + pin_half + m2_space
-    pin_high = pin_low + cell.snap(cell.template["devices.m2_min_area"] / pin_width)
-    inputs   = { 13 => ["B", -1], 19 => ["B_N", 1], 23 => ["A_N", 1], 25 => ["A", 1] }
-    inputs.each do |k, (net, side)|
-      cell.via1_pad(k, t1, side)
-      cell.pin_m2_span(net, k, pin_high, pin_low)
-    end
-
-    evaluate, charge = cell.clock_nets(discharge)
-
-    cell.m1_run(15, 17, t1)
-    cell.via1_pad(16, t1)
-    cell.phase_drop(16, t1, evaluate)
+    # evaluation footer
+    [11, 12].each { |k| cell.gate_to(:n, k, XOR2_GATE_ROW) }
+    cell.poly_contact(at.(3.175), XOR2_GATE_ROW, :x)
+    cell.poly_contact(at.(3.685), XOR2_GATE_ROW, :x)
+    cell.wire("Metal1", [at.(3.175), XOR2_GATE_ROW], [at.(3.685), XOR2_GATE_ROW])
+    cell.via1_stack(at.(3.43), XOR2_GATE_ROW, m1: :x, m2: :x)
+    cell.box("Metal2", at.(3.285), cell.phase_y(evaluate) - 0.1, at.(3.575), XOR2_GATE_ROW + 0.1)
+    cell.via2_stack(at.(3.43), cell.phase_y(evaluate), m2: :x)
     cell.phase_line(evaluate)
 
-    [3, 29].each do |k|
-      cell.via1_pad(k, t4, k < XOR2_MIDDLE ? -1 : 1)
-      cell.phase_drop(k, t4, charge)
+    # pre-charge gates P3 and P5
+    [4, 7].each { |k| cell.gate_to(:p, k, XOR2_CHARGE) }
+    [-1.135, 1.135].each do |u|
+      cell.poly_contact(at.(u), XOR2_CHARGE, :y)
+      cell.via1_stack(at.(u), XOR2_CHARGE, m1: :y, m2: :y)
+      left, right = xor2_outward(at.(u), u)
+      cell.box("Metal1", left, XOR2_CHARGE - 0.145, right, XOR2_CHARGE + 0.145)
     end
-    cell.phase_line(charge) unless charge == evaluate
 
     if discharge
-      [3, 29].each do |k|
-        cell.via1_pad(k, t1, k < XOR2_MIDDLE ? -1 : 1)
-        cell.phase_drop(k, t1, "DISCHARGE")
+      [-1.135, 1.135].each do |u|
+        cell.box("Metal2", at.(u) - 0.13, XOR2_CHARGE - 0.145, at.(u) + 0.13, cell.phase_y(charge) + 0.1)
+        cell.via2_stack(at.(u), cell.phase_y(charge), m2: :x)
       end
-      cell.via1_pad(9, XOR2_DISCHARGE_TAP, 1)
-      cell.phase_drop(9, XOR2_DISCHARGE_TAP, "DISCHARGE")
+      cell.phase_line(charge)
+    else
+      # SABL pre-charge gates take CLK from the footer's drop, over the PMOS row
+      [[-1.135, XOR2_CHARGE], [1.135, XOR2_CHARGE], [3.43, XOR2_GATE_ROW]].each do |u, y|
+        cell.wire("Metal2", [at.(u), y], [at.(u), XOR2_VP_LANE])
+      end
+      cell.wire("Metal2", [at.(-1.135), XOR2_VP_LANE], [at.(3.43), XOR2_VP_LANE])
+    end
+
+    # discharge gates N1, N4 and P1
+    if discharge
+      [5, 8].each { |k| cell.gate_to(:n, k, XOR2_STACK_ROW) }
+      [-1.135, 1.135].each do |u|
+        left, right = xor2_outward(at.(u), u)
+        xor2_phase_stack(cell, at.(u), XOR2_STACK_ROW, left, right, 0.14)
+      end
+      header = [[0, -3.57], [11, 3.57]].select { |k, _| cell.gate_drawn?(:p, k) }
+      header.each do |k, u|
+        cell.gate_to(:p, k, XOR2_STACK_ROW)
+        xor2_phase_stack(cell, at.(u), XOR2_STACK_ROW, at.(u) - 0.13, at.(u) + 0.13, 0.175)
+      end
       cell.phase_line("DISCHARGE")
+
+      # VP over the PMOS row, out to P1's nodes where P1 is drawn
+      cell.box("Metal1", at.(-0.335), p_activ[0], at.(0.335), p_activ[1])
+      taps = [0.0] + header.map { |_, u| u - 0.255 * (u <=> 0) }
+      if taps.size > 1
+        taps.each { |u| cell.via1_stack(at.(u), XOR2_VP_LANE, m1: :y, m2: :x) }
+        cell.wire("Metal2", [at.(taps.min), XOR2_VP_LANE], [at.(taps.max), XOR2_VP_LANE])
+      end
     end
   end
 

@@ -1,0 +1,16 @@
+* ============================================================================
+* self_mirror.spice    VP coupled more to X than to Z
+* ============================================================================
+
+.subckt self_mirror A A_N Y Y_N VDD VSS
+X0 z x vp VDD sg13_lv_pmos w=0.58u l=0.13u
+X1 x z vp VDD sg13_lv_pmos w=0.58u l=0.13u
+X2 z x zs VSS sg13_lv_nmos w=0.6u l=0.13u
+X3 xs z x VSS sg13_lv_nmos w=0.6u l=0.13u
+X4 xs A VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+X5 zs A_N VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+X6 Y_N x VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+X7 Y z VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+Cw0 vp x 0.41f
+Cw1 vp z 0.11f
+.ends self_mirror

@@ -1,0 +1,17 @@
+* ============================================================================
+* unknown_line.spice    resistor line the check does not read
+* ============================================================================
+
+.subckt unknown_line A A_N Y Y_N VDD VSS
+X0 z x vp VDD sg13_lv_pmos w=0.58u l=0.13u
+X1 x z vp VDD sg13_lv_pmos w=0.58u l=0.13u
+X2 z x zs VSS sg13_lv_nmos w=0.6u l=0.13u
+X3 xs z x VSS sg13_lv_nmos w=0.6u l=0.13u
+X4 xs A VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+X5 zs A_N VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+X6 Y_N x VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+X7 Y z VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+R1 vp z 12.5
+Cw0 vp x 0.3f
+Cw1 vp z 0.3f
+.ends unknown_line

@@ -32,7 +32,9 @@ cycle. The XOR2 cells use the six-device network with B and B_N at the foot
 and A and A_N crossing above.
 
 The devices are the kit's thin-oxide sg13_lv_nmos and sg13_lv_pmos at
-L = 0.13 um and VDD = 1.2 V.
+L = 0.13 um and VDD = 1.2 V. Neighbouring devices share diffusion at the
+kit's contacted gate pitch of 0.51 um, and every gate cell is one bit pitch
+of 21 sites (10.08 um) wide, so that a datapath stacks its bits as slices.
 
 ## 2. Build and test
 
@@ -47,9 +49,11 @@ A fresh machine needs two commands, run from the repository root.
 and the project venv build/venv with pytest, pyyaml, klayout, numpy and
 matplotlib from PyPI. It then draws the layout, runs the slice rule deck,
 extracts each cell with `signoff extract` and writes the LEF. It
-characterises each extracted cell with ngspice at both corners into
-build/lib/ and writes each cell's Verilog specify block from the typical
-Liberty into build/verilog/. Last, it runs the energy benches of every
+checks the coupling balance of the sense nodes of each extracted TDPL cell
+(`make balance`). It characterises each extracted cell with ngspice at both
+corners into build/lib/, checks that every output rises within 250 ps into
+40 fF (`make outputs`), and writes each cell's Verilog specify block from
+the typical Liberty into build/verilog/. Last, it runs the energy benches of every
 gate at both corners and in every arrival order into build/energy/, with a
 CSV of every cycle's energy and a picture of the supply current.
 
@@ -102,6 +106,7 @@ not committed.
 | lef                          | committed LEF of the library |
 | lib                          | committed Liberty of the library, one file a corner |
 | benches                      | ngspice benches on extracted cells |
+| reports                      | the cells beside the kit's nearest cells, one CSV per commit, written by hedgerail/compare.py |
 | doc                          | datasheet sections and the design review table |
 
 ## 5. Committed views
