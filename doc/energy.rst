@@ -130,7 +130,7 @@ energy, beside its deck in its run folder, BENCH/CORNER/ORDER.
 ----------------------------
 
 The figures of this section and the next two come from ``signoff run
-signoff/hedgerail.toml`` on commit COMMIT_DENSE, which draws the dense
+signoff/hedgerail.toml`` on commit edcbd28, which draws the dense
 floorplan. signoff ran every bench on its own extraction of the cells at
 both corners. Its report.json and
 spec/values.csv record NED, idd_quiet_ua and level_error_pct, the figures

@@ -247,12 +247,12 @@ of an inverter beside them.
 ---------------------------------------------------
 
 The table gives each cell of the first floorplan (commit 2c08e88) and of the
-dense one (commit COMMIT_DENSE), and the kit's nearest static cells. The
+dense one (commit edcbd28), and the kit's nearest static cells. The
 delay is A or A_N to Y at 20 ps and 10 fF, the rise is the largest output
 rise at 40 fF, both at the typical corner. The energy is the mean cycle
 energy of the cell's bench at typ, and NED is given for the orders
 together, A late and B late. hedgerail/compare.py writes the figures into
-reports/compare_2c08e88.csv and reports/compare_COMMIT_DENSE.csv, from each
+reports/compare_2c08e88.csv and reports/compare_edcbd28.csv, from each
 commit's Liberty, GDS and energy runs and from the kit's typical Liberty
 and GDS. The kit measures slews from 20 to 80% and hedgerail from 10 to
 90%, so the kit's 20 ps input edge is the steeper one. The kit's cells have

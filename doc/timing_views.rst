@@ -171,13 +171,13 @@ by side took 72 s instead of 10 s on this machine, so every deck sets it to 1.
 3.4 Results
 -----------
 
-``make views`` of commit COMMIT_DENSE, which draws the dense floorplan,
+``make views`` of commit edcbd28, which draws the dense floorplan,
 characterised the six cells at both corners in 178 ngspice runs, 335.7 s on
 8 workers of this machine. On 2 workers (``taskset -c 0,1``) the
 characteriser took 599.3 s, against 837 s for the whole stage in .ci/run on
 a clean clone of commit 2c08e88 on the same machine. The 3-minute stage
 budget is not met. The figures below come from the committed libraries of
-commit COMMIT_DENSE, at the specify reference point.
+commit edcbd28, at the specify reference point.
 
 The following table gives the delay and output slew of each arc of Y of
 the inverters. The Y_N arcs lie within 2% of them.
@@ -274,7 +274,7 @@ hr_sabl_xor2_1  1.96 fF  1.92 fF  1.24 fF  1.05 fF                              
 3.5 Sign-off
 ------------
 
-In the full ``signoff run`` of commit COMMIT_DENSE, signoff's logic, liberty
+In the full ``signoff run`` of commit edcbd28, signoff's logic, liberty
 and rebuilt checks pass on the six cells at both corners, and 418 of the
 431 items of its arcs check pass. Ten of the others are energies of the
 three TDPL cells and stand in signoff/pending with two rows that start with
