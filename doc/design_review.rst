@@ -701,9 +701,9 @@ Drawing the dense cells found the cases below.
        under M and N, B and B_N and A and A_N gave 0.52%. The wiring of M
        and N must look alike.
      - medium, as the row of 5% holds with a wide margin
-     - None yet. A floorplan that is its own mirror image with M and N
-       as images exists in rows, but its joins did not fit in 21 or 23
-       sites in the time given. The first dense XOR2 stays.
+     - None yet. Rows exist for a floorplan that is its own mirror image
+       with M and N as images, but two attempts to route their joins, in
+       21 and in 23 sites, ended unfinished. The first dense XOR2 stays.
      - The XOR2 energy benches in every order. The averaging probe was run
        while drawing and not kept.
    * - Without P10 the dense AND2 reads a NED of 2.49% (typ) and 2.37%

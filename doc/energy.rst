@@ -161,8 +161,8 @@ control row asks for a NED of at least 10%.
 
 TDPL draws 2.0 times the mean energy of its SABL twin at the typical corner,
 against 1.6 in the paper. The first floorplan drew 61.27 fJ with a NED of
-0.385% at typ. The dense inverter draws 4.9% more, as its output PMOS is
-three times as wide, and its mirrored floorplan brings the NED to 0.050%. Part of the difference is the current that P3 and
+0.385% at typ. The dense inverter, whose output PMOS is three times as
+wide, draws 4.9% more, and its mirrored floorplan reads a NED of 0.050%. Part of the difference is the current that P3 and
 P5 draw against N1 and N4 while pre-charge and discharge overlap, 40 ps in
 these runs.
 

@@ -84,7 +84,7 @@ PMOS Activ        y 2.72 to 3.30   inside the PMOS pSD, which ends at 3.60
 NMOS width        0.60 um          narrower devices stand on the lower edge
 PMOS width        0.58 um
 gate pitch        0.51 um          Cont 0.16 plus Cont to GatPoly 0.11 twice
-node without Cont 0.31 um pitch    GatPoly 0.13 plus GatPoly space 0.18
+bare node         0.31 um pitch    GatPoly 0.13 plus GatPoly space 0.18
 row break         0.51 um          Activ past Cont 0.07 twice plus Activ
                                    space 0.21
 output PMOS       3 x 0.58 um      P8 and P9, so that Y rises within 250 ps
@@ -95,11 +95,13 @@ channel track T4  y 2.435          PMOS gate contacts
 
 At the 0.51 um gate pitch no Metal1 fits between two neighbouring contact
 straps, and a gate contact's Metal1 pad beside a strap that passes the same
-height breaks the kit's Metal1 space. The cells therefore bring X and Z up
-from the NMOS row in Metal2, cross them between T1 and T4 in Metal1, and
-run the joins of the network's inner nodes in Metal2 over the NMOS row and
-over the VSS rail. Where an NMOS and a PMOS gate of one net line up, as N2
-and P2 do, one poly line serves both.
+height breaks the kit's Metal1 space. The inverter and the AND2 therefore
+bring X and Z up from the NMOS row in Metal2 and cross them between T1 and
+T4 in Metal1. The XOR2 runs X and Z each in one Metal1 column through both
+rows and crosses them between the two columns. The joins of the network's
+inner nodes run in Metal2 over the NMOS row, over the VSS rail and in the
+channel. Where an NMOS and a PMOS gate of one net line up, as N2 and P2 do,
+one poly line serves both.
 
 The floorplans are mirror images about the cell's middle track wherever the
 circuit allows, so that every sense-node coupling meets its mirror image
@@ -200,18 +202,19 @@ prints its largest difference with the two couplings that give it. The
 pairs, images and the 0.1 fF limit live in layout/slice_template.yaml. The
 table gives the largest difference of the first floorplan, read from the
 extracted netlists of commit 2c08e88, and of the dense floorplan, read from
-``make extract`` of the commit that draws it.
+``make extract`` of commit edcbd28.
 
-==============  =================================  =================================
-cell            first floorplan                    dense floorplan
-==============  =================================  =================================
-hr_tdpl_inv_1   0.53 fF, DISCHARGE to Z 0.86 fF    0.030 fF, VDD to Z 0.552 fF
-                against to X 0.33 fF               against to X 0.522 fF
-hr_tdpl_and2_1  1.43 fF, X to XS 1.52 fF against   0.104 fF, F to XS 0.109 fF
-                Z to ZS 0.08 fF                    against to ZS 0.006 fF
-hr_tdpl_xor2_1  1.52 fF, VP to ZS 1.64 fF          0.852 fF, M to XS 0.966 fF
-                against to XS 0.12 fF              against to ZS 0.114 fF
-==============  =================================  =================================
+==============  ===============  ===============  ===================================
+cell            first floorplan  dense floorplan  couplings of the dense worst
+==============  ===============  ===============  ===================================
+hr_tdpl_inv_1   0.53 fF          0.030 fF         VDD to Z 0.552 fF, to X 0.522 fF
+hr_tdpl_and2_1  1.43 fF          0.104 fF         F to XS 0.109 fF, to ZS 0.006 fF
+hr_tdpl_xor2_1  1.52 fF          0.852 fF         M to XS 0.966 fF, to ZS 0.114 fF
+==============  ===============  ===============  ===================================
+
+The worst couplings of the first floorplan were DISCHARGE to Z and to X (0.86 and
+0.33 fF) in the inverter, X to XS against Z to ZS (1.52 and 0.08 fF) in the
+AND2, and VP to ZS and to XS (1.64 and 0.12 fF) in the XOR2.
 
 The inverter meets the limit. The AND2 misses it by 0.004 fF, and its
 network has no mirror image of its own, so its N11 puts XS beside F where

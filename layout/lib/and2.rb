@@ -37,9 +37,10 @@ module Hedgerail
   # --------------------------------------------------------------------------
   # Heights
   # --------------------------------------------------------------------------
-  # Three Metal2 runs cross the NMOS row. F runs over the VSS rail, since
-  # its risers stand outside the others, M runs below the sense vias and
-  # XS above M on the left only.
+  # Gate contacts stand on the template's channel tracks T1 and T4, as in
+  # the inverter. Three Metal2 runs cross the NMOS row. F runs over the VSS
+  # rail, since its risers stand outside the others, M runs below the sense
+  # vias and XS above M on the left only.
 
   AND2_CROSS_Y     = { tdpl: [1.73, 2.095], sabl: [1.83, 2.195] }
   AND2_FOOT_RUN_Y  = 0.215
@@ -48,10 +49,8 @@ module Hedgerail
   AND2_JUMP_LOW_Y  = 0.9
   AND2_JUMP_Y      = 1.08
   AND2_SENSE_Y     = 1.15
-  AND2_GATE_Y      = 1.365
   AND2_INPUT_Y     = 1.41
   AND2_OUTPUT_Y    = 1.89
-  AND2_CHARGE_Y    = 2.435
   AND2_DISCHARGE_Y = 2.445
   AND2_LINK_Y      = 2.6
   AND2_CLOCK_Y     = 3.465
@@ -84,6 +83,7 @@ module Hedgerail
     style = discharge ? AND2_TDPL : AND2_SABL
     evaluate, charge = cell.clock_nets(discharge)
     x_cross, z_cross = AND2_CROSS_Y[discharge ? :tdpl : :sabl]
+    gate_y,  charge_y = cell.channel_y(0), cell.channel_y(3)
 
     via      = cell.template["devices.via"]
     landing  = via / 2.0 + cell.template["devices.m1_via_endcap"]
@@ -158,14 +158,14 @@ module Hedgerail
 
       lower = column.(:n, AND2_NODE[:n]["Y_N"])
       ends  = AND2_NODE[:p]["Y_N"].map { |index| column.(:p, index) }
-      ends.each { |x| cell.wire("Metal1", [x, pmos_low], [x, AND2_CHARGE_Y]) }
-      cell.wire("Metal1", [lower, nmos[1]], [lower, AND2_CHARGE_Y])
-      cell.wire("Metal1", [ends.first, AND2_CHARGE_Y], [ends.last, AND2_CHARGE_Y], width: 2 * side)
+      ends.each { |x| cell.wire("Metal1", [x, pmos_low], [x, charge_y]) }
+      cell.wire("Metal1", [lower, nmos[1]], [lower, charge_y])
+      cell.wire("Metal1", [ends.first, charge_y], [ends.last, charge_y], width: 2 * side)
 
       k    = k_out.("Y_N")
       span = cell.snap(m2_area / (4 * m2_half))
-      cell.via1_stack(cell.track_x(k), AND2_CHARGE_Y, m1: :x, m2: :y)
-      cell.pin_m2_span(net.("Y_N"), k, AND2_CHARGE_Y + span, AND2_CHARGE_Y - span)
+      cell.via1_stack(cell.track_x(k), charge_y, m1: :x, m2: :y)
+      cell.pin_m2_span(net.("Y_N"), k, charge_y + span, charge_y - span)
 
       # ----------------------------------------------------------------------
       # Inputs
@@ -199,15 +199,15 @@ module Hedgerail
 
       footer = gate_x.(:n, AND2_GATE[:n]["N7"])
       phase  = cell.phase_y(evaluate)
-      drop   = AND2_GATE_Y - phase + 2 * landing
-      cell.gate_to(:n, gate.(:n, AND2_GATE[:n]["N7"]), AND2_GATE_Y)
-      cell.poly_contact(footer, AND2_GATE_Y, :y)
-      cell.via1_stack(footer, AND2_GATE_Y, m1: :x, m2: :y)
-      cell.phase_drop(footer, AND2_GATE_Y, evaluate)
-      cell.box("Metal1", footer - outward * landing, AND2_GATE_Y - side,
-                         footer + outward * (patch - landing), AND2_GATE_Y + side)
+      drop   = gate_y - phase + 2 * landing
+      cell.gate_to(:n, gate.(:n, AND2_GATE[:n]["N7"]), gate_y)
+      cell.poly_contact(footer, gate_y, :y)
+      cell.via1_stack(footer, gate_y, m1: :x, m2: :y)
+      cell.phase_drop(footer, gate_y, evaluate)
+      cell.box("Metal1", footer - outward * landing, gate_y - side,
+                         footer + outward * (patch - landing), gate_y + side)
       cell.box("Metal2", footer - outward * m2_half, phase - landing,
-                         footer + outward * (cell.snap(m2_area / drop) - m2_half), AND2_GATE_Y + landing)
+                         footer + outward * (cell.snap(m2_area / drop) - m2_half), gate_y + landing)
 
       foot = column.(:n, AND2_NODE[:n]["F"])
       cell.via1_stack(foot, AND2_FOOT_Y, m1: :y, m2: :y)
@@ -222,22 +222,22 @@ module Hedgerail
       precharge = gate.(:p, AND2_GATE[:p]["P3"])
       contact   = cell.snap(gate_x.(:p, AND2_GATE[:p]["P3"]) + outward * AND2_OUTPUT_SHIFT)
       partner   = AND2_GATE[:p]["P10"]
-      cell.gate_to(:p, precharge, AND2_CHARGE_Y)
-      cell.poly_bar(cell.gate(:p, precharge), contact, AND2_CHARGE_Y)
+      cell.gate_to(:p, precharge, charge_y)
+      cell.poly_bar(cell.gate(:p, precharge), contact, charge_y)
       if right && cell.gate_drawn?(:p, partner)
-        cell.gate_to(:p, partner, AND2_CHARGE_Y)
-        cell.poly_bar(cell.gate(:p, precharge), cell.gate(:p, partner), AND2_CHARGE_Y)
+        cell.gate_to(:p, partner, charge_y)
+        cell.poly_bar(cell.gate(:p, precharge), cell.gate(:p, partner), charge_y)
       end
-      cell.poly_contact(contact, AND2_CHARGE_Y, :x)
-      cell.via1_stack(contact, AND2_CHARGE_Y, m1: :x, m2: :y)
-      cell.box("Metal1", contact + outward * landing, AND2_CHARGE_Y - side,
-                         contact - outward * (patch - landing), AND2_CHARGE_Y + side)
+      cell.poly_contact(contact, charge_y, :x)
+      cell.via1_stack(contact, charge_y, m1: :x, m2: :y)
+      cell.box("Metal1", contact + outward * landing, charge_y - side,
+                         contact - outward * (patch - landing), charge_y + side)
       if charge == evaluate
-        cell.wire("Metal2", [contact, AND2_CHARGE_Y], [contact, AND2_CLOCK_Y])
+        cell.wire("Metal2", [contact, charge_y], [contact, AND2_CLOCK_Y])
       else
-        cell.phase_drop(contact, AND2_CHARGE_Y, charge)
-        cell.box("Metal2", contact - m2_half, AND2_CHARGE_Y - landing,
-                           contact + m2_half, AND2_CHARGE_Y - landing + m2_area / (2 * m2_half))
+        cell.phase_drop(contact, charge_y, charge)
+        cell.box("Metal2", contact - m2_half, charge_y - landing,
+                           contact + m2_half, charge_y - landing + m2_area / (2 * m2_half))
       end
     end
 
@@ -322,7 +322,7 @@ module Hedgerail
       x1, x2  = pulldown.map { |index| cell.gate(:n, index) }
       header  = pulldown.all? { |index| cell.gate_drawn?(:p, index) }
       between = (x_cross + z_cross) / 2.0
-      straps  = { AND2_GATE_Y => [side, patch / 2.0] }
+      straps  = { gate_y => [side, patch / 2.0] }
       straps[AND2_DISCHARGE_Y] = [AND2_DISCHARGE_HALF, (x2 - x1) / 2.0] if header
 
       pulldown.each { |index| cell.gate_through(index, index) } if header
@@ -331,9 +331,9 @@ module Hedgerail
         cell.cut(middle, y)
         cell.box("Metal1", middle - half_width, y - half_height, middle + half_width, y + half_height)
       end
-      cell.via1_stack(middle, AND2_GATE_Y, m1: :x, m2: :y)
-      cell.phase_drop(middle, AND2_GATE_Y, "DISCHARGE")
-      cell.wire("Metal2", [middle, AND2_GATE_Y], [middle, 2 * between - AND2_GATE_Y + landing - m2_half])
+      cell.via1_stack(middle, gate_y, m1: :x, m2: :y)
+      cell.phase_drop(middle, gate_y, "DISCHARGE")
+      cell.wire("Metal2", [middle, gate_y], [middle, 2 * between - gate_y + landing - m2_half])
     end
 
     # ------------------------------------------------------------------------

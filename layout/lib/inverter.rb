@@ -33,16 +33,15 @@ module Hedgerail
   # --------------------------------------------------------------------------
   # Heights
   # --------------------------------------------------------------------------
-  # X crosses the middle below Z. A via landing on one and a poly pad on
-  # the other need 0.365 between the two, and the SABL pair sits higher,
-  # since it has no DISCHARGE contact underneath.
+  # Gate contacts stand on the template's channel tracks T1 (NMOS) and T4
+  # (PMOS). X crosses the middle below Z. A via landing on one and a poly
+  # pad on the other need 0.365 between the two, and the SABL pair sits
+  # higher, since it has no DISCHARGE contact underneath.
 
   INVERTER_CROSS_Y     = { tdpl: [1.73, 2.095], sabl: [1.83, 2.195] }
   INVERTER_FOOT_Y      = 0.53
   INVERTER_SENSE_Y     = 0.985
-  INVERTER_GATE_Y      = 1.365
   INVERTER_OUTPUT_Y    = 1.89
-  INVERTER_CHARGE_Y    = 2.435
   INVERTER_DISCHARGE_Y = 2.445
   INVERTER_CLOCK_Y     = 3.465
 
@@ -53,6 +52,7 @@ module Hedgerail
     style = discharge ? INVERTER_TDPL : INVERTER_SABL
     evaluate, charge = cell.clock_nets(discharge)
     x_cross, z_cross = INVERTER_CROSS_Y[discharge ? :tdpl : :sabl]
+    gate_y,  charge_y = cell.channel_y(0), cell.channel_y(3)
 
     via      = cell.template["devices.via"]
     landing  = via / 2.0 + cell.template["devices.m1_via_endcap"]
@@ -124,14 +124,14 @@ module Hedgerail
 
       lower = INVERTER_NODE[:n]["Y_N"].map { |index| cell.column(:n, node.(:n, index)) }
       ends  = INVERTER_NODE[:p]["Y_N"].map { |index| cell.column(:p, node.(:p, index)) }
-      ends.each  { |x| cell.wire("Metal1", [x, pmos_low], [x, INVERTER_CHARGE_Y]) }
-      lower.each { |x| cell.wire("Metal1", [x, nmos_top], [x, INVERTER_CHARGE_Y]) }
-      cell.wire("Metal1", [ends.first, INVERTER_CHARGE_Y], [ends.last, INVERTER_CHARGE_Y], width: 2 * side)
+      ends.each  { |x| cell.wire("Metal1", [x, pmos_low], [x, charge_y]) }
+      lower.each { |x| cell.wire("Metal1", [x, nmos_top], [x, charge_y]) }
+      cell.wire("Metal1", [ends.first, charge_y], [ends.last, charge_y], width: 2 * side)
 
       k    = centre + outward * INVERTER_TRACK["Y_N"]
       span = cell.snap(m2_area / (4 * m2_half))
-      cell.via1_stack(cell.track_x(k), INVERTER_CHARGE_Y, m1: :x, m2: :y)
-      cell.pin_m2_span(net.("Y_N"), k, INVERTER_CHARGE_Y + span, INVERTER_CHARGE_Y - span)
+      cell.via1_stack(cell.track_x(k), charge_y, m1: :x, m2: :y)
+      cell.pin_m2_span(net.("Y_N"), k, charge_y + span, charge_y - span)
 
       # ----------------------------------------------------------------------
       # Input and footer
@@ -139,24 +139,24 @@ module Hedgerail
 
       input = cell.gate(:n, gate.(:n, INVERTER_GATE[:n]["N5"]))
       k     = centre + outward * INVERTER_TRACK["A"]
-      cell.gate_to(:n, gate.(:n, INVERTER_GATE[:n]["N5"]), INVERTER_GATE_Y)
-      cell.poly_contact(input, INVERTER_GATE_Y, :x)
-      cell.wire("Metal1", [input, INVERTER_GATE_Y], [cell.track_x(k), INVERTER_GATE_Y])
-      cell.via1_stack(cell.track_x(k), INVERTER_GATE_Y, m1: :x, m2: :y)
+      cell.gate_to(:n, gate.(:n, INVERTER_GATE[:n]["N5"]), gate_y)
+      cell.poly_contact(input, gate_y, :x)
+      cell.wire("Metal1", [input, gate_y], [cell.track_x(k), gate_y])
+      cell.via1_stack(cell.track_x(k), gate_y, m1: :x, m2: :y)
       cell.pin_m2_span(net.("A"), k, INVERTER_OUTPUT_Y - m2_half - m2_space,
                                      INVERTER_FOOT_Y + m2_half + m2_space)
 
       footer = cell.gate(:n, gate.(:n, INVERTER_GATE[:n]["N7"]))
       phase  = cell.phase_y(evaluate)
-      drop   = INVERTER_GATE_Y - phase + 2 * landing
-      cell.gate_to(:n, gate.(:n, INVERTER_GATE[:n]["N7"]), INVERTER_GATE_Y)
-      cell.poly_contact(footer, INVERTER_GATE_Y, :x)
-      cell.via1_stack(footer, INVERTER_GATE_Y, m1: :x, m2: :y)
-      cell.phase_drop(footer, INVERTER_GATE_Y, evaluate)
-      cell.box("Metal1", footer - outward * landing, INVERTER_GATE_Y - side,
-                         footer + outward * (patch - landing), INVERTER_GATE_Y + side)
+      drop   = gate_y - phase + 2 * landing
+      cell.gate_to(:n, gate.(:n, INVERTER_GATE[:n]["N7"]), gate_y)
+      cell.poly_contact(footer, gate_y, :x)
+      cell.via1_stack(footer, gate_y, m1: :x, m2: :y)
+      cell.phase_drop(footer, gate_y, evaluate)
+      cell.box("Metal1", footer - outward * landing, gate_y - side,
+                         footer + outward * (patch - landing), gate_y + side)
       cell.box("Metal2", footer - outward * m2_half, phase - landing,
-                         footer + outward * (cell.snap(m2_area / drop) - m2_half), INVERTER_GATE_Y + landing)
+                         footer + outward * (cell.snap(m2_area / drop) - m2_half), gate_y + landing)
 
       cell.via1_stack(cell.column(:n, node.(:n, INVERTER_NODE[:n]["F"])), INVERTER_FOOT_Y, m1: :x, m2: :x)
 
@@ -166,16 +166,16 @@ module Hedgerail
 
       precharge = cell.gate(:p, gate.(:p, INVERTER_GATE[:p]["P3"]))
       supply    = cell.column(:p, node.(:p, INVERTER_NODE[:p]["VDD"]))
-      cell.gate_to(:p, gate.(:p, INVERTER_GATE[:p]["P3"]), INVERTER_CHARGE_Y)
-      cell.poly_contact(precharge, INVERTER_CHARGE_Y, :x)
-      cell.wire("Metal1", [precharge, INVERTER_CHARGE_Y], [supply, INVERTER_CHARGE_Y])
-      cell.via1_stack(supply, INVERTER_CHARGE_Y, m1: :x, m2: :y)
+      cell.gate_to(:p, gate.(:p, INVERTER_GATE[:p]["P3"]), charge_y)
+      cell.poly_contact(precharge, charge_y, :x)
+      cell.wire("Metal1", [precharge, charge_y], [supply, charge_y])
+      cell.via1_stack(supply, charge_y, m1: :x, m2: :y)
       if charge == evaluate
-        cell.wire("Metal2", [supply, INVERTER_CHARGE_Y], [supply, INVERTER_CLOCK_Y])
+        cell.wire("Metal2", [supply, charge_y], [supply, INVERTER_CLOCK_Y])
       else
-        cell.phase_drop(supply, INVERTER_CHARGE_Y, charge)
-        cell.box("Metal2", supply - m2_half, INVERTER_CHARGE_Y - landing,
-                           supply + m2_half, INVERTER_CHARGE_Y - landing + m2_area / (2 * m2_half))
+        cell.phase_drop(supply, charge_y, charge)
+        cell.box("Metal2", supply - m2_half, charge_y - landing,
+                           supply + m2_half, charge_y - landing + m2_area / (2 * m2_half))
       end
     end
 
@@ -211,7 +211,7 @@ module Hedgerail
       x1, x2  = pulldown.map { |index| cell.gate(:n, index) }
       header  = pulldown.all? { |index| cell.gate_drawn?(:p, index + 1) }
       between = (x_cross + z_cross) / 2.0
-      straps  = { INVERTER_GATE_Y => side }
+      straps  = { gate_y => side }
       straps[INVERTER_DISCHARGE_Y] = INVERTER_DISCHARGE_HALF if header
 
       pulldown.each { |index| cell.gate_through(index, index + 1) } if header
@@ -220,9 +220,9 @@ module Hedgerail
         cell.cut(middle, y)
         cell.box("Metal1", x1, y - strap, x2, y + strap)
       end
-      cell.via1_stack(middle, INVERTER_GATE_Y, m1: :x, m2: :y)
-      cell.phase_drop(middle, INVERTER_GATE_Y, "DISCHARGE")
-      cell.wire("Metal2", [middle, INVERTER_GATE_Y], [middle, 2 * between - INVERTER_GATE_Y + landing - m2_half])
+      cell.via1_stack(middle, gate_y, m1: :x, m2: :y)
+      cell.phase_drop(middle, gate_y, "DISCHARGE")
+      cell.wire("Metal2", [middle, gate_y], [middle, 2 * between - gate_y + landing - m2_half])
     end
 
     # ------------------------------------------------------------------------
