@@ -706,6 +706,16 @@ Drawing the dense cells found the cases below.
        21 and in 23 sites, ended unfinished. The first dense XOR2 stays.
      - The XOR2 energy benches in every order. The averaging probe was run
        while drawing and not kept.
+   * - Every cell and every driving inverter of the benches carries four
+       more output fingers. In .ci/run on a clean clone of commit ea999da
+       the energy benches took 376 s on 2 cores, against 309 to 329 s for
+       the first floorplan on the same machine. pytest took 244 s against
+       183 to 189 s. Its new bad-floorplan cases start KLayout four times,
+       which took 14 to 18 s in the 8-core runs of this change.
+     - low, as only the stage times grow
+     - None. The benches keep their 10 ps step, which their tests compare
+       with 2 ps runs.
+     - The stage times that .ci/run prints.
    * - Without P10 the dense AND2 reads a NED of 2.49% (typ) and 2.37%
        (slow) with B late, against 0.71% and 0.70% for the built cell.
      - low, as the bound catches it
