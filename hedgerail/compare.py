@@ -73,15 +73,9 @@ def library_units(library, where):
 
 def table(group, where):
     try:
-        slews = [float(value) for value in group.attributes["index_1"][0].split(",")]
-        loads = [float(value) for value in group.attributes["index_2"][0].split(",")]
-        rows  = [[float(value) for value in row.split(",")] for row in group.attributes["values"]]
-    except (KeyError, IndexError, ValueError):
-        raise CompareError(f"{where}: table {group.kind} lacks a readable index_1, index_2 or values") from None
-
-    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
-        raise CompareError(f"{where}: table {group.kind} does not match its indices")
-    return slews, loads, rows
+        return liberty.table_grid(group, where)
+    except liberty.LibertyError as error:
+        raise CompareError(str(error)) from None
 
 
 def bracket(values, point, name, where):

@@ -356,8 +356,8 @@ def read(path):
     return parse(text, str(path))
 
 
-def table_value(group, slew, load, where):
-    """Value of a table group at one of its grid points, in library units."""
+def table_grid(group, where):
+    """Slew index, load index and rows of a table group, in library units."""
     try:
         slews = [float(value) for value in group.attributes["index_1"][0].split(",")]
         loads = [float(value) for value in group.attributes["index_2"][0].split(",")]
@@ -366,6 +366,12 @@ def table_value(group, slew, load, where):
         raise LibertyError(f"{where}: table {group.kind} lacks a readable index or values") from None
     if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
         raise LibertyError(f"{where}: table {group.kind} does not match its indices")
+    return slews, loads, rows
+
+
+def table_value(group, slew, load, where):
+    """Value of a table group at one of its grid points, in library units."""
+    slews, loads, rows = table_grid(group, where)
     for row, value in enumerate(slews):
         for column, other in enumerate(loads):
             if abs(value - slew) < 1e-9 and abs(other - load) < 1e-9:
