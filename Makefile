@@ -22,11 +22,12 @@ LAYOUT_LIB   := $(wildcard layout/lib/*.rb) layout/slice_template.yaml
 DESCRIPTIONS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).yaml)
 CHARACTERISER := hedgerail/characterise.py hedgerail/description.py hedgerail/liberty.py hedgerail/spice.py
 METER        := hedgerail/energy.py hedgerail/description.py hedgerail/spice.py
+HISTORY      := history_tdpl_xor2
 INVERTERS    := energy_tdpl_inv energy_sabl_inv
 AND2         := energy_tdpl_and2 energy_sabl_and2
 XOR2         := energy_tdpl_xor2 energy_sabl_xor2
 
-.PHONY: all deps layout rules extract balance lef characterise specify outputs energy views test pytest signoff figures clean
+.PHONY: all deps layout rules extract balance lef characterise specify outputs energy history views test pytest signoff figures clean
 .DELETE_ON_ERROR:
 
 all: layout rules extract balance lef characterise specify outputs energy
@@ -115,6 +116,15 @@ build/energy/energy_xor2.png: $(EXTRACTED) $(DESCRIPTIONS) $(METER) signoff/hedg
 	$(PYTHON) -m hedgerail.energy $(XOR2) --figure $@
 
 # ----------------------------------------------------------------------------
+# Protocol history bench
+# ----------------------------------------------------------------------------
+# signoff runs this bench and judges its rows. This target runs it alone and
+# prints every edge beside its table, into build/history/BENCH/CORNER/.
+
+history: $(EXTRACTED) $(LIBS) deps
+	$(PYTHON) -m hedgerail.history $(HISTORY)
+
+# ----------------------------------------------------------------------------
 # Committed views
 # ----------------------------------------------------------------------------
 # CI never runs this target. A view committed without it fails the rebuilt
@@ -148,4 +158,4 @@ signoff:
 	$(TIMED) signoff run $(CONFIG)
 
 clean:
-	rm -rf build/gds build/lef build/extracted build/lib build/verilog build/characterise build/energy build/signoff
+	rm -rf build/gds build/lef build/extracted build/lib build/verilog build/characterise build/energy build/history build/signoff

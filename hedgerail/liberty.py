@@ -377,3 +377,26 @@ def table_value(group, slew, load, where):
             if abs(value - slew) < 1e-9 and abs(other - load) < 1e-9:
                 return rows[row][column]
     raise LibertyError(f"{where}: table {group.kind} has no point at slew {slew:g} and load {load:g}")
+
+
+def table_interpolated(group, slew, load, where):
+    """Bilinear value of a table group inside its index range, in library units."""
+    slews, loads, rows = table_grid(group, where)
+
+    def bracket(axis, value, name):
+        if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
+            raise LibertyError(f"{where}: table {group.kind} has no {name} {value:g}, "
+                               f"its index runs from {axis[0]:g} to {axis[-1]:g}")
+        if len(axis) == 1:
+            return 0, 0, 0.0
+        upper = next(index for index in range(1, len(axis)) if value <= axis[index] + 1e-9)
+        share = (value - axis[upper - 1]) / (axis[upper] - axis[upper - 1])
+        return upper - 1, upper, min(max(share, 0.0), 1.0)
+
+    low_row, high_row, along_slew = bracket(slews, slew, "slew")
+    low_column, high_column, along_load = bracket(loads, load, "load")
+
+    def across(row):
+        return rows[row][low_column] + (rows[row][high_column] - rows[row][low_column]) * along_load
+
+    return across(low_row) + (across(high_row) - across(low_row)) * along_slew

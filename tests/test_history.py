@@ -1,0 +1,296 @@
+# ============================================================================
+# test_history.py    tests of the protocol history bench
+# ============================================================================
+
+from pathlib import Path
+
+import numpy
+import pytest
+
+from hedgerail import description, energy, history, liberty
+
+CASES   = Path(__file__).resolve().parent / "cases" / "history"
+VDD     = 1.2
+STEP    = 1e-12
+RAMP    = 50e-12
+NAMED   = ("A_N", "Y", "rise")
+
+# Synthetic edges of the fake inverter, in s
+DRIVER_DELAY    = 150e-12
+EVALUATE_DELAY  = 200e-12
+EVALUATE_RAMP   = 100e-12
+DISCHARGE_DELAY = 90e-12
+DISCHARGE_RAMP  = 70e-12
+FALL_DELAY      = 110e-12
+FALL_RAMP       = 120e-12
+
+
+# ----------------------------------------------------------------------------
+# Synthetic waves
+# ----------------------------------------------------------------------------
+
+def ramp_points(points, moment, level, duration):
+    """Add a straight edge that starts at moment and ends at level."""
+    points += [(moment, points[-1][1]), (moment + duration, level)]
+
+
+def middle(moment, duration):
+    return moment + duration / 2
+
+
+def fake_waves(cell, pairs, sequence, swap_outputs=False):
+    """Waves of an ideal inverter that follows the bench's own schedule."""
+    names = {pin: [(0.0, 0.0)] for pin in ("A", "A_N", "DISCHARGE", "EVAL_GATE", "Y", "Y_N")}
+    for index, cycle in enumerate(sequence):
+        start = index * energy.CYCLE
+        levels = history.levels_of(cell, pairs, cycle)
+        rising = next(pin for pin, function in cell.outputs.items() if function(levels))
+        staying = next(pin for pin in cell.outputs if pin != rising)
+        if swap_outputs and index == 2:
+            rising, staying = staying, rising
+
+        gate_eval = start + energy.EVAL_RISE + (history.EARLY if cycle.early else 0.0)
+        ramp_points(names["EVAL_GATE"], gate_eval, VDD, RAMP)
+        ramp_points(names["EVAL_GATE"], start + energy.EVAL_FALL, 0.0, RAMP)
+
+        rail = "A" if cycle.values["A"] else "A_N"
+        other = "A_N" if rail == "A" else "A"
+        arrive = start + history.arrival(cycle, "A") + DRIVER_DELAY
+        ramp_points(names[rail], arrive, VDD, RAMP)
+        trigger = middle(gate_eval, RAMP) if cycle.early else middle(arrive, RAMP)
+        ramp_points(names[rising], trigger + EVALUATE_DELAY - EVALUATE_RAMP / 2, VDD, EVALUATE_RAMP)
+
+        discharge = start + energy.DISCHARGE_RISE
+        ramp_points(names["DISCHARGE"], discharge, VDD, RAMP)
+        ramp_points(names[other], discharge + DRIVER_DELAY, VDD, RAMP)
+        ramp_points(names[staying], middle(discharge, RAMP) + DISCHARGE_DELAY - DISCHARGE_RAMP / 2, VDD,
+                    DISCHARGE_RAMP)
+
+        fall = start + energy.CYCLE + energy.OVERLAP
+        ramp_points(names["DISCHARGE"], fall, 0.0, RAMP)
+        for pin in ("Y", "Y_N"):
+            ramp_points(names[pin], middle(fall, RAMP) + FALL_DELAY - FALL_RAMP / 2, 0.0, FALL_RAMP)
+        for pin in ("A", "A_N"):
+            ramp_points(names[pin], fall + DRIVER_DELAY, 0.0, RAMP)
+
+    stop = len(sequence) * energy.CYCLE + history.TAIL
+    time = numpy.arange(0.0, stop, STEP)
+    waves = {"time": time}
+    for pin, points in names.items():
+        moments, levels = zip(*points)
+        waves[f"v({pin.lower()})"] = numpy.interp(time, moments, levels)
+    return waves
+
+
+@pytest.fixture(scope="module")
+def inverter():
+    cell = description.load("hr_tdpl_inv_1")
+    pairs = energy.data_pins(cell)
+    return cell, pairs, history.cycles_of(pairs)
+
+
+# ----------------------------------------------------------------------------
+# Edge measurement
+# ----------------------------------------------------------------------------
+
+def straight(time, start, duration, rising=True):
+    wave = numpy.clip((time - start) / duration, 0.0, 1.0) * VDD
+    return wave if rising else VDD - wave
+
+
+def test_ramps_give_the_hand_calculated_delay_and_slews():
+    time = numpy.arange(0.0, 2e-9, STEP)
+    related = straight(time, 100e-12, 50e-12)
+    output = straight(time, 300e-12, 200e-12)
+
+    delay, slew, slope = history.edge_timing(time, related, output, VDD, "rise", "rise", 0.0, 2e-9, "ramps")
+
+    assert delay * 1e12 == pytest.approx(400 - 125, abs=1.0)
+    assert slew * 1e12 == pytest.approx(0.8 * 200, abs=1.0)
+    assert slope * 1e12 == pytest.approx(0.8 * 50, abs=1.0)
+
+
+def test_falling_output_measured_as_a_rise_fails():
+    time = numpy.arange(0.0, 2e-9, STEP)
+    related = straight(time, 100e-12, 50e-12)
+    output = straight(time, 300e-12, 200e-12, rising=False)
+
+    with pytest.raises(history.HistoryError, match="0 rise crossings"):
+        history.edge_timing(time, related, output, VDD, "rise", "rise", 0.0, 2e-9, "swapped")
+
+
+def test_two_crossings_in_a_window_fail():
+    time = numpy.arange(0.0, 2e-9, STEP)
+    wave = straight(time, 100e-12, 50e-12) - straight(time, 500e-12, 50e-12) + straight(time, 900e-12, 50e-12)
+
+    with pytest.raises(history.HistoryError, match="2 rise crossings"):
+        history.crossing(time, wave, VDD / 2, "rise", 0.0, 2e-9, "glitch")
+
+
+# ----------------------------------------------------------------------------
+# Cycles
+# ----------------------------------------------------------------------------
+
+def test_sequence_puts_each_value_late_and_early_once(inverter):
+    _, _, sequence = inverter
+
+    assert [(cycle.values["A"], cycle.late, cycle.early) for cycle in sequence] == [
+        (0, None, False), (0, "A", False), (1, "A", False), (0, None, True), (1, None, True)]
+
+
+def test_every_cycle_times_its_arcs_by_hand_calculation(inverter):
+    cell, pairs, sequence = inverter
+    timings = history.measure(fake_waves(cell, pairs, sequence), cell, pairs, sequence, VDD, "fake")
+
+    expected = {("A", "Y_N", "rise"): EVALUATE_DELAY, ("A_N", "Y", "rise"): EVALUATE_DELAY,
+                ("EVAL", "Y", "rise"): EVALUATE_DELAY, ("EVAL", "Y_N", "rise"): EVALUATE_DELAY,
+                ("DISCHARGE", "Y", "rise"): DISCHARGE_DELAY, ("DISCHARGE", "Y_N", "rise"): DISCHARGE_DELAY,
+                ("DISCHARGE", "Y", "fall"): FALL_DELAY, ("DISCHARGE", "Y_N", "fall"): FALL_DELAY}
+    slews = {EVALUATE_DELAY: EVALUATE_RAMP, DISCHARGE_DELAY: DISCHARGE_RAMP, FALL_DELAY: FALL_RAMP}
+
+    assert len(timings) == 4 * (len(sequence) - 1)
+    assert {(timing.related, timing.pin, timing.edge) for timing in timings} == set(expected)
+    for timing in timings:
+        delay = expected[(timing.related, timing.pin, timing.edge)]
+        assert timing.delay * 1e12 == pytest.approx(delay * 1e12, abs=1.0)
+        assert timing.slew * 1e12 == pytest.approx(0.8 * slews[delay] * 1e12, abs=1.0)
+        assert timing.input * 1e12 == pytest.approx(0.8 * RAMP * 1e12, abs=1.0)
+
+
+def test_output_that_rises_against_the_function_fails(inverter):
+    cell, pairs, sequence = inverter
+    waves = fake_waves(cell, pairs, sequence, swap_outputs=True)
+
+    with pytest.raises(history.HistoryError, match="cycle 2"):
+        history.measure(waves, cell, pairs, sequence, VDD, "fake")
+
+
+# ----------------------------------------------------------------------------
+# Liberty
+# ----------------------------------------------------------------------------
+
+def test_bilinear_value_matches_a_hand_calculation():
+    table = liberty.Group("cell_rise", [], {"index_1": ["0.02, 0.06, 0.2"], "index_2": ["0.002, 0.01, 0.04"],
+                                            "values": ["1, 2, 3", "4, 5, 6", "7, 8, 10"]})
+
+    assert liberty.table_interpolated(table, 0.04, 0.006, "case") == pytest.approx(3.0)
+    assert liberty.table_interpolated(table, 0.13, 0.025, "case") == pytest.approx(7.25)
+    assert liberty.table_interpolated(table, 0.2, 0.04, "case") == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("slew, load", [(0.019, 0.01), (0.201, 0.01), (0.06, 0.0019), (0.06, 0.041)])
+def test_point_just_outside_the_index_fails(slew, load):
+    table = liberty.Group("cell_rise", [], {"index_1": ["0.02, 0.06, 0.2"], "index_2": ["0.002, 0.01, 0.04"],
+                                            "values": ["1, 2, 3", "4, 5, 6", "7, 8, 10"]})
+
+    with pytest.raises(liberty.LibertyError, match="index runs from"):
+        liberty.table_interpolated(table, slew, load, "case")
+
+
+def timing(related, pin, edge, delay, slew=60e-12, slope=40e-12):
+    return history.Timing(1, related, pin, edge, delay, slew, slope)
+
+
+def test_edge_is_compared_with_its_interpolated_table():
+    library = liberty.read(CASES / "arcs.lib")
+    rows = history.compare(library, "inverter", [timing("A_N", "Y", "rise", 120e-12)], "case")
+
+    # 40 ps lies halfway between the 20 and 60 ps rows, 10 fF on a column
+    (_, table_delay, table_slew), = rows
+    assert table_delay * 1e12 == pytest.approx(125.0, abs=1e-6)
+    assert table_slew * 1e12 == pytest.approx(65.0, abs=1e-6)
+
+
+def test_fall_edge_reads_the_fall_tables():
+    library = liberty.read(CASES / "arcs.lib")
+    rows = history.compare(library, "inverter", [timing("DISCHARGE", "Y", "fall", 120e-12)], "case")
+
+    assert rows[0][1] * 1e12 == pytest.approx(125.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("cell, arc, message", [
+    ("missing", timing("A_N", "Y", "rise", 1e-10), "no cell missing"),
+    ("inverter", timing("A_N", "Z", "rise", 1e-10), "no pin Z"),
+    ("inverter", timing("B", "Y", "rise", 1e-10), "0 timing groups"),
+    ("doubled", timing("A", "Y_N", "rise", 1e-10), "2 timing groups"),
+    ("inverter", timing("A_N", "Y", "rise", 1e-10, slope=250e-12), "index runs from"),
+])
+def test_edge_without_one_readable_table_fails(cell, arc, message):
+    library = liberty.read(CASES / "arcs.lib")
+
+    with pytest.raises(history.HistoryError, match=message):
+        history.compare(library, cell, [arc], "case")
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def rows_of(shares):
+    """Rows whose measured delays and slews are the given shares of 100 ps tables."""
+    arcs = [("A_N", "Y", "rise"), ("EVAL", "Y", "rise"), ("DISCHARGE", "Y", "rise"), ("DISCHARGE", "Y", "fall")]
+    return [(history.Timing(1, *arc, share * 1e-12, share * 1e-12, 40e-12), 100e-12, 100e-12)
+            for arc, share in zip(arcs, shares)]
+
+
+@pytest.mark.parametrize("shares, evaluation, discharge", [
+    ((97.0, 106.0, 93.0, 101.0), 6.0, 7.0),
+    ((106.0, 97.0, 101.0, 93.0), 6.0, 7.0),
+    ((93.0, 108.0, 104.5, 95.5), 8.0, 4.5),
+    ((108.0, 93.0, 95.5, 104.5), 8.0, 4.5),
+])
+def test_largest_distance_found_in_any_order_and_sense(shares, evaluation, discharge):
+    figures = history.figures_of(rows_of(shares), NAMED)
+
+    for quantity in ("delay", "slew"):
+        assert figures[f"{quantity}_evaluation_error_pct"] == pytest.approx(evaluation)
+        assert figures[f"{quantity}_discharge_error_pct"] == pytest.approx(discharge)
+    assert figures["delay_a_n_y_error_pct"] == pytest.approx(abs(shares[0] - 100.0))
+    assert figures["delay_a_n_y_ps"] == pytest.approx(shares[0])
+    assert figures["table_a_n_y_ps"] == pytest.approx(100.0)
+
+
+def test_group_without_edges_fails():
+    with pytest.raises(history.HistoryError, match="no discharge edge"):
+        history.figures_of(rows_of((97.0, 106.0)), NAMED)
+
+
+def test_missing_named_arc_fails():
+    with pytest.raises(history.HistoryError, match="no cycle measures B_N to Y_N rise"):
+        history.figures_of(rows_of((97.0, 106.0, 93.0, 101.0)), ("B_N", "Y_N", "rise"))
+
+
+def test_named_arc_measured_twice_fails():
+    rows = rows_of((97.0, 106.0, 93.0, 101.0))
+
+    with pytest.raises(history.HistoryError, match="two cycles"):
+        history.figures_of(rows + rows[:1], NAMED)
+
+
+def test_no_rows_fail():
+    with pytest.raises(history.HistoryError, match="no edge"):
+        history.figures_of([], NAMED)
+
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, message", [("missing.lib", "cannot read Liberty"),
+                                           ("garbled.lib", "cannot read")])
+def test_missing_or_garbled_library_fails(name, message, tmp_path, monkeypatch):
+    bench = history.BENCHES["history_tdpl_xor2"]
+    monkeypatch.setattr(history, "build_deck", lambda *arguments: "* deck")
+    monkeypatch.setattr(history.spice, "run", lambda deck, folder, label: "")
+    monkeypatch.setattr(history.energy, "read_raw", lambda path, names: {})
+    monkeypatch.setattr(history, "measure", lambda *arguments: [])
+
+    with pytest.raises(history.HistoryError, match=message):
+        history.run_bench(bench, "typ", VDD, "* header", {}, CASES / name, tmp_path)
+
+
+def test_signoff_run_without_its_environment_fails(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+
+    assert history.main(["--signoff", "history_tdpl_xor2"]) == 1
