@@ -300,16 +300,19 @@ def compare(library, cell_name, timings, where):
     return rows
 
 
+GROUPS = ("data", "eval", "discharge")
+
+
 def group_of(timing):
-    """Evaluation arcs rise on data or EVAL, discharge arcs on DISCHARGE."""
-    return "discharge" if timing.related == "DISCHARGE" else "evaluation"
+    """Arcs of a data input, of EVAL and of DISCHARGE."""
+    return timing.related.lower() if timing.related in ("EVAL", "DISCHARGE") else "data"
 
 
 def figures_of(rows, named_arc):
     """The named arc and the largest distance from the table in each group, in %."""
     if not rows:
         raise HistoryError("no edge was measured")
-    errors = {(quantity, group): [] for quantity in ("delay", "slew") for group in ("evaluation", "discharge")}
+    errors = {(quantity, group): [] for quantity in ("delay", "slew") for group in GROUPS}
     named = None
     for timing, table_delay, table_slew in rows:
         group = group_of(timing)

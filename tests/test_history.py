@@ -228,22 +228,24 @@ def test_edge_without_one_readable_table_fails(cell, arc, message):
 
 def rows_of(shares):
     """Rows whose measured delays and slews are the given shares of 100 ps tables."""
-    arcs = [("A_N", "Y", "rise"), ("EVAL", "Y", "rise"), ("DISCHARGE", "Y", "rise"), ("DISCHARGE", "Y", "fall")]
+    arcs = [("A_N", "Y", "rise"), ("A", "Y_N", "rise"), ("EVAL", "Y", "rise"), ("EVAL", "Y_N", "rise"),
+            ("DISCHARGE", "Y", "rise"), ("DISCHARGE", "Y", "fall")]
     return [(history.Timing(1, *arc, share * 1e-12, share * 1e-12, 40e-12), 100e-12, 100e-12)
             for arc, share in zip(arcs, shares)]
 
 
-@pytest.mark.parametrize("shares, evaluation, discharge", [
-    ((97.0, 106.0, 93.0, 101.0), 6.0, 7.0),
-    ((106.0, 97.0, 101.0, 93.0), 6.0, 7.0),
-    ((93.0, 108.0, 104.5, 95.5), 8.0, 4.5),
-    ((108.0, 93.0, 95.5, 104.5), 8.0, 4.5),
+@pytest.mark.parametrize("shares, data, evaluation, discharge", [
+    ((97.0, 106.0, 93.0, 101.0, 104.0, 96.5), 6.0, 7.0, 4.0),
+    ((106.0, 97.0, 101.0, 93.0, 96.5, 104.0), 6.0, 7.0, 4.0),
+    ((93.0, 108.0, 104.5, 95.5, 100.0, 110.0), 8.0, 4.5, 10.0),
+    ((108.0, 93.0, 95.5, 104.5, 110.0, 100.0), 8.0, 4.5, 10.0),
 ])
-def test_largest_distance_found_in_any_order_and_sense(shares, evaluation, discharge):
+def test_largest_distance_found_in_any_order_and_sense(shares, data, evaluation, discharge):
     figures = history.figures_of(rows_of(shares), NAMED)
 
     for quantity in ("delay", "slew"):
-        assert figures[f"{quantity}_evaluation_error_pct"] == pytest.approx(evaluation)
+        assert figures[f"{quantity}_data_error_pct"] == pytest.approx(data)
+        assert figures[f"{quantity}_eval_error_pct"] == pytest.approx(evaluation)
         assert figures[f"{quantity}_discharge_error_pct"] == pytest.approx(discharge)
     assert figures["delay_a_n_y_error_pct"] == pytest.approx(abs(shares[0] - 100.0))
     assert figures["delay_a_n_y_ps"] == pytest.approx(shares[0])
@@ -252,16 +254,16 @@ def test_largest_distance_found_in_any_order_and_sense(shares, evaluation, disch
 
 def test_group_without_edges_fails():
     with pytest.raises(history.HistoryError, match="no discharge edge"):
-        history.figures_of(rows_of((97.0, 106.0)), NAMED)
+        history.figures_of(rows_of((97.0, 106.0, 93.0, 101.0)), NAMED)
 
 
 def test_missing_named_arc_fails():
     with pytest.raises(history.HistoryError, match="no cycle measures B_N to Y_N rise"):
-        history.figures_of(rows_of((97.0, 106.0, 93.0, 101.0)), ("B_N", "Y_N", "rise"))
+        history.figures_of(rows_of((97.0, 106.0, 93.0, 101.0, 104.0, 96.5)), ("B_N", "Y_N", "rise"))
 
 
 def test_named_arc_measured_twice_fails():
-    rows = rows_of((97.0, 106.0, 93.0, 101.0))
+    rows = rows_of((97.0, 106.0, 93.0, 101.0, 104.0, 96.5))
 
     with pytest.raises(history.HistoryError, match="two cycles"):
         history.figures_of(rows + rows[:1], NAMED)

@@ -56,6 +56,9 @@ corners into build/lib/, checks that every output rises within 250 ps into
 the typical Liberty into build/verilog/. Last, it runs the energy benches of every
 gate at both corners and in every arrival order into build/energy/, with a
 CSV of every cycle's energy and a picture of the supply current.
+`make history` runs the XOR2's protocol history bench alone, which
+compares its arcs after a driven pre-charge with its Liberty tables
+(timing views, section 3.6). signoff runs the same bench.
 
 `make test` fails when signoff fails. Only SIGNOFF PASS on the last line of
 signoff's output is signed off. Every item not met yet stands as a row in
