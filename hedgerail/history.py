@@ -308,19 +308,32 @@ def group_of(timing):
     return timing.related.lower() if timing.related in ("EVAL", "DISCHARGE") else "data"
 
 
+def slowest_rows(rows):
+    """For each arc, the edge with the longest delay against its table.
+
+    An arc's table holds its slowest side state, so only that edge must lie
+    within the table's allowance on both sides. Every other edge is faster.
+    """
+    chosen = {}
+    for row in rows:
+        timing, table_delay, _ = row
+        key = (timing.related, timing.pin, timing.edge)
+        if key not in chosen or timing.delay / table_delay > chosen[key][0].delay / chosen[key][1]:
+            chosen[key] = row
+    return list(chosen.values())
+
+
 def figures_of(rows, named_arc):
     """The named arc and the largest distance from the table in each group, in %."""
     if not rows:
         raise HistoryError("no edge was measured")
     errors = {(quantity, group): [] for quantity in ("delay", "slew") for group in GROUPS}
     named = None
-    for timing, table_delay, table_slew in rows:
+    for timing, table_delay, table_slew in slowest_rows(rows):
         group = group_of(timing)
         errors[("delay", group)].append(100 * abs(timing.delay - table_delay) / table_delay)
         errors[("slew", group)].append(100 * abs(timing.slew - table_slew) / table_slew)
         if (timing.related, timing.pin, timing.edge) == named_arc:
-            if named is not None:
-                raise HistoryError(f"{named_arc[0]} to {named_arc[1]} {named_arc[2]} is measured in two cycles")
             named = (timing, table_delay)
     if named is None:
         raise HistoryError(f"no cycle measures {named_arc[0]} to {named_arc[1]} {named_arc[2]}")
@@ -334,6 +347,7 @@ def figures_of(rows, named_arc):
         if not values:
             raise HistoryError(f"no {group} edge was measured")
         figures[f"{quantity}_{group}_error_pct"] = max(values)
+    figures["arcs"] = sum(len(values) for (quantity, _), values in errors.items() if quantity == "delay")
     figures["edges"] = len(rows)
     return figures
 

@@ -252,6 +252,20 @@ def test_largest_distance_found_in_any_order_and_sense(shares, data, evaluation,
     assert figures["table_a_n_y_ps"] == pytest.approx(100.0)
 
 
+@pytest.mark.parametrize("first, second", [(94.0, 103.0), (103.0, 94.0)])
+def test_arc_is_judged_by_its_slowest_edge_in_either_order(first, second):
+    table = 100e-12
+    rows = [(history.Timing(cycle, "EVAL", "Y", "rise", share * 1e-12, share * 1e-12, 40e-12), table, table)
+            for cycle, share in ((1, first), (2, second))]
+    rows += rows_of((100.0, 100.0, 100.0, 100.0, 100.0, 100.0))
+
+    figures = history.figures_of(rows, NAMED)
+
+    assert figures["delay_eval_error_pct"] == pytest.approx(3.0)
+    assert figures["slew_eval_error_pct"] == pytest.approx(3.0)
+    assert figures["arcs"] == 6
+
+
 def test_group_without_edges_fails():
     with pytest.raises(history.HistoryError, match="no discharge edge"):
         history.figures_of(rows_of((97.0, 106.0, 93.0, 101.0)), NAMED)
@@ -260,13 +274,6 @@ def test_group_without_edges_fails():
 def test_missing_named_arc_fails():
     with pytest.raises(history.HistoryError, match="no cycle measures B_N to Y_N rise"):
         history.figures_of(rows_of((97.0, 106.0, 93.0, 101.0, 104.0, 96.5)), ("B_N", "Y_N", "rise"))
-
-
-def test_named_arc_measured_twice_fails():
-    rows = rows_of((97.0, 106.0, 93.0, 101.0, 104.0, 96.5))
-
-    with pytest.raises(history.HistoryError, match="two cycles"):
-        history.figures_of(rows + rows[:1], NAMED)
 
 
 def test_no_rows_fail():
