@@ -600,6 +600,11 @@ does not change.
      - None yet. The three items stand in signoff/pending with their
        values, and the cause is not found.
      - signoff's arcs check.
+   * - After a driven pre-charge the floating M and N draw unequal charge
+       from X and Z, and B_N arcs run 21 to 23% slower than their tables.
+     - high
+     - None yet. Seven rows stand in signoff/pending.
+     - The history_tdpl_xor2 bench.
 
 2.9 Third review and the dense floorplan
 ========================================

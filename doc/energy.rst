@@ -274,10 +274,12 @@ a_late      0.61%     0.57%     31.75%    31.86%
 b_late      1.98%     1.68%     31.15%    31.16%
 ==========  ========  ========  ========  ========
 
-The schematic of the TDPL XOR2 read 0.02 to 0.14% on the same bench, so no
-inner node of its network needs a pre-charge device. An early A joins M to
+The schematic of the TDPL XOR2 read 0.02 to 0.14% on the same bench, so its
+energy needs no pre-charge device on an inner node. An early A joins M to
 one sense node's side and N to the other's, and whichever B then arrives,
-one of the two shares its charge with the winning side. The extracted dense
+one of the two shares its charge with the winning side. The floating M and
+N make its delays depend on the pre-charge before, as the timing views
+give in section 3.6. The extracted dense
 cell spreads by about 1.9 fJ and misses the NED of 0.5% with B late, at
 1.98% (typ) and 1.68% (slow), against 1.03% and 1.00% for the first
 floorplan. Its M join couples 0.966 fF to XS against 0.114 fF to ZS, and

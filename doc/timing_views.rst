@@ -304,7 +304,82 @@ tests/test_characterise.py stand in for those items. They check the
 characteriser's energy against a hand calculation on a switched cell whose
 static current flows in every state.
 
-3.6 Tests
+3.6 Protocol history
+--------------------
+
+A TDPL gate in a datapath takes its inputs from TDPL gates on the same
+phases. Their outputs rise after EVAL and fall at the start of pre-charge,
+shortly after DISCHARGE. The bench history_tdpl_xor2, hedgerail/history.py,
+checks the XOR2's tables in that operation. Two extracted hr_tdpl_inv_1
+drive A, A_N and B, B_N, and ideal sources drive their inputs and the
+phases with the timing of the energy bench (energy datasheet, section 4.1).
+Each output of the XOR2 carries 10 fF to VSS, a load of the tables' index.
+
+After one cycle that is not counted, the bench runs each of the four input
+values twice with one input 1 ns late, first A and then B, and once more
+with both inputs before EVAL. In those last four cycles the XOR2's own EVAL
+rises 1.5 ns after the drivers' EVAL. Each counted cycle gives one data or
+EVAL arc, the DISCHARGE rise of the other output and the DISCHARGE fall of
+both, 48 edges in all. For each edge the bench measures the delay from 50%
+to 50%, the output slew from 10% to 90% and the input slew at the XOR2's
+pin. It reads the table by bilinear interpolation at that input slew and
+10 fF. An arc whose condition allows several side states, such as an EVAL
+rise, appears in several cycles, and its table holds the slowest of them.
+The bench therefore judges each arc by its edge with the longest delay
+against the table, and prints that edge's distance from the table in
+delay and in slew as a share of the table. Every delay and slew here is
+longer than 40 ps, so 5% is the larger of the two allowances that signoff's
+arcs check takes.
+
+The bench's rows are the project's own, in signoff/hedgerail.toml. Each
+bounds the largest distance of one kind of arc from its tables, as the
+table below gives.
+
+==================================  =====================================  =====
+row                                 edges                                  limit
+==================================  =====================================  =====
+tdpl_xor2_history_b_n_y_n           B_N to Y_N delay with A_N high         5%
+tdpl_xor2_history_data_delay        every data arc's delay                 5%
+tdpl_xor2_history_data_slew         every data arc's output slew           5%
+tdpl_xor2_history_eval_delay        every EVAL arc's delay                 5%
+tdpl_xor2_history_eval_slew         every EVAL arc's output slew           5%
+tdpl_xor2_history_discharge_delay   every DISCHARGE arc's delay            5%
+tdpl_xor2_history_discharge_slew    every DISCHARGE arc's output slew      5%
+==================================  =====================================  =====
+
+The table below gives the largest distance of each kind of arc from the
+committed tables, in the run of ``make history`` on commit 5afb60f. Every
+row fails at both corners and stands in signoff/pending.
+
+==================================  ========  ========
+row                                 typ       slow
+==================================  ========  ========
+tdpl_xor2_history_b_n_y_n           22.5%     20.7%
+tdpl_xor2_history_data_delay        22.5%     20.7%
+tdpl_xor2_history_data_slew         18.6%     18.6%
+tdpl_xor2_history_eval_delay        10.9%     11.4%
+tdpl_xor2_history_eval_slew         15.6%     16.4%
+tdpl_xor2_history_discharge_delay   13.0%     12.5%
+tdpl_xor2_history_discharge_slew    9.7%      8.2%
+==================================  ========  ========
+
+B_N to Y_N with A_N high takes 226.5 ps against the table's 184.9 ps at typ,
+and 370.8 ps against 307.1 ps at slow. The XOR2's inner nodes M and N have
+no pre-charge device and float through pre-charge. When the inputs fall
+just after DISCHARGE, as a driver's outputs do, M and N start the next
+evaluation low, and the first input joins each to one sense node's side.
+In the extracted cell M's wiring carries 2.87 fF and N's 2.38 fF, and M
+has three diffusion ends to N's one. The two sense nodes therefore droop
+unequally, and an evaluation through N must first undo the difference. The walk of section 3.3 lowers the inputs 1 ns apart after
+DISCHARGE, which charges M and N through the network and hides the droop.
+signoff's arcs check starts from the states of the same walk and passes.
+
+The DISCHARGE fall arcs miss for another cause. Their side state holds the
+overlap of CHARGE_N and DISCHARGE for 1 ns, and the inputs stay high while
+the outputs fall. In the bench the overlap lasts 40 ps and the inputs fall
+during the outputs' fall.
+
+3.7 Tests
 ---------
 
 tests/test_characterise.py runs the characteriser on two small cells in
@@ -318,3 +393,16 @@ missing measurement each fail with a message that names the cell, and the
 arc where there is one. The leakage deck of a cell without inner nodes holds
 no empty .param or .nodeset line, which ngspice 45 now and then reads as a
 broken .func.
+
+tests/test_history.py checks the history bench without a transistor. Two
+straight ramps give the delay, output slew and input slew of a hand
+calculation within 1 ps, and an output read on the wrong edge or a window
+with two crossings fails. The waves of an ideal inverter drawn to the
+bench's own schedule give the delay and slew of every arc in every cycle,
+and an output that rises against the function fails with the cycle's
+number. A table read between its index points matches a bilinear hand
+calculation, and a point just outside the index fails. The largest distance
+of each kind of arc is found from unequal values in both orders, above and
+below the table, and an arc seen in two cycles is judged by the slower
+edge in either order. A missing or garbled Liberty, a missing or doubled
+timing group and a missing arc each fail.
