@@ -88,7 +88,7 @@ bare node         0.31 um pitch    GatPoly 0.13 plus GatPoly space 0.18
 row break         0.51 um          Activ past Cont 0.07 twice plus Activ
                                    space 0.21
 output PMOS       3 x 0.58 um      P8 and P9, so that Y rises within 250 ps
-                                   at 40 fF
+                                   at 40 fF at the typical corner
 channel track T1  y 1.365          NMOS gate contacts
 channel track T4  y 2.435          PMOS gate contacts
 ================  ===============  ==========================================

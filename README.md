@@ -52,10 +52,12 @@ extracts each cell with `signoff extract` and writes the LEF. It
 checks the coupling balance of the sense nodes of each extracted TDPL cell
 (`make balance`). It characterises each extracted cell with ngspice at both
 corners into build/lib/, checks that every output rises within 250 ps into
-40 fF (`make outputs`), and writes each cell's Verilog specify block from
-the typical Liberty into build/verilog/. Last, it runs the energy benches of every
-gate at both corners and in every arrival order into build/energy/, with a
-CSV of every cycle's energy and a picture of the supply current.
+40 fF at the typical corner (`make outputs`), and writes each cell's
+Verilog specify block from the typical Liberty into build/verilog/. Last,
+it runs the energy benches of every gate at both corners and in every
+arrival order into build/energy/, with a CSV of every cycle's energy and a
+picture of the supply current.
+
 `make history` runs the XOR2's protocol history bench alone, which
 compares its arcs after a driven pre-charge with its Liberty tables
 (timing views, section 3.6). signoff runs the same bench.
