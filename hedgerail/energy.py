@@ -647,26 +647,8 @@ def overlay(results, path):
 # header and the netlist it extracted. Otherwise every corner of the limits.
 
 def signoff_run(bench):
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header_path = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as error:
-        raise MeterError(f"--signoff needs {error.args[0]} in the environment") from None
-    except ValueError:
-        raise MeterError(f"SIGNOFF_VDD reads '{os.environ['SIGNOFF_VDD']}'") from None
-    try:
-        models = header_path.read_text()
-    except OSError as error:
-        raise MeterError(f"cannot read the header {header_path} ({error.strerror})") from error
-
-    netlists = {bench.cell: netlist}
-    if bench.driver != bench.cell:
-        netlists[bench.driver] = NETLISTS / f"{bench.driver}.spice"
-    header = "\n".join([models.rstrip()] + [f'.include "{path.resolve()}"' for path in netlists.values()]
-                       + [spice.OPTIONS])
+    folder, corner, vdd, netlists, header = spice.signoff_bench(
+        bench.cell, {bench.driver: NETLISTS / f"{bench.driver}.spice"})
     figures, _ = run_bench(bench, corner, vdd, header, netlists, folder)
     print_figures(figures)
 

@@ -146,6 +146,34 @@ def run(deck, folder, label):
     return text
 
 
+def signoff_bench(cell, others):
+    """Folder, corner, VDD, netlists and header of a bench that signoff runs.
+
+    signoff extracts only the cell that a bench names, so the bench's other
+    cells come from the project's own extractions in others.
+    """
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header_path = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        corner = os.environ["SIGNOFF_CORNER"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as error:
+        raise SpiceError(f"--signoff needs {error.args[0]} in the environment") from None
+    except ValueError:
+        raise SpiceError(f"SIGNOFF_VDD reads '{os.environ['SIGNOFF_VDD']}'") from None
+    try:
+        models = header_path.read_text()
+    except OSError as error:
+        raise SpiceError(f"cannot read the header {header_path} ({error.strerror})") from error
+
+    netlists = {cell: netlist}
+    netlists.update({other: Path(path) for other, path in others.items() if other != cell})
+    header = "\n".join([models.rstrip()] + [f'.include "{path.resolve()}"' for path in netlists.values()]
+                       + [OPTIONS])
+    return folder, corner, vdd, netlists, header
+
+
 def measurements(text, names, label):
     values = {}
     for line in text.splitlines():
