@@ -30,7 +30,6 @@ EARLY     = 1.5e-9
 LOAD      = 10e-15
 MAX_STEP  = 2e-12
 TAIL      = energy.PRECHARGE
-SETTLE    = 10e-12
 
 DELAY_LEVEL = liberty.DELAY_THRESHOLD_PCT / 100
 SLEW_LEVELS = (liberty.SLEW_LOWER_PCT / 100, liberty.SLEW_UPPER_PCT / 100)
@@ -195,8 +194,8 @@ def edge_timing(time, related, output, vdd, related_edge, output_edge, start, st
             slew(related, related_edge, trigger, f"{label}, input slew"))
 
 
-def deciding_pin(cell, pairs, cycle):
-    """The rail that decides the gate in a cycle: the late input's, or EVAL."""
+def deciding_pin(pairs, cycle):
+    """The late input's rising rail, or EVAL in an early cycle."""
     if cycle.early:
         return "EVAL_GATE", "EVAL"
     pin_n = dict(pairs)[cycle.late]
@@ -228,7 +227,7 @@ def measure(waves, cell, pairs, sequence, vdd, label):
 
         # evaluation
         window = (start + energy.EVAL_RISE, start + energy.DISCHARGE_RISE)
-        source, related = deciding_pin(cell, pairs, cycle)
+        source, related = deciding_pin(pairs, cycle)
         delay, slew, slope = edge_timing(time, wave[source], wave[rising[0]], vdd, "rise", "rise", *window,
                                          f"{where}, {related} to {rising[0]}")
         found.append(Timing(index, related, rising[0], "rise", delay, slew, slope))
