@@ -313,7 +313,7 @@ shortly after DISCHARGE. The bench history_tdpl_xor2, hedgerail/history.py,
 checks the XOR2's tables in that operation. Two extracted hr_tdpl_inv_1
 drive A, A_N and B, B_N, and ideal sources drive their inputs and the
 phases with the timing of the energy bench (energy datasheet, section 4.1).
-Each output of the XOR2 carries 10 fF to VSS, a load of the tables' index.
+Each output of the XOR2 carries 10 fF to VSS, one of the tables' index loads.
 
 After one cycle that is not counted, the bench runs each of the four input
 values twice with one input 1 ns late, first A and then B, and once more
@@ -370,9 +370,10 @@ just after DISCHARGE, as a driver's outputs do, M and N start the next
 evaluation low, and the first input joins each to one sense node's side.
 In the extracted cell M's wiring carries 2.87 fF and N's 2.38 fF, and M
 has three diffusion ends to N's one. The two sense nodes therefore droop
-unequally, and an evaluation through N must first undo the difference. The walk of section 3.3 lowers the inputs 1 ns apart after
-DISCHARGE, which charges M and N through the network and hides the droop.
-signoff's arcs check starts from the states of the same walk and passes.
+unequally, and an evaluation through N must first undo the difference.
+The walk of section 3.3 lowers the inputs 1 ns apart after DISCHARGE,
+which charges M and N through the network and hides the droop. signoff's
+arcs check starts from the states of the same walk and passes.
 
 The DISCHARGE fall arcs miss for another cause. Their side state holds the
 overlap of CHARGE_N and DISCHARGE for 1 ns, and the inputs stay high while
