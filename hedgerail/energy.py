@@ -215,6 +215,20 @@ def instance(name, ports, nets, cell):
     return f"{name:<10} " + " ".join(nets[port] for port in ports) + f"  {cell}"
 
 
+def driver_lines(pairs, phases, ports, driver):
+    """One driver instance per input pair, on the bench's phase and supply nets.
+
+    The driver is an inverter, so the rail that carries a pin's value enters
+    its A_N and leaves on its Y.
+    """
+    lines = []
+    for pin, pin_n in pairs:
+        nets = {phase: phase for phase in phases}
+        nets.update(A=f"{pin}_FALSE", A_N=f"{pin}_TRUE", Y=pin, Y_N=pin_n, VDD="VDD_BENCH", VSS="0")
+        lines.append(instance(f"xdrive_{pin.lower()}", ports, nets, driver))
+    return lines
+
+
 # ----------------------------------------------------------------------------
 # Sources
 # ----------------------------------------------------------------------------
@@ -289,12 +303,7 @@ def build_deck(bench, values, header, netlists, order="together", step=MAX_STEP)
     gate_nets.update(Y="Y", Y_N="Y_N", VDD="VDD_GATE", VSS="0")
     lines.append(instance("xdut", cell_ports, gate_nets, bench.cell))
 
-    # The driver is an inverter, so the rail that carries a pin's value enters
-    # its A_N and leaves on its Y.
-    for pin, pin_n in pairs:
-        nets = {phase: phase for phase in style["phases"]}
-        nets.update(A=f"{pin}_FALSE", A_N=f"{pin}_TRUE", Y=pin, Y_N=pin_n, VDD="VDD_BENCH", VSS="0")
-        lines.append(instance(f"xdrive_{pin.lower()}", driver_ports, nets, bench.driver))
+    lines += driver_lines(pairs, style["phases"], driver_ports, bench.driver)
     lines.append("")
 
     # loads

@@ -116,10 +116,7 @@ def build_deck(bench, cell, pairs, sequence, header, netlists):
     gate_nets = {pin: pin for pin in cell.inputs}
     gate_nets.update(EVAL="EVAL_GATE", Y="Y", Y_N="Y_N", VDD="VDD_GATE", VSS="0")
     lines.append(energy.instance("xdut", cell_ports, gate_nets, bench.cell))
-    for pin, pin_n in pairs:
-        nets = {phase: phase for phase in ("CHARGE_N", "EVAL", "DISCHARGE")}
-        nets.update(A=f"{pin}_FALSE", A_N=f"{pin}_TRUE", Y=pin, Y_N=pin_n, VDD="VDD_BENCH", VSS="0")
-        lines.append(energy.instance(f"xdrive_{pin.lower()}", driver_ports, nets, bench.driver))
+    lines += energy.driver_lines(pairs, energy.STYLES["tdpl"]["phases"], driver_ports, bench.driver)
     lines.append("")
 
     for output in cell.outputs:
