@@ -275,7 +275,7 @@ def table_for(group, kind, where):
 
 
 def compare(library, cell_name, timings, where):
-    """Each measured edge beside its table, as a share of the table in %."""
+    """Each measured edge with its table's delay and slew there, in s."""
     cell_group = library.named("cell", cell_name)
     if cell_group is None:
         raise HistoryError(f"{where}: no cell {cell_name}")
