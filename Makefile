@@ -20,7 +20,7 @@ LIBS         := $(CORNERS:%=build/lib/hedgerail_%.lib)
 SPECIFY      := $(CELLS:%=build/verilog/%_specify.vh)
 LAYOUT_LIB   := $(wildcard layout/lib/*.rb) layout/slice_template.yaml
 DESCRIPTIONS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).yaml)
-CHARACTERISER := hedgerail/characterise.py hedgerail/description.py hedgerail/liberty.py hedgerail/spice.py
+CHARACTERISER := hedgerail/characterise.py hedgerail/description.py hedgerail/energy.py hedgerail/liberty.py hedgerail/spice.py
 METER        := hedgerail/energy.py hedgerail/description.py hedgerail/spice.py
 HISTORY      := history_tdpl_xor2
 INVERTERS    := energy_tdpl_inv energy_sabl_inv

@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from hedgerail import description, liberty, spice
+from hedgerail import description, energy, liberty, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -47,6 +47,14 @@ ARC_PRINT   = 4e-12
 
 SLEW_SPAN   = (liberty.SLEW_UPPER_PCT - liberty.SLEW_LOWER_PCT) / 100
 
+# A driven arc starts in the discharge phase with every input high and ends
+# it as the phase protocol does. EVAL, CHARGE_N and DISCHARGE fall in that
+# order, spaced 50% to 50% as the energy bench spaces them, and a driving
+# gate on each input pair lowers the inputs while the outputs fall.
+DRIVEN_MIDDLE = 400e-12
+DRIVEN_LEADS  = {"EVAL": energy.GAP + energy.OVERLAP, "CHARGE_N": energy.OVERLAP}
+
+QUANTITIES = ("delay", "lower", "upper", "charge", "current")
 
 # Terminal count of each SPICE element letter
 TERMINALS = {"r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2, "b": 2, "m": 4, "s": 4, "e": 4, "g": 4}
@@ -172,7 +180,7 @@ def pwl(points):
 # Protocol walk
 # ----------------------------------------------------------------------------
 
-def walk_deck(cell, netlist, corner):
+def walk_deck(cell, netlist, corner, timing=None):
     vdd = corner.vdd
     lines = [spice.header(corner, netlist.path), instance(netlist)]
 
@@ -181,7 +189,8 @@ def walk_deck(cell, netlist, corner):
     for index, step in enumerate(cell.walk):
         edge = (index + 1) * WALK_STEP
         for pin in step.moved:
-            waves[pin] += [(edge, levels[pin] * vdd), (edge + WALK_RAMP, step.levels[pin] * vdd)]
+            start, ramp = (timing or {}).get((index, pin), (edge, WALK_RAMP))
+            waves[pin] += [(start, levels[pin] * vdd), (start + ramp, step.levels[pin] * vdd)]
         levels = step.levels
     for pin in cell.inputs:
         lines.append(f"v_{pin} {pin} 0 {pwl(waves[pin])}")
@@ -215,9 +224,9 @@ def sample(time, values, moment):
     return values[max(bisect.bisect_right(time, moment) - 1, 0)]
 
 
-def run_walk(cell, netlist, corner, folder, counter):
-    label = f"{cell.name} {corner.name} walk"
-    counter.run(walk_deck(cell, netlist, corner), folder, label)
+def run_walk(cell, netlist, corner, folder, counter, timing=None, name="walk"):
+    label = f"{cell.name} {corner.name} {name}"
+    counter.run(walk_deck(cell, netlist, corner, timing), folder, label)
     probes = walk_probes(cell, netlist)
     time_axis, columns = spice.read_columns(folder / "walk.txt", probes, label)
     vdd = corner.vdd
@@ -282,6 +291,65 @@ def run_walk(cell, netlist, corner, folder, counter):
     return Walk(states, capacitance, energy, sides)
 
 
+def protocol_timing(cell, falls):
+    """Edge starts and ramps of a walk that ends each cycle as the protocol does.
+
+    EVAL and CHARGE_N fall just before DISCHARGE, spaced as a driven arc
+    spaces them, and each driven input then falls as its driver's output did.
+    """
+    data = {pin for pair in cell.driven.pairs for pin in pair}
+    timing = {}
+    for index, step in enumerate(cell.walk):
+        if step.moved != ("DISCHARGE",) or step.levels["DISCHARGE"]:
+            continue
+        middle = (index + 1) * WALK_STEP + WALK_RAMP / 2
+        for back, phase in ((1, "CHARGE_N"), (2, "EVAL")):
+            earlier = cell.walk[index - back] if index >= back else None
+            if earlier is None or earlier.moved != (phase,) or earlier.levels[phase]:
+                raise CharacteriseError(f"{cell.name}: step {index + 1} lowers DISCHARGE without {phase} "
+                                        f"falling {back} step{'s' if back > 1 else ''} before")
+            timing[(index - back, phase)] = (middle - DRIVEN_LEADS[phase] - WALK_RAMP / 2, WALK_RAMP)
+
+        following = index + 1
+        while (following < len(cell.walk) and set(cell.walk[following].moved) <= data
+               and not any(cell.walk[following].levels[pin] for pin in cell.walk[following].moved)):
+            for pin in cell.walk[following].moved:
+                delay, slew = falls[pin]
+                timing[(following, pin)] = (middle + delay - slew / SLEW_SPAN / 2, slew / SLEW_SPAN)
+            following += 1
+    return timing
+
+
+def driver_falls(cell, netlist, driver, corner, folder, counter):
+    """Delay from DISCHARGE and slew of each driven input's fall, in s."""
+    label = f"{cell.name} {corner.name} driver falls"
+    vdd = corner.vdd
+    slew = WALK_RAMP * SLEW_SPAN
+    lines = driven_lines(cell, netlist, driver, corner, label)
+    control = [".control", f"alterparam slew={slew:.6g}", "reset", f"tran {ARC_PRINT:g} {DRIVEN_MIDDLE + ARC_STOP:.6g}"]
+    names = []
+    pins = [pin for pair in cell.driven.pairs for pin in pair]
+    for number, pin in enumerate(pins):
+        control += [f"meas tran middle{number} when v({pin})={vdd / 2:g} fall=1",
+                    f"meas tran upper{number} when v({pin})={vdd * liberty.SLEW_UPPER_PCT / 100:g} fall=1",
+                    f"meas tran lower{number} when v({pin})={vdd * liberty.SLEW_LOWER_PCT / 100:g} fall=1"]
+        for quantity in ("middle", "upper", "lower"):
+            control.append(f'echo "{quantity}{number} = $&{quantity}{number}"')
+            names.append(f"{quantity}{number}")
+    control += [".endc", ".end"]
+    values = spice.measurements(counter.run("\n".join(lines + control) + "\n", folder, label), names, label)
+
+    falls = {}
+    for number, pin in enumerate(pins):
+        delay = values[f"middle{number}"] - DRIVEN_MIDDLE
+        slew = values[f"lower{number}"] - values[f"upper{number}"]
+        if delay <= 0 or slew <= 0:
+            raise CharacteriseError(f"{label}: {pin} falls {delay * 1e12:.3g} ps after DISCHARGE "
+                                    f"with a slew of {slew * 1e12:.3g} ps")
+        falls[pin] = (delay, slew)
+    return falls
+
+
 # ----------------------------------------------------------------------------
 # Leakage
 # ----------------------------------------------------------------------------
@@ -327,6 +395,20 @@ def run_leakage(cell, netlist, corner, walk, folder, counter):
 # Arcs
 # ----------------------------------------------------------------------------
 
+def measure_lines(number, arc, related_edge, vdd, start, stop):
+    lines = [f"meas tran delay trig v({arc.related}) val={vdd / 2:g} {related_edge}=1 "
+             f"targ v({arc.pin}) val={vdd / 2:g} {arc.edge}=1",
+             f"meas tran lower when v({arc.pin})={vdd * liberty.SLEW_LOWER_PCT / 100:g} {arc.edge}=1",
+             f"meas tran upper when v({arc.pin})={vdd * liberty.SLEW_UPPER_PCT / 100:g} {arc.edge}=1",
+             f"meas tran charge integ i(vvdd) from={start:.6g} to={stop:.6g}",
+             f"meas tran current find i(vvdd) at={stop:.6g}"]
+    names = []
+    for quantity in QUANTITIES:
+        lines.append(f'echo "point{number}_{quantity} = $&{quantity}"')
+        names.append(f"point{number}_{quantity}")
+    return lines, names
+
+
 def arc_deck(cell, netlist, corner, arc, jobs):
     vdd = corner.vdd
     nodes = netlist.internal + list(cell.outputs)
@@ -340,7 +422,6 @@ def arc_deck(cell, netlist, corner, arc, jobs):
     lines.append(".ic " + " ".join(f"v({'xdut.' + node if node in netlist.internal else node})={{start_{node}}}"
                                    for node in nodes))
 
-    direction = arc.edge
     related_edge = "rise" if jobs[0][0].levels[arc.related] == 0 else "fall"
     control = [".control"]
     names = []
@@ -350,32 +431,69 @@ def arc_deck(cell, netlist, corner, arc, jobs):
         control += [f"alterparam after_{pin}={levels_after[pin] * vdd:g}" for pin in cell.inputs]
         control += [f"alterparam start_{node}={side.nodes[node]:.6g}" for node in nodes]
         control += [f"alterparam slew={slew:.6g}", f"alterparam load={load:.6g}", "reset",
-                    f"tran {ARC_PRINT:g} {ARC_STOP:g}",
-                    f"meas tran delay trig v({arc.related}) val={vdd / 2:g} {related_edge}=1 "
-                    f"targ v({arc.pin}) val={vdd / 2:g} {direction}=1",
-                    f"meas tran lower when v({arc.pin})={vdd * liberty.SLEW_LOWER_PCT / 100:g} {direction}=1",
-                    f"meas tran upper when v({arc.pin})={vdd * liberty.SLEW_UPPER_PCT / 100:g} {direction}=1",
-                    f"meas tran charge integ i(vvdd) from={EDGE_START:g} to={ARC_STOP:g}",
-                    f"meas tran current find i(vvdd) at={ARC_STOP:g}"]
-        for quantity in ("delay", "lower", "upper", "charge", "current"):
-            control.append(f'echo "point{number}_{quantity} = $&{quantity}"')
-            names.append(f"point{number}_{quantity}")
+                    f"tran {ARC_PRINT:g} {ARC_STOP:g}"]
+        measures, point_names = measure_lines(number, arc, related_edge, vdd, EDGE_START, ARC_STOP)
+        control += measures
+        names += point_names
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n", names
 
 
-def run_points(cell, netlist, corner, arc, sides, points, folder, counter):
+def driven_lines(cell, netlist, driver, corner, label):
+    """Deck that ends the discharge phase with a driver on each input pair."""
+    vdd = corner.vdd
+    lines = [spice.header(corner, netlist.path)]
+    if Path(driver.path).resolve() != Path(netlist.path).resolve():
+        lines.append(f'.include "{Path(driver.path).resolve()}"')
+    lines += [instance(netlist), "vbench VDD_BENCH 0 {vdd}", ".param slew=20p load=2f"]
+    for phase, lead in DRIVEN_LEADS.items():
+        start = DRIVEN_MIDDLE - lead - energy.EDGE / 2
+        lines.append(f"v_{phase} {phase} 0 {pwl([(0, vdd), (start, vdd), (start + energy.EDGE, 0)])}")
+    lines.append(f"v_DISCHARGE DISCHARGE 0 pwl(0 {vdd:g} {{{DRIVEN_MIDDLE:g} - slew / {SLEW_SPAN:g} / 2}} "
+                 f"{vdd:g} {{{DRIVEN_MIDDLE:g} + slew / {SLEW_SPAN:g} / 2}} 0)")
+    try:
+        lines += energy.driver_lines(cell.driven.pairs, description.PHASES, driver.ports, driver.cell)
+    except energy.MeterError as error:
+        raise CharacteriseError(f"{label}: driver {error}") from error
+    for pin, _ in cell.driven.pairs:
+        lines += [f"v_{pin.lower()}_false {pin}_FALSE 0 0", f"v_{pin.lower()}_true {pin}_TRUE 0 0"]
+    return lines
+
+
+def driven_deck(cell, netlist, driver, corner, arc, jobs):
+    """Deck of an arc that ends the discharge phase, its inputs from driving gates."""
+    vdd = corner.vdd
+    lines = driven_lines(cell, netlist, driver, corner, f"{cell.name} {corner.name} arc {arc.label}")
+    lines.append(f"c_load {arc.pin} 0 {{load}}")
+
+    control = [".control"]
+    names = []
+    for number, (_, slew, load) in enumerate(jobs):
+        start = DRIVEN_MIDDLE - slew / SLEW_SPAN / 2
+        stop = start + ARC_STOP - EDGE_START
+        control += [f"alterparam slew={slew:.6g}", f"alterparam load={load:.6g}", "reset",
+                    f"tran {ARC_PRINT:g} {stop + ARC_PRINT:.6g}"]
+        measures, point_names = measure_lines(number, arc, arc.edge, vdd, start, stop)
+        control += measures
+        names += point_names
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n", names
+
+
+def run_points(cell, netlist, corner, arc, sides, points, folder, counter, driver=None):
     label = f"{cell.name} {corner.name} arc {arc.label}"
     jobs = [(side, slew, load) for slew, load in points for side in sides]
-    deck, names = arc_deck(cell, netlist, corner, arc, jobs)
+    if cell.is_driven(arc):
+        deck, names = driven_deck(cell, netlist, driver, corner, arc, jobs)
+    else:
+        deck, names = arc_deck(cell, netlist, corner, arc, jobs)
     values = spice.measurements(counter.run(deck, folder, label), names, label)
 
     vdd = corner.vdd
     window = ARC_STOP - EDGE_START
     results = {}
     for number, (side, slew, load) in enumerate(jobs):
-        value = {quantity: values[f"point{number}_{quantity}"]
-                 for quantity in ("delay", "lower", "upper", "charge", "current")}
+        value = {quantity: values[f"point{number}_{quantity}"] for quantity in QUANTITIES}
         transition = value["upper"] - value["lower"] if arc.edge == "rise" else value["lower"] - value["upper"]
         drawn = -vdd * value["charge"]
         static = -vdd * value["current"] * window
@@ -419,12 +537,14 @@ def bends(results, axis, other, along_slew):
     return added
 
 
-def characterise_arc(cell, netlist, corner, arc, sides, folder, counter):
-    if len(sides) > 1:
+def characterise_arc(cell, netlist, corner, arc, sides, folder, counter, driver=None):
+    if cell.is_driven(arc):
+        sides = [None]
+    elif len(sides) > 1:
         sides = screened(sides, run_points(cell, netlist, corner, arc, sides, SCREEN, folder / "screen", counter))
 
     def run(points, part):
-        found = run_points(cell, netlist, corner, arc, sides, points, folder / part, counter)
+        found = run_points(cell, netlist, corner, arc, sides, points, folder / part, counter, driver)
         return {key: slowest(states) for key, states in found.items()}
 
     first = [(slew, load) for slew in SLEWS for load in LOADS]
@@ -459,6 +579,8 @@ def characterise(names, corners, netlists, lef, out, build, workers, description
     cells = {name: description.load(name, Path(descriptions) / f"{name}.yaml" if descriptions else None)
              for name in names}
     nets = {name: read_netlist(Path(netlists) / f"{name}.spice", name) for name in names}
+    drivers = {name: read_netlist(Path(netlists) / f"{cells[name].driven.driver}.spice", cells[name].driven.driver)
+               for name in names if cells[name].driven}
     areas = {name: cell_area(lef, name) for name in names}
     pairs = [(corner, name) for corner in corners for name in names]
 
@@ -469,14 +591,27 @@ def characterise(names, corners, netlists, lef, out, build, workers, description
         cells[name], nets[name], corner, folder(corner, name, "walk"), counter), pairs)
     walks = dict(zip([(corner.name, name) for corner, name in pairs], walks))
 
+    # A driven cell's arcs take their side states from a second walk, whose
+    # cycles end as the protocol ends them. The first walk still gives the
+    # capacitances, energies and leakage states.
+    driven = [(corner, name) for corner, name in pairs if cells[name].driven]
+    falls = parallel(workers, lambda corner, name: driver_falls(
+        cells[name], nets[name], drivers[name], corner, folder(corner, name, "falls"), counter), driven)
+    driven_walks = parallel(workers, lambda corner, name, found: run_walk(
+        cells[name], nets[name], corner, folder(corner, name, "driven"), counter,
+        protocol_timing(cells[name], found), "driven walk"),
+        [(corner, name, found) for (corner, name), found in zip(driven, falls)])
+    sides = {(corner.name, name): walks[(corner.name, name)].sides for corner, name in pairs}
+    sides.update({(corner.name, name): walk.sides for (corner, name), walk in zip(driven, driven_walks)})
+
     leakages = parallel(workers, lambda corner, name: run_leakage(
         cells[name], nets[name], corner, walks[(corner.name, name)], folder(corner, name, "leakage"), counter), pairs)
     leakages = dict(zip([(corner.name, name) for corner, name in pairs], leakages))
 
     arc_jobs = [(corner, name, index, arc) for corner, name in pairs for index, arc in enumerate(cells[name].arcs)]
     arcs = parallel(workers, lambda corner, name, index, arc: characterise_arc(
-        cells[name], nets[name], corner, arc, walks[(corner.name, name)].sides[arc],
-        folder(corner, name, f"arc{index}"), counter), arc_jobs)
+        cells[name], nets[name], corner, arc, sides[(corner.name, name)][arc],
+        folder(corner, name, f"arc{index}"), counter, drivers.get(name)), arc_jobs)
     arcs = dict(zip([(corner.name, name, index) for corner, name, index, _ in arc_jobs], arcs))
 
     written = []

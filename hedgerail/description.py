@@ -8,8 +8,9 @@ from pathlib import Path
 
 import yaml
 
-ROOT  = Path(__file__).resolve().parents[1]
-EDGES = ("rise", "fall")
+ROOT   = Path(__file__).resolve().parents[1]
+EDGES  = ("rise", "fall")
+PHASES = ("CHARGE_N", "EVAL", "DISCHARGE")
 
 TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([!&|()]))")
 WORDS = {"!": "not", "&": "and", "|": "or", "(": "(", ")": ")"}
@@ -32,6 +33,17 @@ class ArcSpec:
 
 
 @dataclass(frozen=True)
+class Driven:
+    driver:  str
+    pairs:   tuple
+    related: str
+    edge:    str
+
+    def covers(self, arc):
+        return arc.related == self.related and arc.edge == self.edge
+
+
+@dataclass(frozen=True)
 class Step:
     cycle:  str
     levels: dict
@@ -47,6 +59,10 @@ class Description:
     arcs:       list
     leakage:    list
     conditions: dict
+    driven:     Driven = None
+
+    def is_driven(self, arc):
+        return self.driven is not None and self.driven.covers(arc)
 
     def moves(self, arc, levels):
         """Whether the arc's condition holds in these input levels."""
@@ -154,7 +170,39 @@ def load(name, path=None):
     for text in leakage:
         Expression(text, inputs, f"{where}: leakage state")
 
-    return Description(name, inputs, outputs, walk, arcs, leakage, conditions)
+    driven = load_driven(data["driven"], inputs, arcs, f"{where}: driven") if "driven" in data else None
+
+    return Description(name, inputs, outputs, walk, arcs, leakage, conditions, driven)
+
+
+def load_driven(data, inputs, arcs, where):
+    """Arcs run on the phase protocol, each input pair from a driving gate."""
+    if not isinstance(data, dict):
+        raise DescriptionError(f"{where}: not a mapping of keys")
+    driver = require(data, "driver", str, where)
+    related = str(require(data, "related", str, where))
+    edge = str(require(data, "edge", str, where))
+    if any(phase not in inputs for phase in PHASES):
+        raise DescriptionError(f"{where}: the cell lacks a phase input of {', '.join(PHASES)}")
+    if related != "DISCHARGE" or edge != "fall":
+        raise DescriptionError(f"{where}: the related edge must be DISCHARGE falling, not {related} {edge}")
+
+    pairs = []
+    for pair in require(data, "pairs", list, where):
+        if not isinstance(pair, list) or len(pair) != 2 or any(str(pin) not in inputs for pin in pair):
+            raise DescriptionError(f"{where}: pair {pair} is not two inputs")
+        pairs.append(tuple(str(pin) for pin in pair))
+    named = [pin for pair in pairs for pin in pair]
+    if len(set(named)) != len(named):
+        raise DescriptionError(f"{where}: an input stands in two pairs")
+    left = [pin for pin in inputs if pin not in named and pin not in PHASES]
+    if left:
+        raise DescriptionError(f"{where}: input {left[0]} is neither a phase nor in a pair")
+
+    driven = Driven(driver, tuple(pairs), related, edge)
+    if not any(driven.covers(arc) for arc in arcs):
+        raise DescriptionError(f"{where}: no arc has {related} {edge} as its edge")
+    return driven
 
 
 def state_of(text, inputs):

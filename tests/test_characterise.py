@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -270,3 +271,174 @@ def test_cell_without_inner_nodes_gets_no_empty_lines(typical, tmp_path):
 
     assert netlist.internal == []
     assert not [line for line in deck.splitlines() if line.strip() in (".param", ".nodeset")]
+
+
+# ----------------------------------------------------------------------------
+# Driven arcs
+# ----------------------------------------------------------------------------
+# Y follows DISCHARGE through 100 kohm, so the driven fall takes 0.69 RC and
+# 2.2 RC as the plain resistor does. The phases fall 50% to 50% in the order
+# EVAL, CHARGE_N, DISCHARGE, spaced as the energy bench spaces them.
+
+def driven_case():
+    cell, netlist = case_cell("driven_cell")
+    driver = characterise.read_netlist(CASES / "driven_driver.spice", "driven_driver")
+    arc = next(arc for arc in cell.arcs if cell.is_driven(arc))
+    return cell, netlist, driver, arc
+
+
+def falling_middle(deck, pin, slew):
+    line = next(line for line in deck.splitlines() if line.startswith(f"v_{pin} "))
+    words = re.findall(r"\{[^}]*\}|\S+", line[line.index("pwl(") + 4:line.rindex(")")])
+    values = [eval(word.strip("{}"), {"slew": slew}) for word in words]
+    points = list(zip(values[0::2], values[1::2]))
+    for (start, high), (stop, low) in zip(points, points[1:]):
+        if high > low:
+            return (start + stop) / 2
+    raise AssertionError(f"v_{pin} never falls")
+
+
+def test_driven_arc_delay_and_slew(typical, tmp_path):
+    cell, netlist, driver, arc = driven_case()
+    point = (characterise.SLEWS[0], characterise.LOADS[0])
+    results = characterise.run_points(cell, netlist, typical, arc, [None], [point], tmp_path,
+                                      characterise.Counter(), driver)
+    found = characterise.slowest(results[point])
+    time_constant = RESISTANCE * characterise.LOADS[0]
+
+    assert arc.related == "DISCHARGE" and arc.edge == "fall"
+    assert found.delay == pytest.approx(0.69 * time_constant, rel=0.02, abs=0)
+    assert found.slew == pytest.approx(2.2 * time_constant, rel=0.02, abs=0)
+
+
+@pytest.mark.parametrize("slew", [characterise.SLEWS[0], characterise.SLEWS[-1]])
+def test_driven_phases_fall_in_protocol_order(slew, typical):
+    cell, netlist, driver, arc = driven_case()
+    deck, _ = characterise.driven_deck(cell, netlist, driver, typical, arc, [(None, slew, characterise.LOADS[0])])
+    discharge = falling_middle(deck, "DISCHARGE", slew)
+
+    assert discharge - falling_middle(deck, "CHARGE_N", slew) == pytest.approx(40e-12, abs=0.1e-12)
+    assert discharge - falling_middle(deck, "EVAL", slew) == pytest.approx(80e-12, abs=0.1e-12)
+    assert "xdrive_a   A_FALSE A_TRUE CHARGE_N EVAL DISCHARGE A A_N VDD_BENCH 0  driven_driver" in deck
+
+
+def test_plain_arc_keeps_its_side_state(typical, tmp_path):
+    cell, netlist, driver, _ = driven_case()
+    arc = next(arc for arc in cell.arcs if arc.related == "DISCHARGE" and arc.edge == "rise")
+    side = characterise.SideState({pin: 0 for pin in cell.inputs}, {"Y": 0.0, "Y_N": 0.0})
+    point = (characterise.SLEWS[0], characterise.LOADS[0])
+    results = characterise.run_points(cell, netlist, typical, arc, [side], [point], tmp_path,
+                                      characterise.Counter(), driver)
+
+    assert not cell.is_driven(arc)
+    assert characterise.slowest(results[point]).delay == pytest.approx(0.69 * RESISTANCE * point[1], rel=0.02)
+
+
+@pytest.mark.parametrize("driven, message", [
+    ("driven: [driven_driver]",                                                    "not a mapping"),
+    ("driven: {related: DISCHARGE, edge: fall, pairs: [[A, A_N]]}",                "key driver is missing"),
+    ("driven: {driver: d, related: EVAL, edge: fall, pairs: [[A, A_N]]}",          "must be DISCHARGE falling"),
+    ("driven: {driver: d, related: DISCHARGE, edge: rise, pairs: [[A, A_N]]}",     "must be DISCHARGE falling"),
+    ("driven: {driver: d, related: DISCHARGE, edge: fall, pairs: [[A, B]]}",       "is not two inputs"),
+    ("driven: {driver: d, related: DISCHARGE, edge: fall, pairs: [[A, A_N], [A_N, A]]}", "stands in two pairs"),
+    ("driven: {driver: d, related: DISCHARGE, edge: fall, pairs: []}",             "input A is neither"),
+])
+def test_garbled_driven_entry_fails(driven, message, tmp_path):
+    text = (CASES / "driven_cell.yaml").read_text()
+    start = text.index("driven:")
+    stop = text.index("leakage:")
+    path = tmp_path / "driven_cell.yaml"
+    path.write_text(text[:start] + driven + "\n\n" + text[stop:])
+
+    with pytest.raises(description.DescriptionError, match=message):
+        description.load("driven_cell", path)
+
+
+def test_driven_entry_without_its_arc_fails(tmp_path):
+    text = (CASES / "driven_cell.yaml").read_text()
+    path = tmp_path / "driven_cell.yaml"
+    path.write_text(text.replace("  - {pin: Y,   related: DISCHARGE, edge: fall}\n", ""))
+
+    with pytest.raises(description.DescriptionError, match="no arc has DISCHARGE fall"):
+        description.load("driven_cell", path)
+
+
+def test_missing_driver_netlist_fails(tmp_path, capsys):
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    (netlists / "driven_cell.spice").write_text((CASES / "driven_cell.spice").read_text())
+    status = characterise.main(["driven_cell", "--netlists", str(netlists), "--lef", str(CASES / "switch_cell.lef"),
+                                "--descriptions", str(CASES), "--out", str(tmp_path), "--runs", str(tmp_path)])
+
+    assert status == 1
+    assert "driven_driver: cannot read netlist" in capsys.readouterr().err
+
+
+def test_driver_with_a_port_the_deck_lacks_fails(typical):
+    cell, netlist, driver, arc = driven_case()
+    driver.ports = driver.ports + ["BIAS"]
+
+    with pytest.raises(characterise.CharacteriseError, match="driven_cell typ_1p20V_25C arc DISCHARGE-Y fall: driver"):
+        characterise.driven_deck(cell, netlist, driver, typical, arc, [(None, 20e-12, 2e-15)])
+
+
+def test_driver_netlist_is_included_once(typical):
+    cell, netlist, driver, arc = driven_case()
+    deck, _ = characterise.driven_deck(cell, netlist, driver, typical, arc, [(None, 20e-12, 2e-15)])
+    own, _ = characterise.driven_deck(cell, netlist, netlist, typical, arc, [(None, 20e-12, 2e-15)])
+
+    assert deck.count(f'.include "{(CASES / "driven_driver.spice").resolve()}"') == 1
+    assert own.count(f'.include "{(CASES / "driven_cell.spice").resolve()}"') == 1
+
+
+# ----------------------------------------------------------------------------
+# Protocol walk
+# ----------------------------------------------------------------------------
+# The slow stand-in driver lowers each input through 1 Mohm into 1 fF, which
+# takes 0.69 RC to the 50% point and 2.2 RC from 90% to 10%. The walk of the
+# test cell lowers DISCHARGE in step 8, after EVAL and CHARGE_N, and then A
+# and A_N one step each.
+
+def test_driver_falls_match_a_hand_calculation(typical, tmp_path):
+    cell, netlist, _, _ = driven_case()
+    driver = characterise.read_netlist(CASES / "driven_slow_driver.spice", "driven_slow_driver")
+    falls = characterise.driver_falls(cell, netlist, driver, typical, tmp_path, characterise.Counter())
+
+    assert set(falls) == {"A", "A_N"}
+    for delay, slew in falls.values():
+        assert delay == pytest.approx(0.69 * 1e-9, rel=0.02)
+        assert slew == pytest.approx(2.2 * 1e-9, rel=0.02)
+
+
+def test_protocol_timing_moves_phase_and_data_edges():
+    cell, _, _, _ = driven_case()
+    falls = {"A": (60e-12, 40e-12), "A_N": (70e-12, 48e-12)}
+    timing = characterise.protocol_timing(cell, falls)
+    middle = 8 * characterise.WALK_STEP + characterise.WALK_RAMP / 2
+    ramp = characterise.WALK_RAMP
+
+    assert [step.moved for step in cell.walk[5:10]] == [("EVAL",), ("CHARGE_N",), ("DISCHARGE",), ("A",), ("A_N",)]
+    assert set(timing) == {(5, "EVAL"), (6, "CHARGE_N"), (8, "A"), (9, "A_N")}
+    assert timing[(5, "EVAL")] == pytest.approx((middle - 80e-12 - ramp / 2, ramp))
+    assert timing[(6, "CHARGE_N")] == pytest.approx((middle - 40e-12 - ramp / 2, ramp))
+    assert timing[(8, "A")] == pytest.approx((middle + 60e-12 - 25e-12, 50e-12))
+    assert timing[(9, "A_N")] == pytest.approx((middle + 70e-12 - 30e-12, 60e-12))
+
+
+def test_walk_deck_takes_the_moved_edges(typical):
+    cell, netlist, _, _ = driven_case()
+    timing = characterise.protocol_timing(cell, {"A": (60e-12, 40e-12), "A_N": (70e-12, 48e-12)})
+    plain = characterise.walk_deck(cell, netlist, typical)
+    moved = characterise.walk_deck(cell, netlist, typical, timing)
+
+    assert falling_middle(plain, "CHARGE_N", 0) == pytest.approx(7e-9 + 25e-12)
+    assert falling_middle(moved, "CHARGE_N", 0) == pytest.approx(8e-9 - 15e-12)
+    assert falling_middle(moved, "A", 0) == pytest.approx(8e-9 + 85e-12)
+
+
+def test_discharge_without_charge_n_before_it_fails():
+    cell, _, _, _ = driven_case()
+    cell.walk[5], cell.walk[6] = cell.walk[6], cell.walk[5]
+
+    with pytest.raises(characterise.CharacteriseError, match="step 8 lowers DISCHARGE without CHARGE_N"):
+        characterise.protocol_timing(cell, {"A": (60e-12, 40e-12), "A_N": (70e-12, 48e-12)})
