@@ -20,10 +20,11 @@ section 12. signoff's logic, liberty and arcs checks run on the six built
 cells, the TDPL and SABL inverters, AND2 and XOR2. The characteriser prints
 its ngspice run count, and the R2 decks run through tests/test_r2.py. The
 energy meter hedgerail/energy.py runs through tests/test_energy.py, and
-signoff runs its benches on the six cells with four planted faults. Two
-take P1 from the TDPL inverter, one swaps the AND2's rails and one deletes
-the AND2's P10. The R1 deck runs through tests/test_r1.py. The balance
-check hedgerail/balance.py and the output rise check hedgerail/outputs.py
+signoff runs its benches on the six cells with five planted faults. Two
+take P1 from the TDPL inverter, one swaps the AND2's rails, one deletes
+the AND2's P10 and one characterises the XOR2 without its driven entry.
+The R1 deck runs through tests/test_r1.py. The balance check
+hedgerail/balance.py and the output rise check hedgerail/outputs.py
 run in .ci/run on the extracted cells and the typical Liberty, through
 tests/test_balance.py and tests/test_outputs.py.
 
@@ -600,11 +601,11 @@ does not change.
      - None yet. The three items stand in signoff/pending with their
        values, and the cause is not found.
      - signoff's arcs check.
-   * - After a driven pre-charge the floating M and N draw unequal charge
-       from X and Z, and B_N arcs run 21 to 23% slower than their tables.
+   * - After a driven pre-charge, floating M and N made B_N arcs 21 to 23%
+       slower than their tables.
      - high
-     - None yet. Seven rows stand in signoff/pending.
-     - The history_tdpl_xor2 bench.
+     - Tables from a driven walk. P10 and P11 exceed the energy row.
+     - The history_tdpl_xor2 bench and fault tdpl_xor2_driven_deleted.
 
 2.9 Third review and the dense floorplan
 ========================================
