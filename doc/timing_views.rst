@@ -49,7 +49,8 @@ whole state of the other pins in which the edge moves the output. The
 protocol lets DISCHARGE rise only during evaluation, but the condition of its
 rise arc also holds the other legal states, so that signoff's liberty check
 finds the arc complete. The characteriser takes the side states of every arc
-from the protocol walk. Every output of both styles rises on data or on the
+from the protocol walk, and those of the TDPL XOR2 from its driven walk
+(section 3.3). Every output of both styles rises on data or on the
 phase that starts evaluation, and falls only when the cell returns to
 pre-charge.
 
@@ -156,6 +157,31 @@ each point keeps the one with the longest delay, with its slew and energy.
 The DISCHARGE rise of the TDPL inverter has two side states, with A high
 and with neither rail high, and that of the AND2 to Y has ten.
 
+The description of the TDPL XOR2 also has the key ``driven``, because the
+XOR2's delays depend on how its inputs fell in the pre-charge before. In a
+datapath its inputs come from TDPL gates on the same phases, whose outputs
+fall with the XOR2's own once DISCHARGE falls. Its arcs therefore start from
+the phase protocol in two ways.
+
+The DISCHARGE fall arcs are driven arcs. Each starts from an operating
+point in the discharge phase with every input high and ends that phase as
+the protocol does. EVAL falls 80 ps and CHARGE_N 40 ps before DISCHARGE,
+50% to 50%, each in a 50 ps ramp as on the energy bench, and DISCHARGE
+falls with the grid's input slew. An extracted hr_tdpl_inv_1 on the same
+phases and its own supply drives each input pair, so the inputs fall while
+the outputs do. Such an arc has one start state, and its energy window
+opens at the start of the DISCHARGE ramp.
+
+Every other arc of the XOR2 takes its side states from a second walk, the
+driven walk. It has the steps of the first walk, but each cycle ends as
+the protocol ends it. EVAL and CHARGE_N fall 80 ps and 40 ps before
+DISCHARGE, and each data input then falls as a driver's output did in a
+first run, a driven DISCHARGE fall with the walk's 50 ps ramp and the XOR2
+as the load. That run gives the delay from DISCHARGE's 50% point to each
+input's and the input's 90 to 10% slew, and the driven walk lowers the
+input in a straight ramp of that delay and slew. The first walk still gives
+the capacitances, the pin energies and the leakage states.
+
 The internal energy of an arc is the energy drawn from VDD from the start of
 the input ramp to the end of the run, less the static power of the final
 state over that time, less the load's CV\ :sup:`2` when the output rises.
@@ -177,7 +203,9 @@ characterised the six cells at both corners in 178 ngspice runs, 335.7 s on
 characteriser took 599.3 s, against 837 s for the whole stage in .ci/run on
 a clean clone of commit 2c08e88 on the same machine. The 3-minute stage
 budget is not met. The figures below come from the committed libraries of
-commit edcbd28, at the specify reference point.
+commit edcbd28, at the specify reference point, and those of hr_tdpl_xor2_1
+from the committed libraries of commit add1c37, which characterises it from
+its driven walk.
 
 The following table gives the delay and output slew of each arc of Y of
 the inverters. The Y_N arcs lie within 2% of them.
@@ -225,25 +253,26 @@ hr_sabl_and2_1  CLK         Y_N     fall  178 ps       90 ps       273 ps       
 
 The following table gives the arcs of the XOR2 cells at the same point.
 Each rail of A carries two gates, so A and A_N load their drivers with
-about 2 fF.
+about 2 fF. The TDPL XOR2's B_N arcs take 15% (Y) and 25% (Y_N) longer
+than its B arcs, from the unequal droop that section 3.6 gives.
 
 ==============  ==========  ======  ====  ===========  ==========  ===========  ==========
 cell            related     output  edge  delay, typ   slew, typ   delay, slow  slew, slow
 ==============  ==========  ======  ====  ===========  ==========  ===========  ==========
-hr_tdpl_xor2_1  A           Y       rise  172 ps       85 ps       276 ps       134 ps
-hr_tdpl_xor2_1  A_N         Y       rise  183 ps       87 ps       291 ps       139 ps
-hr_tdpl_xor2_1  B           Y       rise  199 ps       86 ps       319 ps       137 ps
-hr_tdpl_xor2_1  B_N         Y       rise  184 ps       85 ps       294 ps       134 ps
-hr_tdpl_xor2_1  EVAL        Y       rise  201 ps       86 ps       325 ps       137 ps
+hr_tdpl_xor2_1  A           Y       rise  175 ps       86 ps       282 ps       136 ps
+hr_tdpl_xor2_1  A_N         Y       rise  180 ps       86 ps       288 ps       137 ps
+hr_tdpl_xor2_1  B           Y       rise  179 ps       88 ps       288 ps       140 ps
+hr_tdpl_xor2_1  B_N         Y       rise  206 ps       96 ps       331 ps       152 ps
+hr_tdpl_xor2_1  EVAL        Y       rise  205 ps       99 ps       337 ps       159 ps
 hr_tdpl_xor2_1  DISCHARGE   Y       rise  91 ps        55 ps       137 ps       86 ps
-hr_tdpl_xor2_1  DISCHARGE   Y       fall  92 ps        95 ps       156 ps       154 ps
+hr_tdpl_xor2_1  DISCHARGE   Y       fall  106 ps       101 ps      178 ps       163 ps
 hr_tdpl_xor2_1  A           Y_N     rise  179 ps       85 ps       287 ps       135 ps
-hr_tdpl_xor2_1  A_N         Y_N     rise  184 ps       87 ps       293 ps       137 ps
-hr_tdpl_xor2_1  B           Y_N     rise  194 ps       86 ps       310 ps       137 ps
-hr_tdpl_xor2_1  B_N         Y_N     rise  191 ps       85 ps       306 ps       136 ps
-hr_tdpl_xor2_1  EVAL        Y_N     rise  196 ps       86 ps       316 ps       137 ps
+hr_tdpl_xor2_1  A_N         Y_N     rise  182 ps       87 ps       294 ps       138 ps
+hr_tdpl_xor2_1  B           Y_N     rise  179 ps       89 ps       287 ps       142 ps
+hr_tdpl_xor2_1  B_N         Y_N     rise  223 ps       99 ps       356 ps       157 ps
+hr_tdpl_xor2_1  EVAL        Y_N     rise  224 ps       102 ps      364 ps       163 ps
 hr_tdpl_xor2_1  DISCHARGE   Y_N     rise  92 ps        56 ps       138 ps       86 ps
-hr_tdpl_xor2_1  DISCHARGE   Y_N     fall  92 ps        95 ps       157 ps       155 ps
+hr_tdpl_xor2_1  DISCHARGE   Y_N     fall  107 ps       102 ps      180 ps       164 ps
 hr_sabl_xor2_1  A           Y       rise  160 ps       82 ps       255 ps       130 ps
 hr_sabl_xor2_1  A_N         Y       rise  183 ps       87 ps       291 ps       137 ps
 hr_sabl_xor2_1  B           Y       rise  194 ps       84 ps       311 ps       133 ps
@@ -274,16 +303,25 @@ hr_sabl_xor2_1  1.96 fF  1.92 fF  1.24 fF  1.05 fF                              
 3.5 Sign-off
 ------------
 
-In the full ``signoff run`` of commit edcbd28, signoff's logic, liberty
-and rebuilt checks pass on the six cells at both corners, and 418 of the
+In the full ``signoff run`` of commit c099f13, signoff's logic, liberty
+and rebuilt checks pass on the six cells at both corners, and 399 of the
 431 items of its arcs check pass. Ten of the others are energies of the
 three TDPL cells and stand in signoff/pending with two rows that start with
-'tool:'. The last three are the SABL XOR2's A to Y rise with B_N high, which
-ngspice reads 6.4% slower than the table at typ and 6.9% at slow, and its
-A_N to Y slew with B high at slow, 6.0% faster. They stand in
-signoff/pending as misses whose cause is not found (design review, section
-2.8). The B to Y_N rise with A high, which the first floorplan missed by
-6.2% and 10.3%, passes.
+'tool:'. Three are the SABL XOR2's A to Y rise with B_N high, which ngspice
+reads 6.4% slower than the table at typ and 6.9% at slow, and its A_N to Y
+slew with B high at slow, 6.0% faster. They stand in signoff/pending as
+misses whose cause is not found (design review, section 2.8).
+
+The last 19 are delays and slews of the TDPL XOR2. signoff starts each arc
+from its vectors, which hold every input for a whole vector, so the inputs
+stay high far into pre-charge and charge M and N through the network. The
+XOR2's tables come from its driven walk and driven arcs (section 3.3),
+where the inputs fall within about 110 ps of DISCHARGE. At one grid point
+each, signoff reads the B_N arcs 11.5 to 27.8% faster than the tables and
+the B arcs 6.1 to 11.4% slower, the EVAL delays 11.2 to 14.7% and slews
+14.0 to 18.5% faster, and the DISCHARGE fall delays 5.1 to 7.7% faster.
+They stand in signoff/pending in three rows that start with 'tool:', and
+the bench of section 3.6 stands in for them.
 
 signoff measures an edge's energy over a window that opens before the edge
 and subtracts the static power of the state after it. A TDPL cell draws a
@@ -348,42 +386,50 @@ tdpl_xor2_history_discharge_slew    every DISCHARGE arc's output slew      5%
 ==================================  =====================================  =====
 
 The table below gives the largest distance of each kind of arc from the
-committed tables, in the run of ``make history`` on commit 5afb60f. Every
-row fails at both corners and stands in signoff/pending.
+committed tables, in the run of ``make history`` on commit c099f13. Every
+row holds at both corners.
 
 ==================================  ========  ========
 row                                 typ       slow
 ==================================  ========  ========
-tdpl_xor2_history_b_n_y_n           22.5%     20.7%
-tdpl_xor2_history_data_delay        22.5%     20.7%
-tdpl_xor2_history_data_slew         18.6%     18.6%
-tdpl_xor2_history_eval_delay        10.9%     11.4%
-tdpl_xor2_history_eval_slew         15.6%     16.4%
-tdpl_xor2_history_discharge_delay   13.0%     12.5%
-tdpl_xor2_history_discharge_slew    9.7%      8.2%
+tdpl_xor2_history_b_n_y_n           4.82%     3.86%
+tdpl_xor2_history_data_delay        4.82%     3.86%
+tdpl_xor2_history_data_slew         2.75%     2.66%
+tdpl_xor2_history_eval_delay        3.84%     3.69%
+tdpl_xor2_history_eval_slew         2.78%     2.61%
+tdpl_xor2_history_discharge_delay   0.58%     0.53%
+tdpl_xor2_history_discharge_slew    2.04%     2.09%
 ==================================  ========  ========
 
-B_N to Y_N with A_N high takes 226.5 ps against the table's 184.9 ps at typ,
-and 370.8 ps against 307.1 ps at slow. The XOR2's inner nodes M and N have
-no pre-charge device and float through pre-charge. When the inputs fall
-just after DISCHARGE, as a driver's outputs do, M and N start the next
-evaluation low, and the first input joins each to one sense node's side.
-In the extracted cell M's wiring carries 2.87 fF and N's 2.38 fF, and M
-has three diffusion ends to N's one. The two sense nodes therefore droop
-unequally, and an evaluation through N must first undo the difference.
-The walk of section 3.3 lowers the inputs 1 ns apart after DISCHARGE,
-which charges M and N through the network and hides the droop. signoff's
-arcs check starts from the states of the same walk and passes.
+The XOR2's inner nodes M and N have no pre-charge device and float through
+pre-charge. When the inputs fall just after DISCHARGE, as a driver's
+outputs do, M and N start the next evaluation low, and the first input
+joins each to one sense node's side. In the extracted cell M's wiring
+carries 2.87 fF and N's 2.38 fF, and M has three diffusion ends to N's
+one. The two sense nodes therefore droop unequally, and an evaluation
+through N must first undo the difference. The driven walk reproduces that
+history, so the tables carry it. B_N to Y_N with A_N high takes 226.5 ps in
+the bench against the table's 216.1 ps at typ, and 370.8 ps against
+357.0 ps at slow.
 
-The DISCHARGE fall arcs miss for another cause. Their side state holds the
-overlap of CHARGE_N and DISCHARGE for 1 ns, and the inputs stay high while
-the outputs fall. In the bench the overlap lasts 40 ps and the inputs fall
-during the outputs' fall.
+The planted fault tdpl_xor2_driven_deleted deletes the ``driven`` entry
+from the XOR2's description and characterises the XOR2 again, so its arcs
+start from the plain walk. On that copy the B_N to Y_N row reads 22.5% at
+typ and 20.7% at slow, and signoff's faults check counts the fault as
+caught, in the full ``signoff run`` of commit c099f13.
+
+The tables hold for inputs that fall as a TDPL inverter's outputs do when
+it drives the XOR2 alone. A driver that lowers its outputs later leaves M
+and N more charge and makes the B_N arcs faster than their tables, and one
+that lowers them sooner makes them slower. The driven arcs hold for the
+energy bench's overlap of 40 ps between CHARGE_N and DISCHARGE. A shorter
+overlap leaves X and Z lower when DISCHARGE falls, and no run here has
+measured the tables at the least overlap that the phase rows allow, 30 ps.
 
 3.7 Tests
 ---------
 
-tests/test_characterise.py runs the characteriser on two small cells in
+tests/test_characterise.py runs the characteriser on three small cells in
 tests/cases. A 100 kohm resistor into the 2 fF load gives a delay of
 0.69 RC and a 10 to 90% slew of 2.2 RC within 2%. A switched cell gives an
 internal rise energy of its inner 1 fF times VDD\ :sup:`2` within 5% while a
@@ -394,6 +440,25 @@ missing measurement each fail with a message that names the cell, and the
 arc where there is one. The leakage deck of a cell without inner nodes holds
 no empty .param or .nodeset line, which ngspice 45 now and then reads as a
 broken .func.
+
+A third small cell checks the driven arcs. Its output follows DISCHARGE
+through 100 kohm, and the driven fall gives 0.69 RC and 2.2 RC within 2%.
+At the grid's fastest and slowest input slews the deck puts the 50% points
+of CHARGE_N and EVAL 40 ps and 80 ps before that of DISCHARGE, places one
+driver on each input pair and includes the driver's netlist once, also
+when the cell is its own driver. An arc that is not driven keeps its side
+state. A ``driven`` entry that is not a mapping, lacks its driver, names
+another edge than the DISCHARGE fall, names a pair that is not two inputs,
+repeats an input or leaves a data input out, or that no arc matches, fails,
+and so do a missing driver netlist and a driver with a port that the deck
+does not wire.
+
+The same cell checks the driven walk. A stand-in driver that lowers each
+input through 1 Mohm into the cell's 1 fF gives a fall delay of 0.69 RC
+and a slew of 2.2 RC within 2%. In the walk of the cell the timing moves
+EVAL and CHARGE_N to 80 ps and 40 ps before DISCHARGE and each input to
+its given delay and slew after it, and the walk deck draws those edges. A
+walk that lowers DISCHARGE without CHARGE_N falling just before fails.
 
 tests/test_history.py checks the history bench without a transistor. Two
 straight ramps give the delay, output slew and input slew of a hand
