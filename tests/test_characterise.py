@@ -392,7 +392,7 @@ def test_driver_netlist_is_included_once(typical):
 
 
 # ----------------------------------------------------------------------------
-# Protocol walk
+# Driven walk
 # ----------------------------------------------------------------------------
 # The slow stand-in driver lowers each input through 1 Mohm into 1 fF, which
 # takes 0.69 RC to the 50% point and 2.2 RC from 90% to 10%. The walk of the
