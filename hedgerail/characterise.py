@@ -297,7 +297,7 @@ def protocol_timing(cell, falls):
     EVAL and CHARGE_N fall just before DISCHARGE, spaced as a driven arc
     spaces them, and each driven input then falls as its driver's output did.
     """
-    data = {pin for pair in cell.driven.pairs for pin in pair}
+    data = set(cell.driven.pins)
     timing = {}
     for index, step in enumerate(cell.walk):
         if step.moved != ("DISCHARGE",) or step.levels["DISCHARGE"]:
@@ -328,8 +328,7 @@ def driver_falls(cell, netlist, driver, corner, folder, counter):
     lines = driven_lines(cell, netlist, driver, corner, label)
     control = [".control", f"alterparam slew={slew:.6g}", "reset", f"tran {ARC_PRINT:g} {DRIVEN_MIDDLE + ARC_STOP:.6g}"]
     names = []
-    pins = [pin for pair in cell.driven.pairs for pin in pair]
-    for number, pin in enumerate(pins):
+    for number, pin in enumerate(cell.driven.pins):
         control += [f"meas tran middle{number} when v({pin})={vdd / 2:g} fall=1",
                     f"meas tran upper{number} when v({pin})={vdd * liberty.SLEW_UPPER_PCT / 100:g} fall=1",
                     f"meas tran lower{number} when v({pin})={vdd * liberty.SLEW_LOWER_PCT / 100:g} fall=1"]
@@ -340,7 +339,7 @@ def driver_falls(cell, netlist, driver, corner, folder, counter):
     values = spice.measurements(counter.run("\n".join(lines + control) + "\n", folder, label), names, label)
 
     falls = {}
-    for number, pin in enumerate(pins):
+    for number, pin in enumerate(cell.driven.pins):
         delay = values[f"middle{number}"] - DRIVEN_MIDDLE
         slew = values[f"lower{number}"] - values[f"upper{number}"]
         if delay <= 0 or slew <= 0:

@@ -39,6 +39,10 @@ class Driven:
     related: str
     edge:    str
 
+    @property
+    def pins(self):
+        return [pin for pair in self.pairs for pin in pair]
+
     def covers(self, arc):
         return arc.related == self.related and arc.edge == self.edge
 
@@ -180,8 +184,8 @@ def load_driven(data, inputs, arcs, where):
     if not isinstance(data, dict):
         raise DescriptionError(f"{where}: not a mapping of keys")
     driver = require(data, "driver", str, where)
-    related = str(require(data, "related", str, where))
-    edge = str(require(data, "edge", str, where))
+    related = require(data, "related", str, where)
+    edge = require(data, "edge", str, where)
     if any(phase not in inputs for phase in PHASES):
         raise DescriptionError(f"{where}: the cell lacks a phase input of {', '.join(PHASES)}")
     if related != "DISCHARGE" or edge != "fall":
@@ -192,14 +196,13 @@ def load_driven(data, inputs, arcs, where):
         if not isinstance(pair, list) or len(pair) != 2 or any(str(pin) not in inputs for pin in pair):
             raise DescriptionError(f"{where}: pair {pair} is not two inputs")
         pairs.append(tuple(str(pin) for pin in pair))
-    named = [pin for pair in pairs for pin in pair]
-    if len(set(named)) != len(named):
-        raise DescriptionError(f"{where}: an input stands in two pairs")
-    left = [pin for pin in inputs if pin not in named and pin not in PHASES]
-    if left:
-        raise DescriptionError(f"{where}: input {left[0]} is neither a phase nor in a pair")
 
     driven = Driven(driver, tuple(pairs), related, edge)
+    if len(set(driven.pins)) != len(driven.pins):
+        raise DescriptionError(f"{where}: an input stands in two pairs")
+    left = [pin for pin in inputs if pin not in driven.pins and pin not in PHASES]
+    if left:
+        raise DescriptionError(f"{where}: input {left[0]} is neither a phase nor in a pair")
     if not any(driven.covers(arc) for arc in arcs):
         raise DescriptionError(f"{where}: no arc has {related} {edge} as its edge")
     return driven
