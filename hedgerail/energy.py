@@ -283,7 +283,7 @@ def saved_vectors(style):
     return phases + ["v(y)", "v(y_n)", "v(xdut.x)", "v(xdut.z)", "v(qint)", "v(reset)", "i(vgate)"]
 
 
-def build_deck(bench, values, header, netlists, order="together", step=MAX_STEP):
+def build_deck(bench, values, header, netlists, order="together", step=MAX_STEP, saved=None):
     """Netlist of the bench: drivers, gate, loads, phases and integrator."""
     cell = description.load(bench.cell)
     pairs = data_pins(cell)
@@ -342,7 +342,7 @@ def build_deck(bench, values, header, netlists, order="together", step=MAX_STEP)
     lines += [".control",
               "set filetype=ascii",
               f"tran 1p {stop * 1e9:g}n 0 {step * 1e12:g}p",
-              "write energy.raw " + " ".join(saved_vectors(bench.style)),
+              "write energy.raw " + " ".join(saved or saved_vectors(bench.style)),
               ".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -23,8 +23,9 @@ RUNS     = ROOT / "build" / "history"
 # Timing and loads
 # ----------------------------------------------------------------------------
 # Phases, arrivals and the late input follow the energy bench. In an early
-# cycle the gate's own EVAL rises EARLY after the drivers' EVAL, so that its
-# data have settled before it evaluates.
+# TDPL cycle the gate's own EVAL rises EARLY after the drivers' EVAL, so that
+# its data have settled before it evaluates. A SABL bench is the energy bench
+# itself, with its de Bruijn sequence and its loads.
 
 EARLY     = 1.5e-9
 LOAD      = 10e-15
@@ -35,6 +36,8 @@ DELAY_LEVEL = liberty.DELAY_THRESHOLD_PCT / 100
 SLEW_LEVELS = (liberty.SLEW_LOWER_PCT / 100, liberty.SLEW_UPPER_PCT / 100)
 
 PICO = 1e12
+
+QUANTITIES = ("delay", "slew")
 
 
 class HistoryError(Exception):
@@ -50,6 +53,7 @@ class Bench:
     name:   str
     cell:   str
     driver: str
+    style:  str
     named:  tuple
 
 
@@ -69,12 +73,16 @@ class Timing:
     delay:   float
     slew:    float
     input:   float
+    order:   str = ""
 
 
 # Each bench also prints one arc alone, by related pin, output and edge
 BENCHES = {bench.name: bench for bench in (
-    Bench("history_tdpl_xor2", "hr_tdpl_xor2_1", "hr_tdpl_inv_1", ("B_N", "Y_N", "rise")),
+    Bench("history_tdpl_xor2", "hr_tdpl_xor2_1", "hr_tdpl_inv_1", "tdpl", ("B_N", "Y_N", "rise")),
+    Bench("history_sabl_xor2", "hr_sabl_xor2_1", "hr_sabl_inv_1", "sabl", ("B", "Y", "rise")),
 )}
+
+GROUPS = {"tdpl": ("data", "eval", "discharge"), "sabl": ("data",)}
 
 
 def cycles_of(pairs):
@@ -249,6 +257,80 @@ def measure(waves, cell, pairs, sequence, vdd, label):
 
 
 # ----------------------------------------------------------------------------
+# SABL runs
+# ----------------------------------------------------------------------------
+# A SABL gate has no discharge phase, so only the late input decides it in a
+# known way. Each order with a late input is one run, and the first cycle,
+# which starts from the operating point, is not counted.
+
+def sabl_orders(pairs):
+    return [order for order, pin in energy.ORDERS.items() if pin is not None and pin in dict(pairs)]
+
+
+def sabl_vectors(cell):
+    return [f"v({pin.lower()})" for pin in list(cell.inputs) + list(cell.outputs)]
+
+
+def sabl_loads(cell):
+    """Each output's load in the energy bench, to either rail."""
+    loads = {pin: 0.0 for pin in cell.outputs}
+    for _, node, _, value in energy.LOADS:
+        loads[node] += value
+    return loads
+
+
+def sabl_deck(bench, cell, values, order, header, netlists):
+    source = energy.Bench(bench.name, bench.cell, bench.driver, "sabl", (order,), True)
+    return energy.build_deck(source, values, header, netlists, order, MAX_STEP, sabl_vectors(cell))
+
+
+def sabl_measure(waves, cell, pairs, values, order, vdd, label):
+    """Timing of the late input's arc in every counted cycle."""
+    time = waves["time"]
+    wave = {name[2:-1].upper(): values for name, values in waves.items() if name.startswith("v(")}
+    late = energy.ORDERS[order]
+    position = [pin for pin, _ in pairs].index(late)
+    found = []
+    for index, value in enumerate(values[1:], start=1):
+        start = index * energy.CYCLE
+        where = f"{label}, cycle {index}"
+        bits = energy.bits(value, len(pairs))
+        levels = {pin: 0 for pin in cell.inputs}
+        levels.update(CLK=1)
+        for (pin, pin_n), bit in zip(pairs, bits):
+            levels[pin], levels[pin_n] = bit, 1 - bit
+        rising = [pin for pin, function in cell.outputs.items() if function(levels)]
+        if len(rising) != 1:
+            raise HistoryError(f"{where}: the function raises {len(rising)} outputs, not one")
+
+        window = (start + energy.EVAL_RISE, start + energy.EVAL_FALL)
+        related = late if bits[position] else dict(pairs)[late]
+        delay, slew, slope = edge_timing(time, wave[related], wave[rising[0]], vdd, "rise", "rise", *window,
+                                         f"{where}, {related} to {rising[0]}")
+        found.append(Timing(index, related, rising[0], "rise", delay, slew, slope, order))
+        for pin in cell.outputs:
+            if pin != rising[0] and numpy.max(wave[pin][(time > window[0]) & (time <= window[1])]) > DELAY_LEVEL * vdd:
+                raise HistoryError(f"{where}: {pin} rises in evaluation against the function")
+    return found
+
+
+def sabl_timings(bench, cell, pairs, vdd, header, netlists, folder, label):
+    values = energy.de_bruijn(2 ** len(pairs))
+    timings = []
+    for order in sabl_orders(pairs):
+        where = Path(folder) / order
+        where.mkdir(parents=True, exist_ok=True)
+        (where / "energy.raw").unlink(missing_ok=True)
+        spice.run(sabl_deck(bench, cell, values, order, header, netlists), where, f"{label}, order {order}")
+        try:
+            waves = energy.read_raw(where / "energy.raw", sabl_vectors(cell))
+        except energy.MeterError as error:
+            raise HistoryError(str(error)) from None
+        timings += sabl_measure(waves, cell, pairs, values, order, vdd, f"{label}, order {order}")
+    return timings
+
+
+# ----------------------------------------------------------------------------
 # Liberty
 # ----------------------------------------------------------------------------
 
@@ -274,7 +356,7 @@ def table_for(group, kind, where):
     return table
 
 
-def compare(library, cell_name, timings, where):
+def compare(library, cell_name, timings, loads, where):
     """Each measured edge with its table's delay and slew there, in s."""
     cell_group = library.named("cell", cell_name)
     if cell_group is None:
@@ -284,7 +366,7 @@ def compare(library, cell_name, timings, where):
         label = f"{where}: {cell_name} {timing.related} to {timing.pin} {timing.edge}"
         group = timing_group(cell_group, timing, label)
         delay_kind, slew_kind = liberty.DELAY_GROUPS[timing.edge]
-        slew_ns, load_pf = timing.input * liberty.SECOND, LOAD * liberty.FARAD
+        slew_ns, load_pf = timing.input * liberty.SECOND, loads[timing.pin] * liberty.FARAD
         try:
             table_delay = liberty.table_interpolated(table_for(group, delay_kind, label), slew_ns, load_pf, label)
             table_slew = liberty.table_interpolated(table_for(group, slew_kind, label), slew_ns, load_pf, label)
@@ -296,41 +378,45 @@ def compare(library, cell_name, timings, where):
     return rows
 
 
-GROUPS = ("data", "eval", "discharge")
-
-
 def group_of(timing):
     """Arcs of a data input, of EVAL and of DISCHARGE."""
     return timing.related.lower() if timing.related in ("EVAL", "DISCHARGE") else "data"
 
 
-def slowest_rows(rows):
-    """For each arc, the edge with the longest delay against its table.
+def slowest_rows(rows, quantity):
+    """For each arc, the edge with the longest delay or slew against its table.
 
     An arc's table holds its slowest side state, so only that edge must lie
     within the table's allowance on both sides. Every other edge is faster.
     """
+    column = QUANTITIES.index(quantity) + 1
     chosen = {}
     for row in rows:
-        timing, table_delay, _ = row
+        timing = row[0]
         key = (timing.related, timing.pin, timing.edge)
-        if key not in chosen or timing.delay / table_delay > chosen[key][0].delay / chosen[key][1]:
-            chosen[key] = row
-    return list(chosen.values())
+        share = getattr(timing, quantity) / row[column]
+        if key not in chosen or share > chosen[key][0]:
+            chosen[key] = (share, row)
+    return [row for _, row in chosen.values()]
 
 
-def figures_of(rows, named_arc):
+def figures_of(rows, named_arc, groups=GROUPS["tdpl"]):
     """The named arc and the largest distance from the table in each group, in %."""
     if not rows:
         raise HistoryError("no edge was measured")
-    errors = {(quantity, group): [] for quantity in ("delay", "slew") for group in GROUPS}
+    errors = {(quantity, group): [] for quantity in QUANTITIES for group in groups}
     named = None
-    for timing, table_delay, table_slew in slowest_rows(rows):
-        group = group_of(timing)
-        errors[("delay", group)].append(100 * abs(timing.delay - table_delay) / table_delay)
-        errors[("slew", group)].append(100 * abs(timing.slew - table_slew) / table_slew)
-        if (timing.related, timing.pin, timing.edge) == named_arc:
-            named = (timing, table_delay)
+    for quantity in QUANTITIES:
+        column = QUANTITIES.index(quantity) + 1
+        for row in slowest_rows(rows, quantity):
+            timing, table = row[0], row[column]
+            group = group_of(timing)
+            if group not in groups:
+                raise HistoryError(f"{timing.related} to {timing.pin} {timing.edge} is a {group} edge, "
+                                   f"which this bench does not judge")
+            errors[(quantity, group)].append(100 * abs(getattr(timing, quantity) - table) / table)
+            if quantity == "delay" and (timing.related, timing.pin, timing.edge) == named_arc:
+                named = (timing, table)
     if named is None:
         raise HistoryError(f"no cycle measures {named_arc[0]} to {named_arc[1]} {named_arc[2]}")
 
@@ -351,7 +437,8 @@ def figures_of(rows, named_arc):
 def report_lines(rows):
     lines = []
     for timing, table_delay, table_slew in rows:
-        lines.append(f"# cycle {timing.cycle:2d}  {timing.related:>9} to {timing.pin:<3} {timing.edge:<4}  "
+        order = f"{timing.order:<7} " if timing.order else ""
+        lines.append(f"# {order}cycle {timing.cycle:2d}  {timing.related:>9} to {timing.pin:<3} {timing.edge:<4}  "
                      f"input {timing.input * PICO:6.1f} ps  delay {timing.delay * PICO:6.1f} / "
                      f"{table_delay * PICO:6.1f} ps  slew {timing.slew * PICO:6.1f} / {table_slew * PICO:6.1f} ps")
     return lines
@@ -364,25 +451,30 @@ def report_lines(rows):
 def run_bench(bench, corner, vdd, header, netlists, library_path, folder):
     cell = description.load(bench.cell)
     pairs = energy.data_pins(cell)
-    sequence = cycles_of(pairs)
     label = f"{bench.name} on {bench.cell} at {corner}"
     folder = Path(folder)
 
-    deck = build_deck(bench, cell, pairs, sequence, header, netlists)
-    (folder / "history.raw").unlink(missing_ok=True)
-    spice.run(deck, folder, label)
-    try:
-        waves = energy.read_raw(folder / "history.raw", saved_vectors(cell, pairs))
-    except energy.MeterError as error:
-        raise HistoryError(str(error)) from None
-    timings = measure(waves, cell, pairs, sequence, vdd, label)
+    if bench.style == "sabl":
+        timings = sabl_timings(bench, cell, pairs, vdd, header, netlists, folder, label)
+        loads = sabl_loads(cell)
+    else:
+        sequence = cycles_of(pairs)
+        deck = build_deck(bench, cell, pairs, sequence, header, netlists)
+        (folder / "history.raw").unlink(missing_ok=True)
+        spice.run(deck, folder, label)
+        try:
+            waves = energy.read_raw(folder / "history.raw", saved_vectors(cell, pairs))
+        except energy.MeterError as error:
+            raise HistoryError(str(error)) from None
+        timings = measure(waves, cell, pairs, sequence, vdd, label)
+        loads = {pin: LOAD for pin in cell.outputs}
 
     try:
         library = liberty.read(library_path)
     except liberty.LibertyError as error:
         raise HistoryError(str(error)) from None
-    rows = compare(library, bench.cell, timings, label)
-    return figures_of(rows, bench.named), rows
+    rows = compare(library, bench.cell, timings, loads, label)
+    return figures_of(rows, bench.named, GROUPS[bench.style]), rows
 
 
 def signoff_run(bench):

@@ -14,6 +14,7 @@ VDD     = 1.2
 STEP    = 1e-12
 RAMP    = 50e-12
 NAMED   = ("A_N", "Y", "rise")
+LOADS   = {"Y": 10e-15, "Y_N": 10e-15}
 
 # Synthetic edges of the fake inverter, in s
 DRIVER_DELAY    = 150e-12
@@ -166,6 +167,84 @@ def test_output_that_rises_against_the_function_fails(inverter):
 
 
 # ----------------------------------------------------------------------------
+# SABL cycles
+# ----------------------------------------------------------------------------
+# The fake SABL inverter's late rail arrives DRIVER_DELAY after its driver's
+# edge, and the output it raises follows EVALUATE_DELAY later.
+
+def fake_sabl_waves(cell, values, swap_outputs=False):
+    names = {pin: [(0.0, 0.0)] for pin in ("A", "A_N", "CLK", "Y", "Y_N")}
+    for index, value in enumerate(values):
+        start = index * energy.CYCLE
+        rail = "A" if value else "A_N"
+        rising = "Y_N" if value else "Y"
+        if swap_outputs and index == 3:
+            rising = "Y" if value else "Y_N"
+
+        ramp_points(names["CLK"], start + energy.EVAL_RISE, VDD, RAMP)
+        arrive = start + energy.EVAL_RISE + energy.DATA_DELAY + energy.LATE + DRIVER_DELAY
+        ramp_points(names[rail], arrive, VDD, RAMP)
+        ramp_points(names[rising], middle(arrive, RAMP) + EVALUATE_DELAY - EVALUATE_RAMP / 2, VDD, EVALUATE_RAMP)
+
+        ramp_points(names["CLK"], start + energy.EVAL_FALL, 0.0, RAMP)
+        ramp_points(names[rising], start + energy.EVAL_FALL + FALL_DELAY, 0.0, FALL_RAMP)
+        ramp_points(names[rail], start + energy.EVAL_FALL + DRIVER_DELAY, 0.0, RAMP)
+
+    stop = len(values) * energy.CYCLE + history.TAIL
+    time = numpy.arange(0.0, stop, STEP)
+    waves = {"time": time}
+    for pin, points in names.items():
+        moments, levels = zip(*points)
+        waves[f"v({pin.lower()})"] = numpy.interp(time, moments, levels)
+    return waves
+
+
+@pytest.fixture(scope="module")
+def sabl_inverter():
+    cell = description.load("hr_sabl_inv_1")
+    return cell, energy.data_pins(cell), energy.de_bruijn(2)
+
+
+def test_sabl_bench_runs_only_orders_with_a_late_input(sabl_inverter):
+    _, pairs, _ = sabl_inverter
+    xor2 = energy.data_pins(description.load("hr_sabl_xor2_1"))
+
+    assert history.sabl_orders(pairs) == ["a_late"]
+    assert history.sabl_orders(xor2) == ["a_late", "b_late"]
+
+
+def test_sabl_loads_are_the_energy_benchs():
+    loads = history.sabl_loads(description.load("hr_sabl_xor2_1"))
+
+    assert loads["Y"] * 1e15 == pytest.approx(12.0)
+    assert loads["Y_N"] * 1e15 == pytest.approx(4.0)
+
+
+def test_sabl_cycles_time_the_late_rail_by_hand_calculation(sabl_inverter):
+    cell, pairs, values = sabl_inverter
+    waves = fake_sabl_waves(cell, values)
+
+    timings = history.sabl_measure(waves, cell, pairs, values, "a_late", VDD, "fake")
+
+    assert [(timing.cycle, timing.related, timing.pin) for timing in timings] == [
+        (index, "A" if value else "A_N", "Y_N" if value else "Y")
+        for index, value in enumerate(values) if index > 0]
+    for timing in timings:
+        assert timing.order == "a_late"
+        assert timing.delay * 1e12 == pytest.approx(EVALUATE_DELAY * 1e12, abs=1.0)
+        assert timing.slew * 1e12 == pytest.approx(0.8 * EVALUATE_RAMP * 1e12, abs=1.0)
+        assert timing.input * 1e12 == pytest.approx(0.8 * RAMP * 1e12, abs=1.0)
+
+
+def test_sabl_output_that_rises_against_the_function_fails(sabl_inverter):
+    cell, pairs, values = sabl_inverter
+    waves = fake_sabl_waves(cell, values, swap_outputs=True)
+
+    with pytest.raises(history.HistoryError, match="cycle 3"):
+        history.sabl_measure(waves, cell, pairs, values, "a_late", VDD, "fake")
+
+
+# ----------------------------------------------------------------------------
 # Liberty
 # ----------------------------------------------------------------------------
 
@@ -193,7 +272,7 @@ def timing(related, pin, edge, delay, slew=60e-12, slope=40e-12):
 
 def test_edge_is_compared_with_its_interpolated_table():
     library = liberty.read(CASES / "arcs.lib")
-    rows = history.compare(library, "inverter", [timing("A_N", "Y", "rise", 120e-12)], "case")
+    rows = history.compare(library, "inverter", [timing("A_N", "Y", "rise", 120e-12)], LOADS, "case")
 
     # 40 ps lies halfway between the 20 and 60 ps rows, 10 fF on a column
     (_, table_delay, table_slew), = rows
@@ -201,9 +280,20 @@ def test_edge_is_compared_with_its_interpolated_table():
     assert table_slew * 1e12 == pytest.approx(65.0, abs=1e-6)
 
 
+def test_edge_is_compared_at_its_own_pins_load():
+    library = liberty.read(CASES / "arcs.lib")
+    loads = {"Y": 12e-15, "Y_N": 4e-15}
+    rows = history.compare(library, "inverter", [timing("A_N", "Y", "rise", 120e-12)], loads, "case")
+
+    # 12 fF lies a fifteenth of the way from the 10 to the 40 fF column
+    (_, table_delay, table_slew), = rows
+    assert table_delay * 1e12 == pytest.approx(129.0, abs=1e-6)
+    assert table_slew * 1e12 == pytest.approx(69.0, abs=1e-6)
+
+
 def test_fall_edge_reads_the_fall_tables():
     library = liberty.read(CASES / "arcs.lib")
-    rows = history.compare(library, "inverter", [timing("DISCHARGE", "Y", "fall", 120e-12)], "case")
+    rows = history.compare(library, "inverter", [timing("DISCHARGE", "Y", "fall", 120e-12)], LOADS, "case")
 
     assert rows[0][1] * 1e12 == pytest.approx(125.0, abs=1e-6)
 
@@ -219,7 +309,7 @@ def test_edge_without_one_readable_table_fails(cell, arc, message):
     library = liberty.read(CASES / "arcs.lib")
 
     with pytest.raises(history.HistoryError, match=message):
-        history.compare(library, cell, [arc], "case")
+        history.compare(library, cell, [arc], LOADS, "case")
 
 
 # ----------------------------------------------------------------------------
@@ -266,6 +356,23 @@ def test_arc_is_judged_by_its_slowest_edge_in_either_order(first, second):
     assert figures["arcs"] == 6
 
 
+@pytest.mark.parametrize("first, second", [((103.0, 94.0), (96.0, 104.0)), ((96.0, 104.0), (103.0, 94.0))])
+def test_slowest_delay_and_slowest_slew_are_chosen_apart(first, second):
+    table = 100e-12
+    rows = [(history.Timing(cycle, "A_N", "Y", "rise", delay * 1e-12, slew * 1e-12, 40e-12), table, table)
+            for cycle, (delay, slew) in ((1, first), (2, second))]
+
+    figures = history.figures_of(rows, NAMED, history.GROUPS["sabl"])
+
+    assert figures["delay_data_error_pct"] == pytest.approx(3.0)
+    assert figures["slew_data_error_pct"] == pytest.approx(4.0)
+
+
+def test_sabl_bench_refuses_an_eval_edge():
+    with pytest.raises(history.HistoryError, match="eval edge, which this bench does not judge"):
+        history.figures_of(rows_of((97.0, 106.0, 93.0)), NAMED, history.GROUPS["sabl"])
+
+
 def test_group_without_edges_fails():
     with pytest.raises(history.HistoryError, match="no discharge edge"):
         history.figures_of(rows_of((97.0, 106.0, 93.0, 101.0)), NAMED)
@@ -298,8 +405,30 @@ def test_missing_or_garbled_library_fails(name, message, tmp_path, monkeypatch):
         history.run_bench(bench, "typ", VDD, "* header", {}, CASES / name, tmp_path)
 
 
-def test_signoff_run_without_its_environment_fails(monkeypatch):
+@pytest.mark.parametrize("name", ["missing.lib", "garbled.lib"])
+def test_sabl_bench_with_a_missing_or_garbled_library_fails(name, tmp_path, monkeypatch):
+    bench = history.BENCHES["history_sabl_xor2"]
+    monkeypatch.setattr(history, "sabl_timings", lambda *arguments: [])
+
+    with pytest.raises(history.HistoryError, match="cannot read"):
+        history.run_bench(bench, "typ", VDD, "* header", {}, CASES / name, tmp_path)
+
+
+def test_sabl_raw_file_without_its_vectors_fails(sabl_inverter, tmp_path, monkeypatch):
+    cell, pairs, _ = sabl_inverter
+    bench = history.Bench("history_sabl_inv", "hr_sabl_inv_1", "hr_sabl_inv_1", "sabl", NAMED)
+    monkeypatch.setattr(history, "sabl_deck", lambda *arguments: "* deck")
+    monkeypatch.setattr(history.spice, "run", lambda deck, folder, label: (folder / "energy.raw").write_text(
+        "Title: fake\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n"
+        "Values:\n0\t0\t0\n"))
+
+    with pytest.raises(history.HistoryError, match="holds time v\\(a\\), not"):
+        history.sabl_timings(bench, cell, pairs, VDD, "* header", {}, tmp_path, "fake")
+
+
+@pytest.mark.parametrize("bench", sorted(history.BENCHES))
+def test_signoff_run_without_its_environment_fails(bench, monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
 
-    assert history.main(["--signoff", "history_tdpl_xor2"]) == 1
+    assert history.main(["--signoff", bench]) == 1
