@@ -182,6 +182,28 @@ input's and the input's 90 to 10% slew, and the driven walk lowers the
 input in a straight ramp of that delay and slew. The first walk still gives
 the capacitances, the pin energies and the leakage states.
 
+The description of the SABL XOR2 has the key ``history`` instead. A SABL
+gate has no discharge phase, so its network's inner nodes M, N, XS and ZS
+keep the charge that earlier cycles left, and an arc's delay depends on
+the words before it. The entry names the clock, the input pairs and their
+driver, hr_sabl_inv_1. The characteriser takes the walk's cycles that carry
+a word, one rail of each pair as CLK falls, and groups them by the order in
+which they move CLK and the pairs. The XOR2's walk has three such orders,
+B before A, A before B and both before CLK, each with one cycle for every
+word.
+
+For each order a history walk strings its cycles in a de Bruijn sequence of
+the four words, 17 cycles in which each word follows every word once. The
+inputs of each cycle fall after CLK as a driver's outputs did in a first
+run, in which an extracted hr_sabl_inv_1 on each pair evaluates and
+pre-charges on the same CLK with the XOR2 as its load. That run gives the
+delay from CLK's 50% point to each input's and the input's 90 to 10% slew.
+The first cycle of a history walk starts from the operating point and adds
+no side state, and every later occurrence of an arc adds one. Each data
+arc thus has four side states, one after each previous word, and the
+screening above keeps the slowest. The first walk still gives the
+capacitances, the pin energies and the leakage states.
+
 The internal energy of an arc is the energy drawn from VDD from the start of
 the input ramp to the end of the run, less the static power of the final
 state over that time, less the load's CV\ :sup:`2` when the output rises.
@@ -203,9 +225,11 @@ characterised the six cells at both corners in 178 ngspice runs, 335.7 s on
 characteriser took 599.3 s, against 837 s for the whole stage in .ci/run on
 a clean clone of commit 2c08e88 on the same machine. The 3-minute stage
 budget is not met. The figures below come from the committed libraries of
-commit edcbd28, at the specify reference point, and those of hr_tdpl_xor2_1
-from the committed libraries of commit add1c37, which characterises it from
-its driven walk.
+commit edcbd28, at the specify reference point. Those of hr_tdpl_xor2_1
+come from the committed libraries of commit add1c37, which characterises it
+from its driven walk, and those of hr_sabl_xor2_1 from the committed
+libraries of commit COMMIT_HISTORY, which characterises it from its history
+walks.
 
 The following table gives the delay and output slew of each arc of Y of
 the inverters. The Y_N arcs lie within 2% of them.
@@ -254,7 +278,9 @@ hr_sabl_and2_1  CLK         Y_N     fall  178 ps       90 ps       273 ps       
 The following table gives the arcs of the XOR2 cells at the same point.
 Each rail of A carries two gates, so A and A_N load their drivers with
 about 2 fF. The TDPL XOR2's B_N arcs take 15% (Y) and 25% (Y_N) longer
-than its B arcs, from the unequal droop that section 3.6 gives.
+than its B arcs, from the unequal droop that section 3.6 gives. The SABL
+XOR2's B and B_N arcs take 9 to 27% longer than its A arcs, and section
+3.6 gives how much the word before moves them.
 
 ==============  ==========  ======  ====  ===========  ==========  ===========  ==========
 cell            related     output  edge  delay, typ   slew, typ   delay, slow  slew, slow
@@ -273,18 +299,18 @@ hr_tdpl_xor2_1  B_N         Y_N     rise  223 ps       99 ps       356 ps       
 hr_tdpl_xor2_1  EVAL        Y_N     rise  224 ps       102 ps      364 ps       163 ps
 hr_tdpl_xor2_1  DISCHARGE   Y_N     rise  92 ps        56 ps       138 ps       86 ps
 hr_tdpl_xor2_1  DISCHARGE   Y_N     fall  107 ps       102 ps      180 ps       164 ps
-hr_sabl_xor2_1  A           Y       rise  160 ps       82 ps       255 ps       130 ps
-hr_sabl_xor2_1  A_N         Y       rise  183 ps       87 ps       291 ps       137 ps
-hr_sabl_xor2_1  B           Y       rise  194 ps       84 ps       311 ps       133 ps
-hr_sabl_xor2_1  B_N         Y       rise  186 ps       83 ps       297 ps       131 ps
-hr_sabl_xor2_1  CLK         Y       rise  199 ps       84 ps       321 ps       134 ps
-hr_sabl_xor2_1  CLK         Y       fall  173 ps       92 ps       265 ps       149 ps
-hr_sabl_xor2_1  A           Y_N     rise  174 ps       83 ps       277 ps       131 ps
-hr_sabl_xor2_1  A_N         Y_N     rise  185 ps       86 ps       295 ps       137 ps
-hr_sabl_xor2_1  B           Y_N     rise  186 ps       82 ps       296 ps       130 ps
-hr_sabl_xor2_1  B_N         Y_N     rise  191 ps       83 ps       306 ps       132 ps
-hr_sabl_xor2_1  CLK         Y_N     rise  194 ps       84 ps       313 ps       133 ps
-hr_sabl_xor2_1  CLK         Y_N     fall  171 ps       92 ps       261 ps       148 ps
+hr_sabl_xor2_1  A           Y       rise  169 ps       82 ps       269 ps       131 ps
+hr_sabl_xor2_1  A_N         Y       rise  183 ps       87 ps       293 ps       138 ps
+hr_sabl_xor2_1  B           Y       rise  215 ps       89 ps       344 ps       142 ps
+hr_sabl_xor2_1  B_N         Y       rise  200 ps       87 ps       318 ps       137 ps
+hr_sabl_xor2_1  CLK         Y       rise  203 ps       86 ps       329 ps       137 ps
+hr_sabl_xor2_1  CLK         Y       fall  174 ps       93 ps       265 ps       149 ps
+hr_sabl_xor2_1  A           Y_N     rise  170 ps       83 ps       271 ps       131 ps
+hr_sabl_xor2_1  A_N         Y_N     rise  180 ps       86 ps       285 ps       135 ps
+hr_sabl_xor2_1  B           Y_N     rise  203 ps       88 ps       322 ps       138 ps
+hr_sabl_xor2_1  B_N         Y_N     rise  204 ps       87 ps       325 ps       138 ps
+hr_sabl_xor2_1  CLK         Y_N     rise  196 ps       85 ps       317 ps       135 ps
+hr_sabl_xor2_1  CLK         Y_N     fall  171 ps       92 ps       262 ps       148 ps
 ==============  ==========  ======  ====  ===========  ==========  ===========  ==========
 
 The following table gives the input capacitances at the typical corner.

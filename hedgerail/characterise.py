@@ -54,6 +54,11 @@ SLEW_SPAN   = (liberty.SLEW_UPPER_PCT - liberty.SLEW_LOWER_PCT) / 100
 DRIVEN_MIDDLE = 400e-12
 DRIVEN_LEADS  = {"EVAL": energy.GAP + energy.OVERLAP, "CHARGE_N": energy.OVERLAP}
 
+# A clocked cell's drivers evaluate when the clock rises at CLOCK_RISE and
+# pre-charge when it falls at CLOCK_MIDDLE, which is the middle of its edge.
+CLOCK_RISE   = 200e-12
+CLOCK_MIDDLE = 1.2e-9
+
 QUANTITIES = ("delay", "lower", "upper", "charge", "current")
 
 # Terminal count of each SPICE element letter
@@ -180,13 +185,14 @@ def pwl(points):
 # Protocol walk
 # ----------------------------------------------------------------------------
 
-def walk_deck(cell, netlist, corner, timing=None):
+def walk_deck(cell, netlist, corner, timing=None, steps=None):
     vdd = corner.vdd
+    steps = steps or cell.walk
     lines = [spice.header(corner, netlist.path), instance(netlist)]
 
     levels = {pin: 0 for pin in cell.inputs}
     waves = {pin: [(0.0, 0.0)] for pin in cell.inputs}
-    for index, step in enumerate(cell.walk):
+    for index, step in enumerate(steps):
         edge = (index + 1) * WALK_STEP
         for pin in step.moved:
             start, ramp = (timing or {}).get((index, pin), (edge, WALK_RAMP))
@@ -195,7 +201,7 @@ def walk_deck(cell, netlist, corner, timing=None):
     for pin in cell.inputs:
         lines.append(f"v_{pin} {pin} 0 {pwl(waves[pin])}")
 
-    stop = (len(cell.walk) + 1) * WALK_STEP
+    stop = (len(steps) + 1) * WALK_STEP
     probes = walk_probes(cell, netlist)
     lines += [".control",
               f"tran 5p {stop:.6g}",
@@ -213,7 +219,9 @@ def walk_probes(cell, netlist):
 
 def integral(time, values, start, stop):
     total = 0.0
-    for index in range(1, len(time)):
+    first = max(bisect.bisect_right(time, start), 1)
+    last = min(bisect.bisect_left(time, stop) + 1, len(time))
+    for index in range(first, last):
         left, right = max(time[index - 1], start), min(time[index], stop)
         if right > left:
             total += 0.5 * (values[index - 1] + values[index]) * (right - left)
@@ -224,9 +232,15 @@ def sample(time, values, moment):
     return values[max(bisect.bisect_right(time, moment) - 1, 0)]
 
 
-def run_walk(cell, netlist, corner, folder, counter, timing=None, name="walk"):
+def run_walk(cell, netlist, corner, folder, counter, timing=None, name="walk", steps=None, counted=None):
+    """States, capacitances, energies and arc side states of a walk.
+
+    An arc keeps the first side state of each set of input levels. If
+    counted is given, only its steps add side states, and each one does.
+    """
     label = f"{cell.name} {corner.name} {name}"
-    counter.run(walk_deck(cell, netlist, corner, timing), folder, label)
+    steps = steps or cell.walk
+    counter.run(walk_deck(cell, netlist, corner, timing, steps), folder, label)
     probes = walk_probes(cell, netlist)
     time_axis, columns = spice.read_columns(folder / "walk.txt", probes, label)
     vdd = corner.vdd
@@ -242,7 +256,7 @@ def run_walk(cell, netlist, corner, folder, counter, timing=None, name="walk"):
     energy = {(pin, edge): [] for pin in cell.inputs for edge in description.EDGES}
     sides = {arc: [] for arc in cell.arcs}
 
-    for index, step in enumerate(cell.walk):
+    for index, step in enumerate(steps):
         start = (index + 1) * WALK_STEP
         stop = start + WALK_STEP - WALK_SAMPLE
         after = SideState(step.levels, state(stop))
@@ -270,7 +284,8 @@ def run_walk(cell, netlist, corner, folder, counter, timing=None, name="walk"):
                            and cell.moves(arc, before)]
                 if len(matches) != 1:
                     raise CharacteriseError(f"{where}: {related} {edge} moves {pin}, and {len(matches)} arcs declare it")
-                if not any(side.levels == before for side in sides[matches[0]]):
+                seen = any(side.levels == before for side in sides[matches[0]])
+                if (counted is None and not seen) or (counted is not None and index in counted):
                     sides[matches[0]].append(states[-1])
             if not moved_outputs:
                 drawn = -vdd * integral(time_axis, columns["i(vvdd)"], start, stop)
@@ -282,13 +297,18 @@ def run_walk(cell, netlist, corner, folder, counter, timing=None, name="walk"):
         states.append(after)
         before = step.levels
 
-    for arc in cell.arcs:
-        if not sides[arc]:
-            raise CharacteriseError(f"{cell.name} {corner.name} arc {arc.label}: the walk never shows it")
+    if counted is None:
+        shown(cell, corner, sides, "the walk never shows it")
 
     capacitance = {pin: sum(values) / len(values) for pin, values in capacitance.items() if values}
     energy = {key: sum(values) / len(values) for key, values in energy.items() if values}
     return Walk(states, capacitance, energy, sides)
+
+
+def shown(cell, corner, sides, failure):
+    for arc in cell.arcs:
+        if not sides[arc]:
+            raise CharacteriseError(f"{cell.name} {corner.name} arc {arc.label}: {failure}")
 
 
 def protocol_timing(cell, falls):
@@ -297,7 +317,6 @@ def protocol_timing(cell, falls):
     EVAL and CHARGE_N fall just before DISCHARGE, spaced as a driven arc
     spaces them, and each driven input then falls as its driver's output did.
     """
-    data = set(cell.driven.pins)
     timing = {}
     for index, step in enumerate(cell.walk):
         if step.moved != ("DISCHARGE",) or step.levels["DISCHARGE"]:
@@ -309,15 +328,48 @@ def protocol_timing(cell, falls):
                 raise CharacteriseError(f"{cell.name}: step {index + 1} lowers DISCHARGE without {phase} "
                                         f"falling {back} step{'s' if back > 1 else ''} before")
             timing[(index - back, phase)] = (middle - DRIVEN_LEADS[phase] - WALK_RAMP / 2, WALK_RAMP)
-
-        following = index + 1
-        while (following < len(cell.walk) and set(cell.walk[following].moved) <= data
-               and not any(cell.walk[following].levels[pin] for pin in cell.walk[following].moved)):
-            for pin in cell.walk[following].moved:
-                delay, slew = falls[pin]
-                timing[(following, pin)] = (middle + delay - slew / SLEW_SPAN / 2, slew / SLEW_SPAN)
-            following += 1
+        timing.update(input_falls(cell.walk, index + 1, middle, cell.driven.pins, falls))
     return timing
+
+
+def input_falls(steps, first, middle, pins, falls):
+    """Re-timed falls of the inputs that the steps from first lower one after another."""
+    timing = {}
+    following = first
+    while (following < len(steps) and set(steps[following].moved) <= set(pins)
+           and not any(steps[following].levels[pin] for pin in steps[following].moved)):
+        for pin in steps[following].moved:
+            delay, slew = falls[pin]
+            timing[(following, pin)] = (middle + delay - slew / SLEW_SPAN / 2, slew / SLEW_SPAN)
+        following += 1
+    return timing
+
+
+def history_walks(cell, falls):
+    """Name, steps, counted steps and timing of a walk for each order of edges.
+
+    Each walk strings the cycles of one order in a de Bruijn sequence of
+    their words, so that each word follows every word once. Its first cycle
+    starts from the operating point and adds no side state. The inputs fall
+    after each fall of the clock as the driver's outputs did.
+    """
+    cycles = cell.cycles()
+    clock = cell.history.clock
+    walks = []
+    for family in cell.families():
+        values = energy.de_bruijn(len(family))
+        steps = []
+        for value in values:
+            steps += cycles[family[value]]
+        counted = set(range(len(cycles[family[values[0]]]), len(steps)))
+
+        timing = {}
+        for index, step in enumerate(steps):
+            if step.moved == (clock,) and not step.levels[clock]:
+                middle = (index + 1) * WALK_STEP + WALK_RAMP / 2
+                timing.update(input_falls(steps, index + 1, middle, cell.history.pins, falls))
+        walks.append((family[0], steps, counted, timing))
+    return walks
 
 
 def driver_falls(cell, netlist, driver, corner, folder, counter):
@@ -344,6 +396,57 @@ def driver_falls(cell, netlist, driver, corner, folder, counter):
         slew = values[f"lower{number}"] - values[f"upper{number}"]
         if delay <= 0 or slew <= 0:
             raise CharacteriseError(f"{label}: {pin} falls {delay * 1e12:.3g} ps after DISCHARGE "
+                                    f"with a slew of {slew * 1e12:.3g} ps")
+        falls[pin] = (delay, slew)
+    return falls
+
+
+def clock_falls(cell, netlist, driver, corner, folder, counter):
+    """Delay from the clock's fall and slew of each input's fall, in s.
+
+    One driver on each pair evaluates and pre-charges with the cell. A pair
+    carries one rail at a time, so one run raises every true rail and a
+    second run every other rail.
+    """
+    label = f"{cell.name} {corner.name} clock falls"
+    vdd = corner.vdd
+    clock = cell.history.clock
+    ramp = WALK_RAMP
+    lines = [spice.header(corner, netlist.path)]
+    if Path(driver.path).resolve() != Path(netlist.path).resolve():
+        lines.append(f'.include "{Path(driver.path).resolve()}"')
+    lines += [instance(netlist), "vbench VDD_BENCH 0 {vdd}", ".param rail=1"]
+    lines.append(f"v_{clock} {clock} 0 " + pwl([(0, 0), (CLOCK_RISE, 0), (CLOCK_RISE + ramp, vdd),
+                                               (CLOCK_MIDDLE - ramp / 2, vdd), (CLOCK_MIDDLE + ramp / 2, 0)]))
+    try:
+        lines += energy.driver_lines(cell.history.pairs, (clock,), driver.ports, driver.cell)
+    except energy.MeterError as error:
+        raise CharacteriseError(f"{label}: driver {error}") from error
+    for pin, _ in cell.history.pairs:
+        lines += [f"v_{pin.lower()}_true {pin}_TRUE 0 {{rail * {vdd:g}}}",
+                  f"v_{pin.lower()}_false {pin}_FALSE 0 {{(1 - rail) * {vdd:g}}}"]
+
+    pins = [pair[side] for side in (0, 1) for pair in cell.history.pairs]
+    control = [".control"]
+    names = []
+    for number, pin in enumerate(pins):
+        if number % len(cell.history.pairs) == 0:
+            rail = 1 if number == 0 else 0
+            control += [f"alterparam rail={rail}", "reset", f"tran {ARC_PRINT:g} {CLOCK_MIDDLE + ARC_STOP:.6g}"]
+        for quantity, level in (("middle", 0.5), ("upper", liberty.SLEW_UPPER_PCT / 100),
+                                ("lower", liberty.SLEW_LOWER_PCT / 100)):
+            control += [f"meas tran {quantity}{number} when v({pin})={vdd * level:g} fall=1",
+                        f'echo "{quantity}{number} = $&{quantity}{number}"']
+            names.append(f"{quantity}{number}")
+    control += [".endc", ".end"]
+    values = spice.measurements(counter.run("\n".join(lines + control) + "\n", folder, label), names, label)
+
+    falls = {}
+    for number, pin in enumerate(pins):
+        delay = values[f"middle{number}"] - CLOCK_MIDDLE
+        slew = values[f"lower{number}"] - values[f"upper{number}"]
+        if delay <= 0 or slew <= 0:
+            raise CharacteriseError(f"{label}: {pin} falls {delay * 1e12:.3g} ps after {clock} "
                                     f"with a slew of {slew * 1e12:.3g} ps")
         falls[pin] = (delay, slew)
     return falls
@@ -578,8 +681,9 @@ def characterise(names, corners, netlists, lef, out, build, workers, description
     cells = {name: description.load(name, Path(descriptions) / f"{name}.yaml" if descriptions else None)
              for name in names}
     nets = {name: read_netlist(Path(netlists) / f"{name}.spice", name) for name in names}
-    drivers = {name: read_netlist(Path(netlists) / f"{cells[name].driven.driver}.spice", cells[name].driven.driver)
-               for name in names if cells[name].driven}
+    entries = {name: cells[name].driven or cells[name].history for name in names}
+    drivers = {name: read_netlist(Path(netlists) / f"{entry.driver}.spice", entry.driver)
+               for name, entry in entries.items() if entry}
     areas = {name: cell_area(lef, name) for name in names}
     pairs = [(corner, name) for corner in corners for name in names]
 
@@ -602,6 +706,25 @@ def characterise(names, corners, netlists, lef, out, build, workers, description
         [(corner, name, found) for (corner, name), found in zip(driven, falls)])
     sides = {(corner.name, name): walks[(corner.name, name)].sides for corner, name in pairs}
     sides.update({(corner.name, name): walk.sides for (corner, name), walk in zip(driven, driven_walks)})
+
+    # A cell with a history entry takes its arcs' side states from one walk
+    # for each word, which comes before every cycle. Screening then keeps the
+    # slowest of them.
+    historic = [(corner, name) for corner, name in pairs if cells[name].history]
+    clocks = parallel(workers, lambda corner, name: clock_falls(
+        cells[name], nets[name], drivers[name], corner, folder(corner, name, "falls"), counter), historic)
+    history_jobs = [(corner, name, *walk) for (corner, name), found in zip(historic, clocks)
+                    for walk in history_walks(cells[name], found)]
+    history_runs = parallel(workers, lambda corner, name, first, steps, counted, timing: run_walk(
+        cells[name], nets[name], corner, folder(corner, name, f"history_{first}"), counter, timing,
+        f"history walk from {first}", steps, counted), history_jobs)
+    for corner, name in historic:
+        sides[(corner.name, name)] = {arc: [] for arc in cells[name].arcs}
+    for (corner, name, *_), walk in zip(history_jobs, history_runs):
+        for arc, states in walk.sides.items():
+            sides[(corner.name, name)][arc] += states
+    for corner, name in historic:
+        shown(cells[name], corner, sides[(corner.name, name)], "no history walk shows it")
 
     leakages = parallel(workers, lambda corner, name: run_leakage(
         cells[name], nets[name], corner, walks[(corner.name, name)], folder(corner, name, "leakage"), counter), pairs)

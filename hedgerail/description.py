@@ -48,6 +48,17 @@ class Driven:
 
 
 @dataclass(frozen=True)
+class History:
+    driver: str
+    clock:  str
+    pairs:  tuple
+
+    @property
+    def pins(self):
+        return [pin for pair in self.pairs for pin in pair]
+
+
+@dataclass(frozen=True)
 class Step:
     cycle:  str
     levels: dict
@@ -64,6 +75,7 @@ class Description:
     leakage:    list
     conditions: dict
     driven:     Driven = None
+    history:    History = None
 
     def is_driven(self, arc):
         return self.driven is not None and self.driven.covers(arc)
@@ -75,6 +87,43 @@ class Description:
 
     def vectors(self):
         return [" ".join(f"{pin}={step.levels[pin]}" for pin in step.moved) for step in self.walk]
+
+    def cycles(self):
+        """The walk's steps by cycle, in the walk's order."""
+        found = {}
+        for step in self.walk:
+            found.setdefault(step.cycle, []).append(step)
+        return found
+
+    def words(self):
+        """The word that each cycle carries as the clock falls, true rails as ones.
+
+        A cycle that leaves a pair without a rail carries none.
+        """
+        clock = self.history.clock
+        pairs = self.history.pairs
+        found = {}
+        for name, steps in self.cycles().items():
+            levels = {pin: 0 for pin in self.inputs}
+            for step in steps:
+                if step.moved == (clock,) and not step.levels[clock]:
+                    if all(levels[pin] + levels[pin_n] == 1 for pin, pin_n in pairs):
+                        found[name] = sum(levels[pin] << (len(pairs) - 1 - index)
+                                          for index, (pin, _) in enumerate(pairs))
+                    break
+                levels = step.levels
+        return found
+
+    def families(self):
+        """Cycles that move the clock and the pairs in the same order, by word."""
+        pair_of = {pin: index for index, pair in enumerate(self.history.pairs) for pin in pair}
+        cycles = self.cycles()
+        found = {}
+        for name, word in self.words().items():
+            order = tuple(tuple((pair_of.get(pin, pin), step.levels[pin]) for pin in step.moved)
+                          for step in cycles[name])
+            found.setdefault(order, {})[word] = name
+        return list(found.values())
 
 
 # ----------------------------------------------------------------------------
@@ -174,9 +223,23 @@ def load(name, path=None):
     for text in leakage:
         Expression(text, inputs, f"{where}: leakage state")
 
+    if "driven" in data and "history" in data:
+        raise DescriptionError(f"{where}: a cell takes a driven or a history entry, not both")
     driven = load_driven(data["driven"], inputs, arcs, f"{where}: driven") if "driven" in data else None
+    history = load_history(data["history"], inputs, walk, f"{where}: history") if "history" in data else None
 
-    return Description(name, inputs, outputs, walk, arcs, leakage, conditions, driven)
+    described = Description(name, inputs, outputs, walk, arcs, leakage, conditions, driven, history)
+    if history:
+        words = 2 ** len(history.pairs)
+        families = described.families()
+        if not families:
+            raise DescriptionError(f"{where}: history: no cycle of the walk carries a rail of every pair "
+                                   f"as {history.clock} falls")
+        for family in families:
+            if len(family) != words:
+                raise DescriptionError(f"{where}: history: the cycles in the order of "
+                                       f"{next(iter(family.values()))} carry {len(family)} of the {words} words")
+    return described
 
 
 def load_driven(data, inputs, arcs, where):
@@ -206,6 +269,40 @@ def load_driven(data, inputs, arcs, where):
     if not any(driven.covers(arc) for arc in arcs):
         raise DescriptionError(f"{where}: no arc has {related} {edge} as its edge")
     return driven
+
+
+def load_history(data, inputs, walk, where):
+    """A clock whose fall ends each cycle, and the driving gate of each input pair."""
+    if not isinstance(data, dict):
+        raise DescriptionError(f"{where}: not a mapping of keys")
+    driver = require(data, "driver", str, where)
+    clock = require(data, "clock", str, where)
+    if clock not in inputs:
+        raise DescriptionError(f"{where}: clock {clock} is not an input")
+
+    pairs = []
+    for pair in require(data, "pairs", list, where):
+        if not isinstance(pair, list) or len(pair) != 2 or any(str(pin) not in inputs for pin in pair):
+            raise DescriptionError(f"{where}: pair {pair} is not two inputs")
+        pairs.append(tuple(str(pin) for pin in pair))
+
+    history = History(driver, clock, tuple(pairs))
+    if len(set(history.pins)) != len(history.pins) or clock in history.pins:
+        raise DescriptionError(f"{where}: an input stands in two pairs or is also the clock")
+    left = [pin for pin in inputs if pin not in history.pins and pin != clock]
+    if left:
+        raise DescriptionError(f"{where}: input {left[0]} is neither the clock nor in a pair")
+
+    # Every cycle must start where the last one ended, as they are strung in any order
+    ends = {}
+    for step in walk:
+        ends[step.cycle] = step.levels
+    for cycle, levels in ends.items():
+        high = [pin for pin in inputs if levels[pin]]
+        if high:
+            raise DescriptionError(f"{where}: cycle {cycle} ends with {high[0]} high, so its cycles cannot "
+                                   f"follow one another in any order")
+    return history
 
 
 def state_of(text, inputs):

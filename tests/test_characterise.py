@@ -442,3 +442,142 @@ def test_discharge_without_charge_n_before_it_fails():
 
     with pytest.raises(characterise.CharacteriseError, match="step 8 lowers DISCHARGE without CHARGE_N"):
         characterise.protocol_timing(cell, {"A": (60e-12, 40e-12), "A_N": (70e-12, 48e-12)})
+
+
+# ----------------------------------------------------------------------------
+# History walks
+# ----------------------------------------------------------------------------
+# The ideal SABL cell drives itself. An output's source switches as CLK or
+# the input crosses 0.6 V, the 50% point of a centred ramp, and the output
+# follows through 10 kohm into 10 fF. Its walk has a late and an early
+# order, each with a cycle for either word.
+
+HISTORY_R     = 10e3
+HISTORY_RC    = HISTORY_R * 10e-15
+HISTORY_FALLS = {"A": (60e-12, 40e-12), "A_N": (70e-12, 48e-12)}
+
+
+def test_clock_falls_match_a_hand_calculation(typical, tmp_path):
+    cell, netlist = case_cell("history_cell")
+    falls = characterise.clock_falls(cell, netlist, netlist, typical, tmp_path, characterise.Counter())
+
+    assert set(falls) == {"A", "A_N"}
+    for delay, slew in falls.values():
+        assert delay == pytest.approx(math.log(2) * HISTORY_RC, rel=0.03)
+        assert slew == pytest.approx(math.log(9) * HISTORY_RC, rel=0.03)
+
+
+def test_history_walks_follow_every_word_with_every_word():
+    cell, _ = case_cell("history_cell")
+    walks = characterise.history_walks(cell, HISTORY_FALLS)
+
+    assert [first for first, *_ in walks] == ["late_a_n", "early_a_n"]
+    for _, steps, counted, _ in walks:
+        assert len(steps) == 20
+        assert counted == set(range(4, 20))
+    _, steps, _, _ = walks[0]
+    assert [steps[index].cycle for index in range(0, 20, 4)] == ["late_a_n", "late_a_n", "late_a", "late_a", "late_a_n"]
+
+
+def test_history_walk_lowers_each_input_after_the_clock():
+    cell, _ = case_cell("history_cell")
+    _, steps, _, timing = characterise.history_walks(cell, HISTORY_FALLS)[0]
+    pins = {"late_a_n": "A_N", "late_a": "A"}
+
+    assert set(timing) == {(4 * cycle + 3, pins[steps[4 * cycle].cycle]) for cycle in range(5)}
+    for (index, pin), (start, ramp) in timing.items():
+        middle = index * characterise.WALK_STEP + characterise.WALK_RAMP / 2
+        delay, slew = HISTORY_FALLS[pin]
+        assert start + ramp / 2 - middle == pytest.approx(delay)
+        assert ramp * characterise.SLEW_SPAN == pytest.approx(slew)
+
+
+def test_history_walk_keeps_every_counted_state(typical, tmp_path):
+    cell, netlist = case_cell("history_cell")
+    _, steps, counted, timing = characterise.history_walks(cell, HISTORY_FALLS)[0]
+    walk = characterise.run_walk(cell, netlist, typical, tmp_path, characterise.Counter(), timing,
+                                 "history walk", steps, counted)
+
+    assert {arc.label: len(states) for arc, states in walk.sides.items()} == {
+        "A_N-Y rise": 2, "A-Y_N rise": 2, "CLK-Y fall": 2, "CLK-Y_N fall": 2, "CLK-Y rise": 0, "CLK-Y_N rise": 0}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["slower first", "slower last"])
+def test_slower_history_sets_the_table(order, typical, tmp_path):
+    cell, netlist = case_cell("history_cell")
+    arc = next(arc for arc in cell.arcs if arc.related == "A_N")
+    levels = {"A": 0, "A_N": 0, "CLK": 1}
+    histories = [characterise.SideState(levels, {"Y_IDEAL": 0.0, "Y_N_IDEAL": 0.0, "Y": start, "Y_N": 0.0})
+                 for start in (0.0, 0.1)]
+    found = characterise.characterise_arc(cell, netlist, typical, arc, [histories[index] for index in order],
+                                          tmp_path, characterise.Counter())
+
+    # From 0 V the output takes ln 2 RC to its 50% point, from 0.1 V ln(1.1 / 0.6) RC
+    time_constant = HISTORY_RC + HISTORY_R * characterise.LOADS[0]
+    assert found.delay.values[0][0] == pytest.approx(math.log(2) * time_constant, rel=0.02)
+    assert math.log(1.1 / 0.6) * time_constant < 0.9 * found.delay.values[0][0]
+
+
+def test_arc_no_history_walk_shows_fails(typical):
+    cell, _ = case_cell("history_cell")
+    sides = {arc: [None] for arc in cell.arcs}
+    sides[cell.arcs[0]] = []
+
+    with pytest.raises(characterise.CharacteriseError, match="A_N-Y rise: no history walk shows it"):
+        characterise.shown(cell, typical, sides, "no history walk shows it")
+
+
+def test_whole_run_with_history_walks(tmp_path, capsys):
+    status = characterise.main(["history_cell", "--netlists", str(CASES), "--lef", str(CASES / "history_cell.lef"),
+                                "--descriptions", str(CASES), "--out", str(tmp_path / "lib"),
+                                "--runs", str(tmp_path / "runs")])
+
+    assert status == 0, capsys.readouterr().err
+    runs = tmp_path / "runs" / "typ_1p20V_25C" / "history_cell"
+    assert (runs / "history_late_a_n" / "walk.txt").is_file()
+    assert (runs / "history_early_a_n" / "walk.txt").is_file()
+    library = liberty.read(tmp_path / "lib" / "hedgerail_typ_1p20V_25C.lib")
+    assert len(library.named("cell", "history_cell").named("pin", "Y").groups("timing")) == 3
+
+
+@pytest.mark.parametrize("history, message", [
+    ("history: [history_cell]",                                                  "not a mapping"),
+    ("history: {clock: CLK, pairs: [[A, A_N]]}",                                 "key driver is missing"),
+    ("history: {driver: d, clock: CLOCK, pairs: [[A, A_N]]}",                    "clock CLOCK is not an input"),
+    ("history: {driver: d, clock: CLK, pairs: [[A, CLK]]}",                      "stands in two pairs or is also"),
+    ("history: {driver: d, clock: CLK, pairs: [[A, A_N], [A_N, A]]}",            "stands in two pairs"),
+    ("history: {driver: d, clock: CLK, pairs: [[A]]}",                           "is not two inputs"),
+    ("history: {driver: d, clock: CLK, pairs: []}",                              "input A is neither"),
+])
+def test_garbled_history_entry_fails(history, message, tmp_path):
+    text = (CASES / "history_cell.yaml").read_text()
+    start = text.index("history:")
+    stop = text.index("leakage:")
+    path = tmp_path / "history_cell.yaml"
+    path.write_text(text[:start] + history + "\n\n" + text[stop:])
+
+    with pytest.raises(description.DescriptionError, match=message):
+        description.load("history_cell", path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("no_data:   [CLK=1, CLK=0]", "no_data:   [CLK=1, CLK=0, A=1]", "cycle no_data ends with A high"),
+    ("early_a:   [A=1, CLK=1, CLK=0, A=0]", "early_a:   [CLK=1, CLK=0]", "order of early_a_n carry 1 of the 2 words"),
+], ids=["cycle ends high", "word missing"])
+def test_walk_that_history_cannot_string_fails(old, new, message, tmp_path):
+    text = (CASES / "history_cell.yaml").read_text()
+    path = tmp_path / "history_cell.yaml"
+    path.write_text(text.replace(old, new))
+
+    with pytest.raises(description.DescriptionError, match=message):
+        description.load("history_cell", path)
+
+
+def test_cell_with_driven_and_history_entries_fails(tmp_path):
+    text = (CASES / "history_cell.yaml").read_text()
+    path = tmp_path / "history_cell.yaml"
+    path.write_text(text.replace("leakage:", "driven: {driver: d, related: DISCHARGE, edge: fall, pairs: [[A, A_N]]}\n\n"
+                                             "leakage:"))
+
+    with pytest.raises(description.DescriptionError, match="driven or a history entry, not both"):
+        description.load("history_cell", path)
