@@ -55,6 +55,7 @@ class Bench:
     driver: str
     style:  str
     named:  tuple
+    held:   bool = False
 
 
 @dataclass(frozen=True)
@@ -80,6 +81,7 @@ class Timing:
 BENCHES = {bench.name: bench for bench in (
     Bench("history_tdpl_xor2", "hr_tdpl_xor2_1", "hr_tdpl_inv_1", "tdpl", ("B_N", "Y_N", "rise")),
     Bench("history_sabl_xor2", "hr_sabl_xor2_1", "hr_sabl_inv_1", "sabl", ("B", "Y", "rise")),
+    Bench("held_sabl_xor2",    "hr_sabl_xor2_1", "hr_sabl_inv_1", "sabl", ("B_N", "Y_N", "rise"), True),
 )}
 
 GROUPS = {"tdpl": ("data", "eval", "discharge"), "sabl": ("data",)}
@@ -263,6 +265,18 @@ def measure(waves, cell, pairs, sequence, vdd, label):
 # known way. Each order with a late input is one run, and the first cycle,
 # which starts from the operating point, is not counted.
 
+# A held run plays each word for HOLD cycles before the next, so the inner
+# nodes climb further than one previous word lets them. In b_late the word
+# changes from 1 to 0, 0 to 1, 1 to 2 and 0 to 3, and a_late swaps 0 and 1,
+# so that each late arc follows a hold of A_N with B or of A_N with B_N.
+
+HOLD = 8
+HELD = {
+    "b_late": ((1, HOLD), (0, HOLD), (1, HOLD), (2, 1), (0, HOLD), (3, 1)),
+    "a_late": ((0, HOLD), (1, HOLD), (0, HOLD), (2, 1), (1, HOLD), (3, 1)),
+}
+
+
 def sabl_orders(pairs):
     return [order for order, pin in energy.ORDERS.items() if pin is not None and pin in dict(pairs)]
 
@@ -314,20 +328,35 @@ def sabl_measure(waves, cell, pairs, values, order, vdd, label):
     return found
 
 
+def sabl_values(bench, pairs, order):
+    """Words of one run, a de Bruijn sequence or the held words of the order."""
+    if not bench.held:
+        return energy.de_bruijn(2 ** len(pairs))
+    if len(pairs) != 2:
+        raise HistoryError(f"{bench.name}: held words are given for two input pairs, not {len(pairs)}")
+    return [word for word, count in HELD[order] for _ in range(count)]
+
+
+def sabl_run(bench, cell, pairs, order, vdd, header, netlists, folder, label):
+    values = sabl_values(bench, pairs, order)
+    where = Path(folder) / order
+    label = f"{label}, order {order}"
+    where.mkdir(parents=True, exist_ok=True)
+    (where / "energy.raw").unlink(missing_ok=True)
+    spice.run(sabl_deck(bench, cell, values, order, header, netlists), where, label)
+    try:
+        waves = energy.read_raw(where / "energy.raw", sabl_vectors(cell))
+    except energy.MeterError as error:
+        raise HistoryError(str(error)) from None
+    return sabl_measure(waves, cell, pairs, values, order, vdd, label)
+
+
 def sabl_timings(bench, cell, pairs, vdd, header, netlists, folder, label):
-    values = energy.de_bruijn(2 ** len(pairs))
-    timings = []
-    for order in sabl_orders(pairs):
-        where = Path(folder) / order
-        where.mkdir(parents=True, exist_ok=True)
-        (where / "energy.raw").unlink(missing_ok=True)
-        spice.run(sabl_deck(bench, cell, values, order, header, netlists), where, f"{label}, order {order}")
-        try:
-            waves = energy.read_raw(where / "energy.raw", sabl_vectors(cell))
-        except energy.MeterError as error:
-            raise HistoryError(str(error)) from None
-        timings += sabl_measure(waves, cell, pairs, values, order, vdd, f"{label}, order {order}")
-    return timings
+    orders = sabl_orders(pairs)
+    with ThreadPoolExecutor(max_workers=len(orders)) as pool:
+        found = list(pool.map(lambda order: sabl_run(bench, cell, pairs, order, vdd, header, netlists, folder,
+                                                     label), orders))
+    return [timing for timings in found for timing in timings]
 
 
 # ----------------------------------------------------------------------------

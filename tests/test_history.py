@@ -213,6 +213,25 @@ def test_sabl_bench_runs_only_orders_with_a_late_input(sabl_inverter):
     assert history.sabl_orders(xor2) == ["a_late", "b_late"]
 
 
+def test_held_bench_holds_words_as_listed():
+    bench = history.BENCHES["held_sabl_xor2"]
+    pairs = energy.data_pins(description.load("hr_sabl_xor2_1"))
+    hold = history.HOLD
+    late_b = history.sabl_values(bench, pairs, "b_late")
+    late_a = history.sabl_values(bench, pairs, "a_late")
+
+    assert late_b == [1] * hold + [0] * hold + [1] * hold + [2] + [0] * hold + [3]
+    assert late_a == [{0: 1, 1: 0}.get(word, word) for word in late_b]
+    assert history.sabl_values(history.BENCHES["history_sabl_xor2"], pairs, "b_late") == energy.de_bruijn(4)
+
+
+def test_held_bench_on_one_pair_fails(sabl_inverter):
+    _, pairs, _ = sabl_inverter
+
+    with pytest.raises(history.HistoryError, match="two input pairs, not 1"):
+        history.sabl_values(history.BENCHES["held_sabl_xor2"], pairs, "a_late")
+
+
 def test_sabl_loads_are_the_energy_benchs():
     loads = history.sabl_loads(description.load("hr_sabl_xor2_1"))
 
