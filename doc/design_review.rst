@@ -20,9 +20,10 @@ section 12. signoff's logic, liberty and arcs checks run on the six built
 cells, the TDPL and SABL inverters, AND2 and XOR2. The characteriser prints
 its ngspice run count, and the R2 decks run through tests/test_r2.py. The
 energy meter hedgerail/energy.py runs through tests/test_energy.py, and
-signoff runs its benches on the six cells with five planted faults. Two
+signoff runs its benches on the six cells with six planted faults. Two
 take P1 from the TDPL inverter, one swaps the AND2's rails, one deletes
-the AND2's P10 and one characterises the XOR2 without its driven entry.
+the AND2's P10, one characterises the TDPL XOR2 without its driven entry
+and one the SABL XOR2 without its history entry.
 The R1 deck runs through tests/test_r1.py. The balance check
 hedgerail/balance.py and the output rise check hedgerail/outputs.py
 run in .ci/run on the extracted cells and the typical Liberty, through
@@ -593,14 +594,13 @@ does not change.
      - None in the design. The two 'tool:' rows of signoff/pending carry the
        XOR2's values.
      - The switched-cell energy case of tests/test_characterise.py.
-   * - signoff reads the SABL XOR2's B to Y_N rise with A high 6.2% slower
-       than the table at typ and 10.3% slower at slow, from a start state
-       with the same pin levels as the walk's side state. The SABL network
-       leaves its inner nodes floating between evaluations.
-     - medium
-     - None yet. The three items stand in signoff/pending with their
-       values, and the cause is not found.
-     - signoff's arcs check.
+   * - SABL inner nodes keep earlier cycles' charge, so late arcs ran 13.5%
+       over their tables.
+     - high
+     - Tables from history walks over every previous word. Held words
+       still read 18% over.
+     - Benches history_sabl_xor2 and held_sabl_xor2, fault
+       sabl_xor2_history_deleted.
    * - After a driven pre-charge, floating M and N made B_N arcs 21 to 23%
        slower than their tables.
      - high

@@ -197,7 +197,9 @@ the four words, 17 cycles in which each word follows every word once. The
 inputs of each cycle fall after CLK as a driver's outputs did in a first
 run, in which an extracted hr_sabl_inv_1 on each pair evaluates and
 pre-charges on the same CLK with the XOR2 as its load. That run gives the
-delay from CLK's 50% point to each input's and the input's 90 to 10% slew.
+delay from CLK's 50% point to each input's and the input's 90 to 10% slew,
+121 to 126 ps and 39 to 45 ps at typ, and 185 to 194 ps and 62 to 71 ps at
+slow.
 The first cycle of a history walk starts from the operating point and adds
 no side state, and every later occurrence of an arc adds one. Each data
 arc thus has four side states, one after each previous word, and the
@@ -219,16 +221,16 @@ by side took 72 s instead of 10 s on this machine, so every deck sets it to 1.
 3.4 Results
 -----------
 
-``make views`` of commit edcbd28, which draws the dense floorplan,
-characterised the six cells at both corners in 178 ngspice runs, 335.7 s on
-8 workers of this machine. On 2 workers (``taskset -c 0,1``) the
-characteriser took 599.3 s, against 837 s for the whole stage in .ci/run on
-a clean clone of commit 2c08e88 on the same machine. The 3-minute stage
+``make characterise`` of commit 4a82bfa characterised the six cells at both
+corners in 206 ngspice runs, 231.1 s on 8 workers of this machine. On 2
+workers (``taskset -c 0,1``) the characteriser of commit edcbd28 took
+599.3 s, against 837 s for the whole stage in .ci/run on a clean clone of
+commit 2c08e88 on the same machine. The 3-minute stage
 budget is not met. The figures below come from the committed libraries of
 commit edcbd28, at the specify reference point. Those of hr_tdpl_xor2_1
 come from the committed libraries of commit add1c37, which characterises it
 from its driven walk, and those of hr_sabl_xor2_1 from the committed
-libraries of commit COMMIT_HISTORY, which characterises it from its history
+libraries of commit 4a82bfa, which characterises it from its history
 walks.
 
 The following table gives the delay and output slew of each arc of Y of
@@ -329,14 +331,23 @@ hr_sabl_xor2_1  1.96 fF  1.92 fF  1.24 fF  1.05 fF                              
 3.5 Sign-off
 ------------
 
-In the full ``signoff run`` of commit c099f13, signoff's logic, liberty
-and rebuilt checks pass on the six cells at both corners, and 399 of the
+In the full ``signoff run`` of commit FINAL, signoff's logic, liberty
+and rebuilt checks pass on the six cells at both corners, and 398 of the
 431 items of its arcs check pass. Ten of the others are energies of the
 three TDPL cells and stand in signoff/pending with two rows that start with
-'tool:'. Three are the SABL XOR2's A to Y rise with B_N high, which ngspice
-reads 6.4% slower than the table at typ and 6.9% at slow, and its A_N to Y
-slew with B high at slow, 6.0% faster. They stand in signoff/pending as
-misses whose cause is not found (design review, section 2.8).
+'tool:'.
+
+Four are delays and slews of the SABL XOR2. Its tables take the slowest
+state of its history walks (section 3.3), and signoff starts each arc from
+one state of its own. At 20 ps and 10 fF the history walks give B to Y
+with A_N high 164.8 to 201.6 ps at typ and 270.0 to 330.2 ps at slow, and
+signoff reads 189.7 and 312.5 ps against the tables' 201.6 and 330.2 ps.
+At 60 ps and 2 fF they give the B_N to Y slew with A high 51.7 to 57.4 ps
+at typ, where signoff reads 54.5 ps against the table's 57.4 ps, and the
+A_N to Y slew with B high 85.1 to 92.7 ps at slow, where it reads
+86.46 ps against 92.68 ps. They stand in signoff/pending in three rows that
+start with 'tool:', and the bench history_sabl_xor2 of section 3.6 stands
+in for them.
 
 The last 19 are delays and slews of the TDPL XOR2. signoff starts each arc
 from its vectors, which hold every input for a whole vector, so the inputs
@@ -390,12 +401,31 @@ pin. It reads the table by bilinear interpolation at that input slew and
 10 fF. An arc whose condition allows several side states, such as an EVAL
 rise, appears in several cycles, and its table holds the slowest of them.
 The bench therefore judges each arc by its edge with the longest delay
-against the table, and prints that edge's distance from the table in
-delay and in slew as a share of the table. Every delay and slew here is
-longer than 40 ps, so 5% is the larger of the two allowances that signoff's
-arcs check takes.
+against the table and, apart, by its edge with the longest slew, and
+prints each one's distance from the table as a share of the table. Every
+delay and slew here is longer than 40 ps, so 5% is the larger of the two
+allowances that signoff's arcs check takes.
 
-The bench's rows are the project's own, in signoff/hedgerail.toml. Each
+A SABL gate in a datapath takes its inputs from SABL gates on the same
+CLK, whose outputs fall shortly after CLK does. Its network has no
+discharge phase, so M, N, XS and ZS keep the charge of the cycles before.
+The bench history_sabl_xor2 checks the SABL XOR2's tables in that
+operation. It is the energy bench of the SABL XOR2 (energy datasheet,
+section 4.1), with two extracted hr_sabl_inv_1 drivers, its de Bruijn
+sequence of 17 words and its loads, 12 fF on Y and 4 fF on Y_N. It runs
+the orders a_late and b_late, in which the rising rail of one input
+arrives 1 ns after the other's, and times the late input's arc in every
+cycle after the first, 32 edges in all. Each of the eight arcs of a late
+input thus follows each of the four words once. The bench judges each arc
+as history_tdpl_xor2 does, at the edge's input slew and the output's load.
+
+The bench held_sabl_xor2 is the same energy bench with other words. Each
+of its two runs holds a word for eight cycles before each late arc. A word
+gives A in its upper bit and B in its lower one. In b_late the word
+changes from 1 to 0, 0 to 1, 1 to 2 and 0 to 3, and a_late swaps 0 and 1,
+66 edges in all.
+
+The benches' rows are the project's own, in signoff/hedgerail.toml. Each
 bounds the largest distance of one kind of arc from its tables, as the
 table below gives.
 
@@ -409,11 +439,14 @@ tdpl_xor2_history_eval_delay        every EVAL arc's delay                 5%
 tdpl_xor2_history_eval_slew         every EVAL arc's output slew           5%
 tdpl_xor2_history_discharge_delay   every DISCHARGE arc's delay            5%
 tdpl_xor2_history_discharge_slew    every DISCHARGE arc's output slew      5%
+sabl_xor2_history_data_delay        every late data arc's delay            5%
+sabl_xor2_history_data_slew         every late data arc's output slew      5%
+sabl_xor2_held_data_delay           every late data arc's delay, held      5%
 ==================================  =====================================  =====
 
 The table below gives the largest distance of each kind of arc from the
-committed tables, in the run of ``make history`` on commit c099f13. Every
-row holds at both corners.
+committed tables, in the run of ``make history`` on commit caa1d1d. Every
+row but the held one holds at both corners.
 
 ==================================  ========  ========
 row                                 typ       slow
@@ -425,6 +458,9 @@ tdpl_xor2_history_eval_delay        3.84%     3.69%
 tdpl_xor2_history_eval_slew         2.78%     2.61%
 tdpl_xor2_history_discharge_delay   0.58%     0.53%
 tdpl_xor2_history_discharge_slew    2.04%     2.09%
+sabl_xor2_history_data_delay        3.53%     3.42%
+sabl_xor2_history_data_slew         2.37%     2.93%
+sabl_xor2_held_data_delay           16.37%    18.24%
 ==================================  ========  ========
 
 The XOR2's inner nodes M and N have no pre-charge device and float through
@@ -443,6 +479,28 @@ from the XOR2's description and characterises the XOR2 again, so its arcs
 start from the plain walk. On that copy the B_N to Y_N row reads 22.5% at
 typ and 20.7% at slow, and signoff's faults check counts the fault as
 caught, in the full ``signoff run`` of commit c099f13.
+
+In the SABL bench the word before moves each late arc by up to 24%. B to Y
+with A_N high takes 175.4 to 217.7 ps at typ over the four words before it.
+The history walks give each arc the same four words before it with the
+walk's own timing, and each arc's table lies 0.5 to 3.5% under its slowest
+edge in the bench.
+
+A held word moves the SABL arcs further, and the held row fails. While A_N
+and B stay, N floats beside XS in every evaluation and gains charge in
+every pre-charge. When A_N then joins N to XS and M to ZS, N holds XS up
+while M pulls ZS down, so the sense node that must fall starts higher than
+its twin. B_N to Y_N with A_N high takes 204.6 ps
+after eight cycles of A_N and B against the table's 175.8 ps at typ, and
+344.3 ps against 291.2 ps at slow. The tables take one word before each
+arc, so they hold for data that change as the energy bench's do and are
+up to 18% optimistic for data that stay. The row stands in signoff/pending.
+
+The planted fault sabl_xor2_history_deleted deletes the ``history`` entry
+from the SABL XOR2's description and characterises it again, so its arcs
+start from the plain walk. On that copy the delay row of history_sabl_xor2
+reads 13.48% at typ and 13.24% at slow, and signoff's faults check counts
+the fault as caught, in the full ``signoff run`` of commit FINAL.
 
 The tables hold for inputs that fall as a TDPL inverter's outputs do when
 it drives the XOR2 alone. A driver that lowers its outputs later leaves M
@@ -486,7 +544,24 @@ EVAL and CHARGE_N to 80 ps and 40 ps before DISCHARGE and each input to
 its given delay and slew after it, and the walk deck draws those edges. A
 walk that lowers DISCHARGE without CHARGE_N falling just before fails.
 
-tests/test_history.py checks the history bench without a transistor. Two
+A fourth small cell, an ideal SABL inverter of behavioural sources, checks
+the history walks. Driving itself, it lowers each input 0.69 RC after
+CLK's 50% point with a 90 to 10% slew of 2.2 RC within 3%. Its walk gives
+two history walks, for the late and the early order, each of five cycles
+in the de Bruijn order 0, 0, 1, 1, 0 with the first one not counted, and
+each walk lowers every input at its given delay and slew after every CLK
+fall. A history walk keeps every counted side state, two for each arc
+that its order shows. Of two histories whose output starts at 0 V and at
+0.1 V, the slower sets the table in either order, within 2% of ln 2 RC. A
+whole run writes Liberty through both history walks. A ``history`` entry
+that is not a mapping, lacks its driver, names a clock that is not an
+input, repeats an input or puts the clock in a pair, names a pair that is
+not two inputs or leaves an input out fails, and so do a walk with a
+cycle that ends with an input high, an order that lacks a word, a cell
+with both a ``driven`` and a ``history`` entry, and an arc that no history
+walk shows.
+
+tests/test_history.py checks the history benches without a transistor. Two
 straight ramps give the delay, output slew and input slew of a hand
 calculation within 1 ps, and an output read on the wrong edge or a window
 with two crossings fails. The waves of an ideal inverter drawn to the
@@ -496,5 +571,16 @@ number. A table read between its index points matches a bilinear hand
 calculation, and a point just outside the index fails. The largest distance
 of each kind of arc is found from unequal values in both orders, above and
 below the table, and an arc seen in two cycles is judged by the slower
-edge in either order. A missing or garbled Liberty, a missing or doubled
-timing group and a missing arc each fail.
+edge in either order. Each arc's slowest delay and slowest slew are picked
+apart from two edges in both orders. A missing or garbled Liberty, a
+missing or doubled timing group and a missing arc each fail.
+
+The waves of an ideal SABL inverter drawn to the energy bench's schedule
+give the late rail's delay and slews in every cycle after the first, and
+an output that rises against the function fails with the cycle's number.
+The SABL benches run only the orders with a late input, read the tables
+at the energy bench's loads of 12 fF and 4 fF, and hold their words as
+listed. A held bench on a cell with one pair, a SABL bench given an EVAL
+edge, a raw file without the bench's vectors and a missing or garbled
+Liberty each fail, and every bench fails when signoff's environment is
+missing.

@@ -60,8 +60,9 @@ picture of the supply current.
 
 `make history` runs the history benches of the two XOR2s alone. They
 compare the TDPL XOR2's arcs after a driven pre-charge, and the SABL XOR2's
-late-input arcs after every previous word, with their Liberty tables
-(timing views, section 3.6). signoff runs the same benches.
+late-input arcs after every previous word and after a held word, with
+their Liberty tables (timing views, section 3.6). signoff runs the same
+benches.
 
 `make test` fails when signoff fails. Only SIGNOFF PASS on the last line of
 signoff's output is signed off. Every item not met yet stands as a row in
