@@ -331,7 +331,7 @@ hr_sabl_xor2_1  1.96 fF  1.92 fF  1.24 fF  1.05 fF                              
 3.5 Sign-off
 ------------
 
-In the full ``signoff run`` of commit FINAL, signoff's logic, liberty
+In the full ``signoff run`` of commit b31bd07, signoff's logic, liberty
 and rebuilt checks pass on the six cells at both corners, and 398 of the
 431 items of its arcs check pass. Ten of the others are energies of the
 three TDPL cells and stand in signoff/pending with two rows that start with
@@ -500,7 +500,7 @@ The planted fault sabl_xor2_history_deleted deletes the ``history`` entry
 from the SABL XOR2's description and characterises it again, so its arcs
 start from the plain walk. On that copy the delay row of history_sabl_xor2
 reads 13.48% at typ and 13.24% at slow, and signoff's faults check counts
-the fault as caught, in the full ``signoff run`` of commit FINAL.
+the fault as caught, in the full ``signoff run`` of commit b31bd07.
 
 The tables hold for inputs that fall as a TDPL inverter's outputs do when
 it drives the XOR2 alone. A driver that lowers its outputs later leaves M

@@ -707,9 +707,9 @@ def characterise(names, corners, netlists, lef, out, build, workers, description
     sides = {(corner.name, name): walks[(corner.name, name)].sides for corner, name in pairs}
     sides.update({(corner.name, name): walk.sides for (corner, name), walk in zip(driven, driven_walks)})
 
-    # A cell with a history entry takes its arcs' side states from one walk
-    # for each word, which comes before every cycle. Screening then keeps the
-    # slowest of them.
+    # A cell with a history entry takes its arcs' side states from one history
+    # walk for each order of its cycles, in which every word follows every
+    # word. Screening then keeps the slowest of them.
     historic = [(corner, name) for corner, name in pairs if cells[name].history]
     clocks = parallel(workers, lambda corner, name: clock_falls(
         cells[name], nets[name], drivers[name], corner, folder(corner, name, "falls"), counter), historic)
