@@ -480,35 +480,36 @@ start from the plain walk. On that copy the B_N to Y_N row reads 22.5% at
 typ and 20.7% at slow, and signoff's faults check counts the fault as
 caught, in the full ``signoff run`` of commit c099f13.
 
+The TDPL XOR2's tables hold for inputs that fall as a TDPL inverter's
+outputs do when it drives the XOR2 alone. A driver that lowers its outputs
+later leaves M and N more charge and makes the B_N arcs faster than their
+tables, and one that lowers them sooner makes them slower. The driven arcs hold for the
+energy bench's overlap of 40 ps between CHARGE_N and DISCHARGE. A shorter
+overlap leaves X and Z lower when DISCHARGE falls, and no run here has
+measured the tables at the least overlap that the phase rows allow, 30 ps.
+
 In the SABL bench the word before moves each late arc by up to 24%. B to Y
 with A_N high takes 175.4 to 217.7 ps at typ over the four words before it.
 The history walks give each arc the same four words before it with the
 walk's own timing, and each arc's table lies 0.5 to 3.5% under its slowest
-edge in the bench.
+edge in the bench. As for the TDPL XOR2, the tables hold for inputs that
+fall as an hr_sabl_inv_1's outputs do when it drives the XOR2 alone.
 
 A held word moves the SABL arcs further, and the held row fails. While A_N
 and B stay, N floats beside XS in every evaluation and gains charge in
 every pre-charge. When A_N then joins N to XS and M to ZS, N holds XS up
 while M pulls ZS down, so the sense node that must fall starts higher than
-its twin. B_N to Y_N with A_N high takes 204.6 ps
-after eight cycles of A_N and B against the table's 175.8 ps at typ, and
-344.3 ps against 291.2 ps at slow. The tables take one word before each
-arc, so they hold for data that change as the energy bench's do and are
-up to 18% optimistic for data that stay. The row stands in signoff/pending.
+its twin. B_N to Y_N with A_N high takes 204.6 ps after eight cycles of
+A_N and B against the table's 175.8 ps at typ, and 344.3 ps against
+291.2 ps at slow. The tables take one word before each arc, so they hold
+for data that change as the energy bench's do and are up to 18%
+optimistic for data that stay. The row stands in signoff/pending.
 
 The planted fault sabl_xor2_history_deleted deletes the ``history`` entry
 from the SABL XOR2's description and characterises it again, so its arcs
 start from the plain walk. On that copy the delay row of history_sabl_xor2
 reads 13.48% at typ and 13.24% at slow, and signoff's faults check counts
 the fault as caught, in the full ``signoff run`` of commit b31bd07.
-
-The tables hold for inputs that fall as a TDPL inverter's outputs do when
-it drives the XOR2 alone. A driver that lowers its outputs later leaves M
-and N more charge and makes the B_N arcs faster than their tables, and one
-that lowers them sooner makes them slower. The driven arcs hold for the
-energy bench's overlap of 40 ps between CHARGE_N and DISCHARGE. A shorter
-overlap leaves X and Z lower when DISCHARGE falls, and no run here has
-measured the tables at the least overlap that the phase rows allow, 30 ps.
 
 3.7 Tests
 ---------

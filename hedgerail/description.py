@@ -293,7 +293,7 @@ def load_history(data, inputs, walk, where):
     if left:
         raise DescriptionError(f"{where}: input {left[0]} is neither the clock nor in a pair")
 
-    # Every cycle must start where the last one ended, as they are strung in any order
+    # History walks string the cycles in any order, so each must end with every input low.
     ends = {}
     for step in walk:
         ends[step.cycle] = step.levels
