@@ -514,7 +514,7 @@ the fault as caught, in the full ``signoff run`` of commit b31bd07.
 3.7 Tests
 ---------
 
-tests/test_characterise.py runs the characteriser on three small cells in
+tests/test_characterise.py runs the characteriser on four small cells in
 tests/cases. A 100 kohm resistor into the 2 fF load gives a delay of
 0.69 RC and a 10 to 90% slew of 2.2 RC within 2%. A switched cell gives an
 internal rise energy of its inner 1 fF times VDD\ :sup:`2` within 5% while a
