@@ -372,33 +372,50 @@ def history_walks(cell, falls):
     return walks
 
 
-def driver_falls(cell, netlist, driver, corner, folder, counter):
-    """Delay from DISCHARGE and slew of each driven input's fall, in s."""
-    label = f"{cell.name} {corner.name} driver falls"
-    vdd = corner.vdd
-    slew = WALK_RAMP * SLEW_SPAN
-    lines = driven_lines(cell, netlist, driver, corner, label)
-    control = [".control", f"alterparam slew={slew:.6g}", "reset", f"tran {ARC_PRINT:g} {DRIVEN_MIDDLE + ARC_STOP:.6g}"]
+def fall_measures(pins, vdd):
+    """Control lines and names that measure each pin's fall: 50% point and slew."""
+    lines = []
     names = []
-    for number, pin in enumerate(cell.driven.pins):
-        control += [f"meas tran middle{number} when v({pin})={vdd / 2:g} fall=1",
-                    f"meas tran upper{number} when v({pin})={vdd * liberty.SLEW_UPPER_PCT / 100:g} fall=1",
-                    f"meas tran lower{number} when v({pin})={vdd * liberty.SLEW_LOWER_PCT / 100:g} fall=1"]
+    for number, pin in enumerate(pins):
+        lines += [f"meas tran middle{number} when v({pin})={vdd / 2:g} fall=1",
+                  f"meas tran upper{number} when v({pin})={vdd * liberty.SLEW_UPPER_PCT / 100:g} fall=1",
+                  f"meas tran lower{number} when v({pin})={vdd * liberty.SLEW_LOWER_PCT / 100:g} fall=1"]
         for quantity in ("middle", "upper", "lower"):
-            control.append(f'echo "{quantity}{number} = $&{quantity}{number}"')
+            lines.append(f'echo "{quantity}{number} = $&{quantity}{number}"')
             names.append(f"{quantity}{number}")
-    control += [".endc", ".end"]
-    values = spice.measurements(counter.run("\n".join(lines + control) + "\n", folder, label), names, label)
+    return lines, names
 
+
+def falls_of(values, pins, middle, edge, label):
+    """Delay from an edge's middle and slew of each measured pin's fall, in s."""
     falls = {}
-    for number, pin in enumerate(cell.driven.pins):
-        delay = values[f"middle{number}"] - DRIVEN_MIDDLE
+    for number, pin in enumerate(pins):
+        delay = values[f"middle{number}"] - middle
         slew = values[f"lower{number}"] - values[f"upper{number}"]
         if delay <= 0 or slew <= 0:
-            raise CharacteriseError(f"{label}: {pin} falls {delay * 1e12:.3g} ps after DISCHARGE "
+            raise CharacteriseError(f"{label}: {pin} falls {delay * 1e12:.3g} ps after {edge} "
                                     f"with a slew of {slew * 1e12:.3g} ps")
         falls[pin] = (delay, slew)
     return falls
+
+
+def driver_include(netlist, driver):
+    """The include of a driver's netlist, unless the cell drives itself."""
+    if Path(driver.path).resolve() == Path(netlist.path).resolve():
+        return []
+    return [f'.include "{Path(driver.path).resolve()}"']
+
+
+def driver_falls(cell, netlist, driver, corner, folder, counter):
+    """Delay from DISCHARGE and slew of each driven input's fall, in s."""
+    label = f"{cell.name} {corner.name} driver falls"
+    slew = WALK_RAMP * SLEW_SPAN
+    lines = driven_lines(cell, netlist, driver, corner, label)
+    control = [".control", f"alterparam slew={slew:.6g}", "reset", f"tran {ARC_PRINT:g} {DRIVEN_MIDDLE + ARC_STOP:.6g}"]
+    measures, names = fall_measures(cell.driven.pins, corner.vdd)
+    control += measures + [".endc", ".end"]
+    values = spice.measurements(counter.run("\n".join(lines + control) + "\n", folder, label), names, label)
+    return falls_of(values, cell.driven.pins, DRIVEN_MIDDLE, "DISCHARGE", label)
 
 
 def clock_falls(cell, netlist, driver, corner, folder, counter):
@@ -412,9 +429,7 @@ def clock_falls(cell, netlist, driver, corner, folder, counter):
     vdd = corner.vdd
     clock = cell.history.clock
     ramp = WALK_RAMP
-    lines = [spice.header(corner, netlist.path)]
-    if Path(driver.path).resolve() != Path(netlist.path).resolve():
-        lines.append(f'.include "{Path(driver.path).resolve()}"')
+    lines = [spice.header(corner, netlist.path)] + driver_include(netlist, driver)
     lines += [instance(netlist), "vbench VDD_BENCH 0 {vdd}", ".param rail=1"]
     lines.append(f"v_{clock} {clock} 0 " + pwl([(0, 0), (CLOCK_RISE, 0), (CLOCK_RISE + ramp, vdd),
                                                (CLOCK_MIDDLE - ramp / 2, vdd), (CLOCK_MIDDLE + ramp / 2, 0)]))
@@ -426,30 +441,17 @@ def clock_falls(cell, netlist, driver, corner, folder, counter):
         lines += [f"v_{pin.lower()}_true {pin}_TRUE 0 {{rail * {vdd:g}}}",
                   f"v_{pin.lower()}_false {pin}_FALSE 0 {{(1 - rail) * {vdd:g}}}"]
 
+    # The first run raises and measures the true rails, the second the others
     pins = [pair[side] for side in (0, 1) for pair in cell.history.pairs]
+    measures, names = fall_measures(pins, vdd)
+    per_run = len(measures) // 2
     control = [".control"]
-    names = []
-    for number, pin in enumerate(pins):
-        if number % len(cell.history.pairs) == 0:
-            rail = 1 if number == 0 else 0
-            control += [f"alterparam rail={rail}", "reset", f"tran {ARC_PRINT:g} {CLOCK_MIDDLE + ARC_STOP:.6g}"]
-        for quantity, level in (("middle", 0.5), ("upper", liberty.SLEW_UPPER_PCT / 100),
-                                ("lower", liberty.SLEW_LOWER_PCT / 100)):
-            control += [f"meas tran {quantity}{number} when v({pin})={vdd * level:g} fall=1",
-                        f'echo "{quantity}{number} = $&{quantity}{number}"']
-            names.append(f"{quantity}{number}")
+    for run, rail in enumerate((1, 0)):
+        control += [f"alterparam rail={rail}", "reset", f"tran {ARC_PRINT:g} {CLOCK_MIDDLE + ARC_STOP:.6g}"]
+        control += measures[run * per_run:(run + 1) * per_run]
     control += [".endc", ".end"]
     values = spice.measurements(counter.run("\n".join(lines + control) + "\n", folder, label), names, label)
-
-    falls = {}
-    for number, pin in enumerate(pins):
-        delay = values[f"middle{number}"] - CLOCK_MIDDLE
-        slew = values[f"lower{number}"] - values[f"upper{number}"]
-        if delay <= 0 or slew <= 0:
-            raise CharacteriseError(f"{label}: {pin} falls {delay * 1e12:.3g} ps after {clock} "
-                                    f"with a slew of {slew * 1e12:.3g} ps")
-        falls[pin] = (delay, slew)
-    return falls
+    return falls_of(values, pins, CLOCK_MIDDLE, clock, label)
 
 
 # ----------------------------------------------------------------------------
@@ -544,9 +546,7 @@ def arc_deck(cell, netlist, corner, arc, jobs):
 def driven_lines(cell, netlist, driver, corner, label):
     """Deck that ends the discharge phase with a driver on each input pair."""
     vdd = corner.vdd
-    lines = [spice.header(corner, netlist.path)]
-    if Path(driver.path).resolve() != Path(netlist.path).resolve():
-        lines.append(f'.include "{Path(driver.path).resolve()}"')
+    lines = [spice.header(corner, netlist.path)] + driver_include(netlist, driver)
     lines += [instance(netlist), "vbench VDD_BENCH 0 {vdd}", ".param slew=20p load=2f"]
     for phase, lead in DRIVEN_LEADS.items():
         start = DRIVEN_MIDDLE - lead - energy.EDGE / 2

@@ -242,6 +242,16 @@ def load(name, path=None):
     return described
 
 
+def load_pairs(data, inputs, where):
+    """Input pairs of a driven or history entry, each of two inputs."""
+    pairs = []
+    for pair in require(data, "pairs", list, where):
+        if not isinstance(pair, list) or len(pair) != 2 or any(str(pin) not in inputs for pin in pair):
+            raise DescriptionError(f"{where}: pair {pair} is not two inputs")
+        pairs.append(tuple(str(pin) for pin in pair))
+    return tuple(pairs)
+
+
 def load_driven(data, inputs, arcs, where):
     """Arcs run on the phase protocol, each input pair from a driving gate."""
     if not isinstance(data, dict):
@@ -254,13 +264,9 @@ def load_driven(data, inputs, arcs, where):
     if related != "DISCHARGE" or edge != "fall":
         raise DescriptionError(f"{where}: the related edge must be DISCHARGE falling, not {related} {edge}")
 
-    pairs = []
-    for pair in require(data, "pairs", list, where):
-        if not isinstance(pair, list) or len(pair) != 2 or any(str(pin) not in inputs for pin in pair):
-            raise DescriptionError(f"{where}: pair {pair} is not two inputs")
-        pairs.append(tuple(str(pin) for pin in pair))
+    pairs = load_pairs(data, inputs, where)
 
-    driven = Driven(driver, tuple(pairs), related, edge)
+    driven = Driven(driver, pairs, related, edge)
     if len(set(driven.pins)) != len(driven.pins):
         raise DescriptionError(f"{where}: an input stands in two pairs")
     left = [pin for pin in inputs if pin not in driven.pins and pin not in PHASES]
@@ -280,13 +286,9 @@ def load_history(data, inputs, walk, where):
     if clock not in inputs:
         raise DescriptionError(f"{where}: clock {clock} is not an input")
 
-    pairs = []
-    for pair in require(data, "pairs", list, where):
-        if not isinstance(pair, list) or len(pair) != 2 or any(str(pin) not in inputs for pin in pair):
-            raise DescriptionError(f"{where}: pair {pair} is not two inputs")
-        pairs.append(tuple(str(pin) for pin in pair))
+    pairs = load_pairs(data, inputs, where)
 
-    history = History(driver, clock, tuple(pairs))
+    history = History(driver, clock, pairs)
     if len(set(history.pins)) != len(history.pins) or clock in history.pins:
         raise DescriptionError(f"{where}: an input stands in two pairs or is also the clock")
     left = [pin for pin in inputs if pin not in history.pins and pin != clock]

@@ -29,6 +29,16 @@ def case_cell(name):
             characterise.read_netlist(CASES / f"{name}.spice", name))
 
 
+def with_entry(name, key, entry, folder):
+    """A copy of a case description whose entry under key is replaced."""
+    text = (CASES / f"{name}.yaml").read_text()
+    start = text.index(f"{key}:")
+    stop = text.index("leakage:")
+    path = folder / f"{name}.yaml"
+    path.write_text(text[:start] + entry + "\n\n" + text[stop:])
+    return path
+
+
 def first_point(name, edge, corner, folder):
     cell, netlist = case_cell(name)
     counter = characterise.Counter()
@@ -344,11 +354,7 @@ def test_plain_arc_keeps_its_side_state(typical, tmp_path):
     ("driven: {driver: d, related: DISCHARGE, edge: fall, pairs: []}",             "input A is neither"),
 ])
 def test_garbled_driven_entry_fails(driven, message, tmp_path):
-    text = (CASES / "driven_cell.yaml").read_text()
-    start = text.index("driven:")
-    stop = text.index("leakage:")
-    path = tmp_path / "driven_cell.yaml"
-    path.write_text(text[:start] + driven + "\n\n" + text[stop:])
+    path = with_entry("driven_cell", "driven", driven, tmp_path)
 
     with pytest.raises(description.DescriptionError, match=message):
         description.load("driven_cell", path)
@@ -550,11 +556,7 @@ def test_whole_run_with_history_walks(tmp_path, capsys):
     ("history: {driver: d, clock: CLK, pairs: []}",                              "input A is neither"),
 ])
 def test_garbled_history_entry_fails(history, message, tmp_path):
-    text = (CASES / "history_cell.yaml").read_text()
-    start = text.index("history:")
-    stop = text.index("leakage:")
-    path = tmp_path / "history_cell.yaml"
-    path.write_text(text[:start] + history + "\n\n" + text[stop:])
+    path = with_entry("history_cell", "history", history, tmp_path)
 
     with pytest.raises(description.DescriptionError, match=message):
         description.load("history_cell", path)

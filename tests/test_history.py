@@ -39,6 +39,17 @@ def middle(moment, duration):
     return moment + duration / 2
 
 
+def sampled(names, cycles):
+    """Waves on the bench's time axis from each pin's corner points."""
+    stop = cycles * energy.CYCLE + history.TAIL
+    time = numpy.arange(0.0, stop, STEP)
+    waves = {"time": time}
+    for pin, points in names.items():
+        moments, levels = zip(*points)
+        waves[f"v({pin.lower()})"] = numpy.interp(time, moments, levels)
+    return waves
+
+
 def fake_waves(cell, pairs, sequence, swap_outputs=False):
     """Waves of an ideal inverter that follows the bench's own schedule."""
     names = {pin: [(0.0, 0.0)] for pin in ("A", "A_N", "DISCHARGE", "EVAL_GATE", "Y", "Y_N")}
@@ -74,13 +85,7 @@ def fake_waves(cell, pairs, sequence, swap_outputs=False):
         for pin in ("A", "A_N"):
             ramp_points(names[pin], fall + DRIVER_DELAY, 0.0, RAMP)
 
-    stop = len(sequence) * energy.CYCLE + history.TAIL
-    time = numpy.arange(0.0, stop, STEP)
-    waves = {"time": time}
-    for pin, points in names.items():
-        moments, levels = zip(*points)
-        waves[f"v({pin.lower()})"] = numpy.interp(time, moments, levels)
-    return waves
+    return sampled(names, len(sequence))
 
 
 @pytest.fixture(scope="module")
@@ -190,13 +195,7 @@ def fake_sabl_waves(cell, values, swap_outputs=False):
         ramp_points(names[rising], start + energy.EVAL_FALL + FALL_DELAY, 0.0, FALL_RAMP)
         ramp_points(names[rail], start + energy.EVAL_FALL + DRIVER_DELAY, 0.0, RAMP)
 
-    stop = len(values) * energy.CYCLE + history.TAIL
-    time = numpy.arange(0.0, stop, STEP)
-    waves = {"time": time}
-    for pin, points in names.items():
-        moments, levels = zip(*points)
-        waves[f"v({pin.lower()})"] = numpy.interp(time, moments, levels)
-    return waves
+    return sampled(names, len(values))
 
 
 @pytest.fixture(scope="module")
