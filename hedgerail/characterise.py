@@ -10,7 +10,7 @@ import sys
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from hedgerail import description, energy, liberty, spice
@@ -35,9 +35,17 @@ BEND_FLOOR = 1.5e-12
 # and slowest corners. Only the states slowest at either run the whole grid.
 SCREEN = [(SLEWS[0], LOADS[0]), (SLEWS[-1], LOADS[-1])]
 
+# A held word's slowest delay has settled when it grows by less than this
+# share a cycle
+SETTLE_SHARE = 0.005
+
 WALK_STEP   = 1e-9
 WALK_RAMP   = 50e-12
 WALK_SAMPLE = 10e-12
+
+# History walks keep only their side states. A largest time step of 20 ps
+# keeps every saved node within 1 mV of a 5 ps walk in half the time.
+HISTORY_MAX_STEP = 20e-12
 
 # ngspice takes the print step as its largest time step. At 4 ps every table
 # lies within 1% or 1 ps of a 2 ps run, in about 60% of the time.
@@ -81,6 +89,16 @@ class Netlist:
 class SideState:
     levels: dict
     nodes:  dict
+    hold:   int = 1
+
+
+@dataclass
+class HistoryWalk:
+    name:    str
+    steps:   list
+    counted: set
+    timing:  dict
+    hold:    int
 
 
 @dataclass
@@ -185,7 +203,7 @@ def pwl(points):
 # Protocol walk
 # ----------------------------------------------------------------------------
 
-def walk_deck(cell, netlist, corner, timing=None, steps=None):
+def walk_deck(cell, netlist, corner, timing=None, steps=None, max_step=None):
     vdd = corner.vdd
     steps = steps or cell.walk
     lines = [spice.header(corner, netlist.path), instance(netlist)]
@@ -204,7 +222,7 @@ def walk_deck(cell, netlist, corner, timing=None, steps=None):
     stop = (len(steps) + 1) * WALK_STEP
     probes = walk_probes(cell, netlist)
     lines += [".control",
-              f"tran 5p {stop:.6g}",
+              f"tran 5p {stop:.6g}" + (f" 0 {max_step:.6g}" if max_step else ""),
               f"wrdata walk.txt {' '.join(probes)}",
               ".endc",
               ".end"]
@@ -232,7 +250,8 @@ def sample(time, values, moment):
     return values[max(bisect.bisect_right(time, moment) - 1, 0)]
 
 
-def run_walk(cell, netlist, corner, folder, counter, timing=None, name="walk", steps=None, counted=None):
+def run_walk(cell, netlist, corner, folder, counter, timing=None, name="walk", steps=None, counted=None,
+             max_step=None):
     """States, capacitances, energies and arc side states of a walk.
 
     An arc keeps the first side state of each set of input levels. If
@@ -240,7 +259,7 @@ def run_walk(cell, netlist, corner, folder, counter, timing=None, name="walk", s
     """
     label = f"{cell.name} {corner.name} {name}"
     steps = steps or cell.walk
-    counter.run(walk_deck(cell, netlist, corner, timing, steps), folder, label)
+    counter.run(walk_deck(cell, netlist, corner, timing, steps, max_step), folder, label)
     probes = walk_probes(cell, netlist)
     time_axis, columns = spice.read_columns(folder / "walk.txt", probes, label)
     vdd = corner.vdd
@@ -346,29 +365,35 @@ def input_falls(steps, first, middle, pins, falls):
 
 
 def history_walks(cell, falls):
-    """Name, steps, counted steps and timing of a walk for each order of edges.
+    """The history walks of each order of edges, with their timing.
 
     Each walk strings the cycles of one order in a de Bruijn sequence of
-    their words, so that each word follows every word once. Its first cycle
-    starts from the operating point and adds no side state. The inputs fall
-    after each fall of the clock as the driver's outputs did.
+    their words, so that each word follows every word once. In the first
+    walk a word lasts one cycle and every cycle after the first adds side
+    states. The second and third hold each word for half the hold and the
+    whole hold, and only the cycle after each held word adds side states.
+    The inputs fall after each fall of the clock as the driver's outputs did.
     """
     cycles = cell.cycles()
     clock = cell.history.clock
     walks = []
     for family in cell.families():
         values = energy.de_bruijn(len(family))
-        steps = []
-        for value in values:
-            steps += cycles[family[value]]
-        counted = set(range(len(cycles[family[values[0]]]), len(steps)))
+        for hold in (1, cell.history.hold // 2, cell.history.hold):
+            steps = []
+            counted = set()
+            for position, value in enumerate(values):
+                cycle = cycles[family[value]]
+                if position:
+                    counted.update(range(len(steps), len(steps) + len(cycle)))
+                steps += cycle * hold
 
-        timing = {}
-        for index, step in enumerate(steps):
-            if step.moved == (clock,) and not step.levels[clock]:
-                middle = (index + 1) * WALK_STEP + WALK_RAMP / 2
-                timing.update(input_falls(steps, index + 1, middle, cell.history.pins, falls))
-        walks.append((family[0], steps, counted, timing))
+            timing = {}
+            for index, step in enumerate(steps):
+                if step.moved == (clock,) and not step.levels[clock]:
+                    middle = (index + 1) * WALK_STEP + WALK_RAMP / 2
+                    timing.update(input_falls(steps, index + 1, middle, cell.history.pins, falls))
+            walks.append(HistoryWalk(family[0], steps, counted, timing, hold))
     return walks
 
 
@@ -639,11 +664,36 @@ def bends(results, axis, other, along_slew):
     return added
 
 
+def settled(sides, results, label):
+    """Fail unless the slowest delay after a held word has stopped growing.
+
+    The delay grows ever more slowly as a word stays, so a growth from half
+    the hold to the whole hold of under SETTLE_SHARE a cycle on average
+    bounds the growth in the hold's last cycle as well.
+    """
+    holds = sorted({side.hold for side in sides if side.hold > 1})
+    if not holds:
+        return
+    if len(holds) != 2:
+        raise CharacteriseError(f"{label}: side states held {', '.join(map(str, holds))} cycles, not two holds")
+    half, whole = holds
+    for key in SCREEN:
+        longest = {hold: max(result.delay for side, result in zip(sides, results[key]) if side.hold == hold)
+                   for hold in holds}
+        growth = (longest[whole] - longest[half]) / (whole - half) / longest[whole]
+        if growth > SETTLE_SHARE:
+            raise CharacteriseError(f"{label}: at {key[0] * 1e12:g} ps and {key[1] * 1e15:g} fF the slowest delay "
+                                    f"grows {100 * growth:.2f}% a cycle from a word held {half} cycles to one "
+                                    f"held {whole}, over {100 * SETTLE_SHARE:g}%")
+
+
 def characterise_arc(cell, netlist, corner, arc, sides, folder, counter, driver=None):
     if cell.is_driven(arc):
         sides = [None]
     elif len(sides) > 1:
-        sides = screened(sides, run_points(cell, netlist, corner, arc, sides, SCREEN, folder / "screen", counter))
+        results = run_points(cell, netlist, corner, arc, sides, SCREEN, folder / "screen", counter)
+        settled(sides, results, f"{cell.name} {corner.name} arc {arc.label}")
+        sides = screened(sides, results)
 
     def run(points, part):
         found = run_points(cell, netlist, corner, arc, sides, points, folder / part, counter, driver)
@@ -707,22 +757,22 @@ def characterise(names, corners, netlists, lef, out, build, workers, description
     sides = {(corner.name, name): walks[(corner.name, name)].sides for corner, name in pairs}
     sides.update({(corner.name, name): walk.sides for (corner, name), walk in zip(driven, driven_walks)})
 
-    # A cell with a history entry takes its arcs' side states from one history
-    # walk for each order of its cycles, in which every word follows every
-    # word. Screening then keeps the slowest of them.
+    # A cell with a history entry takes its arcs' side states from the history
+    # walks of each order of its cycles. Screening then keeps the slowest.
     historic = [(corner, name) for corner, name in pairs if cells[name].history]
     clocks = parallel(workers, lambda corner, name: clock_falls(
         cells[name], nets[name], drivers[name], corner, folder(corner, name, "falls"), counter), historic)
-    history_jobs = [(corner, name, *walk) for (corner, name), found in zip(historic, clocks)
+    history_jobs = [(corner, name, walk) for (corner, name), found in zip(historic, clocks)
                     for walk in history_walks(cells[name], found)]
-    history_runs = parallel(workers, lambda corner, name, first, steps, counted, timing: run_walk(
-        cells[name], nets[name], corner, folder(corner, name, f"history_{first}"), counter, timing,
-        f"history walk from {first}", steps, counted), history_jobs)
+    history_runs = parallel(workers, lambda corner, name, walk: run_walk(
+        cells[name], nets[name], corner, folder(corner, name, f"history_{walk.hold}_{walk.name}"), counter,
+        walk.timing, f"history walk from {walk.name} held {walk.hold}", walk.steps, walk.counted,
+        HISTORY_MAX_STEP), history_jobs)
     for corner, name in historic:
         sides[(corner.name, name)] = {arc: [] for arc in cells[name].arcs}
-    for (corner, name, *_), walk in zip(history_jobs, history_runs):
-        for arc, states in walk.sides.items():
-            sides[(corner.name, name)][arc] += states
+    for (corner, name, walk), run in zip(history_jobs, history_runs):
+        for arc, states in run.sides.items():
+            sides[(corner.name, name)][arc] += [replace(state, hold=walk.hold) for state in states]
     for corner, name in historic:
         shown(cells[name], corner, sides[(corner.name, name)], "no history walk shows it")
 

@@ -52,6 +52,7 @@ class History:
     driver: str
     clock:  str
     pairs:  tuple
+    hold:   int
 
     @property
     def pins(self):
@@ -278,7 +279,7 @@ def load_driven(data, inputs, arcs, where):
 
 
 def load_history(data, inputs, walk, where):
-    """A clock whose fall ends each cycle, and the driving gate of each input pair."""
+    """A clock whose fall ends each cycle, the driving gate of each input pair and a hold."""
     if not isinstance(data, dict):
         raise DescriptionError(f"{where}: not a mapping of keys")
     driver = require(data, "driver", str, where)
@@ -287,8 +288,11 @@ def load_history(data, inputs, walk, where):
         raise DescriptionError(f"{where}: clock {clock} is not an input")
 
     pairs = load_pairs(data, inputs, where)
+    hold = require(data, "hold", int, where)
+    if isinstance(hold, bool) or hold < 4:
+        raise DescriptionError(f"{where}: hold {hold} is not a count of four cycles or more")
 
-    history = History(driver, clock, pairs)
+    history = History(driver, clock, pairs, hold)
     if len(set(history.pins)) != len(history.pins) or clock in history.pins:
         raise DescriptionError(f"{where}: an input stands in two pairs or is also the clock")
     left = [pin for pin in inputs if pin not in history.pins and pin != clock]

@@ -82,6 +82,8 @@ BENCHES = {bench.name: bench for bench in (
     Bench("history_tdpl_xor2", "hr_tdpl_xor2_1", "hr_tdpl_inv_1", "tdpl", ("B_N", "Y_N", "rise")),
     Bench("history_sabl_xor2", "hr_sabl_xor2_1", "hr_sabl_inv_1", "sabl", ("B", "Y", "rise")),
     Bench("held_sabl_xor2",    "hr_sabl_xor2_1", "hr_sabl_inv_1", "sabl", ("B_N", "Y_N", "rise"), True),
+    Bench("history_sabl_and2", "hr_sabl_and2_1", "hr_sabl_inv_1", "sabl", ("B_N", "Y_N", "rise")),
+    Bench("held_sabl_and2",    "hr_sabl_and2_1", "hr_sabl_inv_1", "sabl", ("B_N", "Y_N", "rise"), True),
 )}
 
 GROUPS = {"tdpl": ("data", "eval", "discharge"), "sabl": ("data",)}
@@ -261,20 +263,18 @@ def measure(waves, cell, pairs, sequence, vdd, label):
 # ----------------------------------------------------------------------------
 # SABL runs
 # ----------------------------------------------------------------------------
-# A SABL gate has no discharge phase, so only the late input decides it in a
-# known way. Each order with a late input is one run, and the first cycle,
-# which starts from the operating point, is not counted.
+# A SABL gate has no discharge phase, so an input decides it in a known way
+# only when it arrives after the clock. Each order with a late input is one
+# run. The output rises on the late input, or on the early one where that
+# alone decides the gate. The first cycle, which starts from the operating
+# point, is not counted.
 
-# A held run plays each word for HOLD cycles before the next, so the inner
-# nodes climb further than one previous word lets them. In b_late the word
-# changes from 1 to 0, 0 to 1, 1 to 2 and 0 to 3, and a_late swaps 0 and 1,
-# so that each late arc follows a hold of A_N with B or of A_N with B_N.
+# A held bench plays each word for HOLD cycles and then another word, so
+# that the inner nodes climb further than one previous word lets them. Each
+# change of word runs on its own, because one run of all twelve changes
+# stopped on a time step too small after 265 to 490 ns.
 
 HOLD = 8
-HELD = {
-    "b_late": ((1, HOLD), (0, HOLD), (1, HOLD), (2, 1), (0, HOLD), (3, 1)),
-    "a_late": ((0, HOLD), (1, HOLD), (0, HOLD), (2, 1), (1, HOLD), (3, 1)),
-}
 
 
 def sabl_orders(pairs):
@@ -299,11 +299,10 @@ def sabl_deck(bench, cell, values, order, header, netlists):
 
 
 def sabl_measure(waves, cell, pairs, values, order, vdd, label):
-    """Timing of the late input's arc in every counted cycle."""
+    """Timing of the deciding input's arc in every counted cycle."""
     time = waves["time"]
     wave = {name[2:-1].upper(): values for name, values in waves.items() if name.startswith("v(")}
     late = energy.ORDERS[order]
-    position = [pin for pin, _ in pairs].index(late)
     found = []
     for index, value in enumerate(values[1:], start=1):
         start = index * energy.CYCLE
@@ -318,7 +317,7 @@ def sabl_measure(waves, cell, pairs, values, order, vdd, label):
             raise HistoryError(f"{where}: the function raises {len(rising)} outputs, not one")
 
         window = (start + energy.EVAL_RISE, start + energy.EVAL_FALL)
-        related = late if bits[position] else dict(pairs)[late]
+        related = deciding_rail(cell, pairs, levels, late)
         delay, slew, slope = edge_timing(time, wave[related], wave[rising[0]], vdd, "rise", "rise", *window,
                                          f"{where}, {related} to {rising[0]}")
         found.append(Timing(index, related, rising[0], "rise", delay, slew, slope, order))
@@ -328,19 +327,29 @@ def sabl_measure(waves, cell, pairs, values, order, vdd, label):
     return found
 
 
-def sabl_values(bench, pairs, order):
-    """Words of one run, a de Bruijn sequence or the held words of the order."""
+def deciding_rail(cell, pairs, levels, late):
+    """The late input's rising rail, or the early input's where it decides alone."""
+    early = dict(levels)
+    late_n = dict(pairs)[late]
+    early[late] = early[late_n] = 0
+    if any(function(early) for function in cell.outputs.values()):
+        rails = [pin if levels[pin] else pin_n for pin, pin_n in pairs if pin != late]
+        if len(rails) != 1:
+            raise HistoryError(f"{cell.name}: {len(rails) + 1} input pairs, where a SABL bench takes two")
+        return rails[0]
+    return late if levels[late] else late_n
+
+
+def sabl_runs(bench, pairs):
+    """Words of each run, the de Bruijn sequence or each change after a held word."""
     if not bench.held:
-        return energy.de_bruijn(2 ** len(pairs))
-    if len(pairs) != 2:
-        raise HistoryError(f"{bench.name}: held words are given for two input pairs, not {len(pairs)}")
-    return [word for word, count in HELD[order] for _ in range(count)]
+        return [energy.de_bruijn(2 ** len(pairs))]
+    words = range(2 ** len(pairs))
+    return [[held] * HOLD + [word] for held in words for word in words if word != held]
 
 
-def sabl_run(bench, cell, pairs, order, vdd, header, netlists, folder, label):
-    values = sabl_values(bench, pairs, order)
-    where = Path(folder) / order
-    label = f"{label}, order {order}"
+def sabl_run(bench, cell, pairs, order, values, vdd, header, netlists, folder, label):
+    where = Path(folder)
     where.mkdir(parents=True, exist_ok=True)
     (where / "energy.raw").unlink(missing_ok=True)
     spice.run(sabl_deck(bench, cell, values, order, header, netlists), where, label)
@@ -351,11 +360,22 @@ def sabl_run(bench, cell, pairs, order, vdd, header, netlists, folder, label):
     return sabl_measure(waves, cell, pairs, values, order, vdd, label)
 
 
+def sabl_order(bench, cell, pairs, order, vdd, header, netlists, folder, label):
+    """Timings of every run of one order, one run after another."""
+    runs = sabl_runs(bench, pairs)
+    found = []
+    for index, values in enumerate(runs):
+        where = Path(folder) / order / (str(index) if len(runs) > 1 else "")
+        run_label = f"{label}, order {order}" + (f", run {index}" if len(runs) > 1 else "")
+        found += sabl_run(bench, cell, pairs, order, values, vdd, header, netlists, where, run_label)
+    return found
+
+
 def sabl_timings(bench, cell, pairs, vdd, header, netlists, folder, label):
     orders = sabl_orders(pairs)
     with ThreadPoolExecutor(max_workers=len(orders)) as pool:
-        found = list(pool.map(lambda order: sabl_run(bench, cell, pairs, order, vdd, header, netlists, folder,
-                                                     label), orders))
+        found = list(pool.map(lambda order: sabl_order(bench, cell, pairs, order, vdd, header, netlists, folder,
+                                                       label), orders))
     return [timing for timings in found for timing in timings]
 
 

@@ -477,17 +477,28 @@ def test_history_walks_follow_every_word_with_every_word():
     cell, _ = case_cell("history_cell")
     walks = characterise.history_walks(cell, HISTORY_FALLS)
 
-    assert [first for first, *_ in walks] == ["late_a_n", "early_a_n"]
-    for _, steps, counted, _ in walks:
-        assert len(steps) == 20
-        assert counted == set(range(4, 20))
-    _, steps, _, _ = walks[0]
+    assert [(walk.name, walk.hold) for walk in walks] == [
+        ("late_a_n", 1), ("late_a_n", 2), ("late_a_n", 4), ("early_a_n", 1), ("early_a_n", 2), ("early_a_n", 4)]
+    for walk in walks:
+        block = 4 * walk.hold
+        assert len(walk.steps) == 5 * block
+        assert walk.counted == {block * position + step for position in range(1, 5) for step in range(4)}
+    steps = walks[0].steps
     assert [steps[index].cycle for index in range(0, 20, 4)] == ["late_a_n", "late_a_n", "late_a", "late_a", "late_a_n"]
+
+
+def test_held_walk_holds_each_word():
+    cell, _ = case_cell("history_cell")
+    walk = characterise.history_walks(cell, HISTORY_FALLS)[2]
+
+    cycles = [walk.steps[index].cycle for index in range(0, 80, 4)]
+    assert cycles == ["late_a_n"] * 8 + ["late_a"] * 8 + ["late_a_n"] * 4
 
 
 def test_history_walk_lowers_each_input_after_the_clock():
     cell, _ = case_cell("history_cell")
-    _, steps, _, timing = characterise.history_walks(cell, HISTORY_FALLS)[0]
+    walk = characterise.history_walks(cell, HISTORY_FALLS)[0]
+    steps, timing = walk.steps, walk.timing
     pins = {"late_a_n": "A_N", "late_a": "A"}
 
     assert set(timing) == {(4 * cycle + 3, pins[steps[4 * cycle].cycle]) for cycle in range(5)}
@@ -500,12 +511,26 @@ def test_history_walk_lowers_each_input_after_the_clock():
 
 def test_history_walk_keeps_every_counted_state(typical, tmp_path):
     cell, netlist = case_cell("history_cell")
-    _, steps, counted, timing = characterise.history_walks(cell, HISTORY_FALLS)[0]
-    walk = characterise.run_walk(cell, netlist, typical, tmp_path, characterise.Counter(), timing,
-                                 "history walk", steps, counted)
+    first = characterise.history_walks(cell, HISTORY_FALLS)[0]
+    walk = characterise.run_walk(cell, netlist, typical, tmp_path, characterise.Counter(), first.timing,
+                                 "history walk", first.steps, first.counted)
 
     assert {arc.label: len(states) for arc, states in walk.sides.items()} == {
         "A_N-Y rise": 2, "A-Y_N rise": 2, "CLK-Y fall": 2, "CLK-Y_N fall": 2, "CLK-Y rise": 0, "CLK-Y_N rise": 0}
+
+
+def test_history_walk_at_its_largest_step_keeps_the_states(typical, tmp_path):
+    cell, netlist = case_cell("history_cell")
+    held = characterise.history_walks(cell, HISTORY_FALLS)[2]
+    walks = [characterise.run_walk(cell, netlist, typical, tmp_path / str(index), characterise.Counter(),
+                                   held.timing, "history walk", held.steps, held.counted, step)
+             for index, step in enumerate((None, characterise.HISTORY_MAX_STEP))]
+
+    assert "tran 5p 8.1e-08 0 2e-11" in (tmp_path / "1" / "deck.sp").read_text()
+    assert len(walks[0].states) == len(walks[1].states) == 81
+    for fine, coarse in zip(walks[0].states, walks[1].states):
+        for node, value in fine.nodes.items():
+            assert coarse.nodes[node] == pytest.approx(value, abs=1e-3)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["slower first", "slower last"])
@@ -524,6 +549,58 @@ def test_slower_history_sets_the_table(order, typical, tmp_path):
     assert math.log(1.1 / 0.6) * time_constant < 0.9 * found.delay.values[0][0]
 
 
+@pytest.mark.parametrize("slower", ["held", "changing"])
+@pytest.mark.parametrize("reverse", [False, True], ids=["held last", "held first"])
+def test_slower_of_held_and_changing_words_sets_the_table(slower, reverse, typical, tmp_path):
+    cell, netlist = case_cell("history_cell")
+    arc = next(arc for arc in cell.arcs if arc.related == "A_N")
+    levels = {"A": 0, "A_N": 0, "CLK": 1}
+    starts = {1: 0.1, 2: 0.0, 4: 0.0} if slower == "held" else {1: 0.0, 2: 0.1, 4: 0.1}
+    histories = [characterise.SideState(levels, {"Y_IDEAL": 0.0, "Y_N_IDEAL": 0.0, "Y": start, "Y_N": 0.0}, hold)
+                 for hold, start in starts.items()]
+    found = characterise.characterise_arc(cell, netlist, typical, arc, histories[::-1] if reverse else histories,
+                                          tmp_path, characterise.Counter())
+
+    time_constant = HISTORY_RC + HISTORY_R * characterise.LOADS[0]
+    assert found.delay.values[0][0] == pytest.approx(math.log(2) * time_constant, rel=0.02)
+
+
+def held_results(delays):
+    """Side states and screening results of held words, one delay each."""
+    sides = [characterise.SideState({}, {}, hold) for hold, _ in delays]
+    points = [characterise.Point(delay * 1e-12, 1e-12, 0.0) for _, delay in delays]
+    return sides, {key: points for key in characterise.SCREEN}
+
+
+@pytest.mark.parametrize("half_delay, passes", [(96.01, True), (95.99, False)], ids=["just settled", "just past"])
+def test_held_delay_that_has_not_settled_fails(half_delay, passes):
+    # Over eight cycles 0.5% a cycle of 100 ps allows 4 ps of growth
+    sides, results = held_results([(1, 120.0), (8, half_delay), (16, 100.0)])
+
+    if passes:
+        characterise.settled(sides, results, "case")
+    else:
+        with pytest.raises(characterise.CharacteriseError, match="grows 0.50% a cycle from a word held 8"):
+            characterise.settled(sides, results, "case")
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["slowest first", "slowest last"])
+def test_settling_compares_the_slowest_of_each_hold(reverse):
+    # The slowest states grow 0.49% a cycle, the fastest 1.4%
+    delays = [(8, 96.1), (8, 80.0), (16, 100.0), (16, 90.0)]
+    sides, results = held_results(delays[::-1] if reverse else delays)
+
+    characterise.settled(sides, results, "case")
+
+
+@pytest.mark.parametrize("holds", [(16,), (4, 8, 16)], ids=["one hold", "three holds"])
+def test_side_states_without_two_holds_fail(holds):
+    sides, results = held_results([(hold, 100.0) for hold in holds])
+
+    with pytest.raises(characterise.CharacteriseError, match="not two holds"):
+        characterise.settled(sides, results, "case")
+
+
 def test_arc_no_history_walk_shows_fails(typical):
     cell, _ = case_cell("history_cell")
     sides = {arc: [None] for arc in cell.arcs}
@@ -540,8 +617,9 @@ def test_whole_run_with_history_walks(tmp_path, capsys):
 
     assert status == 0, capsys.readouterr().err
     runs = tmp_path / "runs" / "typ_1p20V_25C" / "history_cell"
-    assert (runs / "history_late_a_n" / "walk.txt").is_file()
-    assert (runs / "history_early_a_n" / "walk.txt").is_file()
+    for hold in (1, 2, 4):
+        assert (runs / f"history_{hold}_late_a_n" / "walk.txt").is_file()
+        assert (runs / f"history_{hold}_early_a_n" / "walk.txt").is_file()
     library = liberty.read(tmp_path / "lib" / "hedgerail_typ_1p20V_25C.lib")
     assert len(library.named("cell", "history_cell").named("pin", "Y").groups("timing")) == 3
 
@@ -550,10 +628,14 @@ def test_whole_run_with_history_walks(tmp_path, capsys):
     ("history: [history_cell]",                                                  "not a mapping"),
     ("history: {clock: CLK, pairs: [[A, A_N]]}",                                 "key driver is missing"),
     ("history: {driver: d, clock: CLOCK, pairs: [[A, A_N]]}",                    "clock CLOCK is not an input"),
-    ("history: {driver: d, clock: CLK, pairs: [[A, CLK]]}",                      "stands in two pairs or is also"),
-    ("history: {driver: d, clock: CLK, pairs: [[A, A_N], [A_N, A]]}",            "stands in two pairs"),
+    ("history: {driver: d, clock: CLK, pairs: [[A, CLK]], hold: 4}",             "stands in two pairs or is also"),
+    ("history: {driver: d, clock: CLK, pairs: [[A, A_N], [A_N, A]], hold: 4}",   "stands in two pairs"),
     ("history: {driver: d, clock: CLK, pairs: [[A]]}",                           "is not two inputs"),
-    ("history: {driver: d, clock: CLK, pairs: []}",                              "input A is neither"),
+    ("history: {driver: d, clock: CLK, pairs: [], hold: 4}",                     "input A is neither"),
+    ("history: {driver: d, clock: CLK, pairs: [[A, A_N]]}",                      "key hold is missing"),
+    ("history: {driver: d, clock: CLK, pairs: [[A, A_N]], hold: 3}",             "hold 3 is not a count of four"),
+    ("history: {driver: d, clock: CLK, pairs: [[A, A_N]], hold: true}",          "hold True is not a count of four"),
+    ("history: {driver: d, clock: CLK, pairs: [[A, A_N]], hold: 4.5}",           "key hold has the wrong type"),
 ])
 def test_garbled_history_entry_fails(history, message, tmp_path):
     path = with_entry("history_cell", "history", history, tmp_path)

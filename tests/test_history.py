@@ -212,23 +212,57 @@ def test_sabl_bench_runs_only_orders_with_a_late_input(sabl_inverter):
     assert history.sabl_orders(xor2) == ["a_late", "b_late"]
 
 
-def test_held_bench_holds_words_as_listed():
-    bench = history.BENCHES["held_sabl_xor2"]
+def test_held_bench_changes_every_held_word_to_every_other():
     pairs = energy.data_pins(description.load("hr_sabl_xor2_1"))
-    hold = history.HOLD
-    late_b = history.sabl_values(bench, pairs, "b_late")
-    late_a = history.sabl_values(bench, pairs, "a_late")
+    runs = history.sabl_runs(history.BENCHES["held_sabl_xor2"], pairs)
 
-    assert late_b == [1] * hold + [0] * hold + [1] * hold + [2] + [0] * hold + [3]
-    assert late_a == [{0: 1, 1: 0}.get(word, word) for word in late_b]
-    assert history.sabl_values(history.BENCHES["history_sabl_xor2"], pairs, "b_late") == energy.de_bruijn(4)
+    assert len(runs) == 12
+    assert {(run[0], run[-1]) for run in runs} == {(held, word) for held in range(4) for word in range(4)
+                                                   if held != word}
+    for run in runs:
+        assert run[:-1] == [run[0]] * history.HOLD
+    assert history.sabl_runs(history.BENCHES["history_sabl_xor2"], pairs) == [energy.de_bruijn(4)]
 
 
-def test_held_bench_on_one_pair_fails(sabl_inverter):
-    _, pairs, _ = sabl_inverter
+def test_held_bench_runs_each_change_in_its_own_folder(tmp_path, monkeypatch):
+    cell = description.load("hr_sabl_xor2_1")
+    pairs = energy.data_pins(cell)
+    seen = []
+    monkeypatch.setattr(history, "sabl_run", lambda bench, cell, pairs, order, values, vdd, header, netlists,
+                        folder, label: seen.append((order, tuple(values), folder, label)) or [label])
 
-    with pytest.raises(history.HistoryError, match="two input pairs, not 1"):
-        history.sabl_values(history.BENCHES["held_sabl_xor2"], pairs, "a_late")
+    timings = history.sabl_timings(history.BENCHES["held_sabl_xor2"], cell, pairs, VDD, "* header", {},
+                                   tmp_path, "fake")
+
+    assert len(seen) == len(timings) == 24
+    assert len({folder for _, _, folder, _ in seen}) == 24
+    assert {order for order, *_ in seen} == {"a_late", "b_late"}
+    assert "fake, order b_late, run 11" in timings
+
+
+@pytest.mark.parametrize("order, word, related", [
+    ("b_late", 0, "B_N"), ("b_late", 1, "B"), ("b_late", 2, "B_N"), ("b_late", 3, "B"),
+    ("a_late", 0, "B_N"), ("a_late", 1, "A_N"), ("a_late", 2, "B_N"), ("a_late", 3, "A"),
+])
+def test_and2_arc_is_the_deciding_rail(order, word, related):
+    cell = description.load("hr_sabl_and2_1")
+    pairs = energy.data_pins(cell)
+    levels = {pin: 0 for pin in cell.inputs}
+    levels.update(CLK=1)
+    for (pin, pin_n), bit in zip(pairs, energy.bits(word, 2)):
+        levels[pin], levels[pin_n] = bit, 1 - bit
+
+    assert history.deciding_rail(cell, pairs, levels, energy.ORDERS[order]) == related
+
+
+def test_xor2_arc_is_always_the_late_rail():
+    cell = description.load("hr_sabl_xor2_1")
+    pairs = energy.data_pins(cell)
+    for word in range(4):
+        levels = {"CLK": 1}
+        for (pin, pin_n), bit in zip(pairs, energy.bits(word, 2)):
+            levels[pin], levels[pin_n] = bit, 1 - bit
+        assert history.deciding_rail(cell, pairs, levels, "A") == ("A" if levels["A"] else "A_N")
 
 
 def test_sabl_loads_are_the_energy_benchs():

@@ -27,6 +27,7 @@ history:
   driver: history_cell
   clock:  CLK
   pairs:  [[A, A_N]]
+  hold:   4
 
 leakage:
   - "!CLK & !A & !A_N"

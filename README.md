@@ -58,11 +58,11 @@ it runs the energy benches of every gate at both corners and in every
 arrival order into build/energy/, with a CSV of every cycle's energy and a
 picture of the supply current.
 
-`make history` runs the history benches of the two XOR2s alone. They
-compare the TDPL XOR2's arcs after a driven pre-charge, and the SABL XOR2's
-late-input arcs after every previous word and after a held word, with
-their Liberty tables (timing views, section 3.6). signoff runs the same
-benches.
+`make history` runs the history benches of the two XOR2s and the SABL
+AND2 alone. They compare the TDPL XOR2's arcs after a driven pre-charge,
+and the SABL gates' deciding arcs after every previous word and after
+every held word, with their Liberty tables (timing views, section 3.6).
+signoff runs the same benches.
 
 `make test` fails when signoff fails. Only SIGNOFF PASS on the last line of
 signoff's output is signed off. Every item not met yet stands as a row in
