@@ -20,10 +20,11 @@ section 12. signoff's logic, liberty and arcs checks run on the six built
 cells, the TDPL and SABL inverters, AND2 and XOR2. The characteriser prints
 its ngspice run count, and the R2 decks run through tests/test_r2.py. The
 energy meter hedgerail/energy.py runs through tests/test_energy.py, and
-signoff runs its benches on the six cells with six planted faults. Two
+signoff runs its benches on the six cells with eight planted faults. Two
 take P1 from the TDPL inverter, one swaps the AND2's rails, one deletes
-the AND2's P10, one characterises the TDPL XOR2 without its driven entry
-and one the SABL XOR2 without its history entry.
+the AND2's P10, one characterises the TDPL XOR2 without its driven entry,
+one the SABL XOR2 without its history entry and one without its held
+words, and one the SABL AND2 without its history entry.
 The R1 deck runs through tests/test_r1.py. The balance check
 hedgerail/balance.py and the output rise check hedgerail/outputs.py
 run in .ci/run on the extracted cells and the typical Liberty, through
@@ -537,9 +538,10 @@ characteriser.
        table.
      - medium
      - The walk puts every deciding input in every state of the other
-       input in which it decides, 13 cycles for each AND2. An arc with
-       several side states runs them all at the grid's fastest and slowest
-       corners, and only the states slowest at either run the whole grid.
+       input in which it decides, 13 cycles for the TDPL AND2 and 14 for
+       the SABL AND2. An arc with several side states runs them all at the
+       grid's fastest and slowest corners, and only the states slowest at
+       either run the whole grid.
      - signoff's arcs check, whose delay items all pass on the four cells.
        tests/test_characterise.py checks the screening with unequal
        delays in every order.
@@ -594,13 +596,12 @@ does not change.
      - None in the design. The two 'tool:' rows of signoff/pending carry the
        XOR2's values.
      - The switched-cell energy case of tests/test_characterise.py.
-   * - SABL inner nodes keep earlier cycles' charge, so late arcs ran 13.5%
-       over their tables.
+   * - SABL inner nodes keep earlier cycles' charge, so arcs ran 13.5% over
+       their tables, 18% after held words.
      - high
-     - Tables from history walks over every previous word. Held words
-       still read 18% over.
-     - Benches history_sabl_xor2 and held_sabl_xor2, fault
-       sabl_xor2_history_deleted.
+     - Tables from history walks, words held 16 cycles.
+     - Benches history_sabl_* and held_sabl_*, faults
+       sabl_*_history_deleted and sabl_held_walks_deleted.
    * - After a driven pre-charge, floating M and N made B_N arcs 21 to 23%
        slower than their tables.
      - high

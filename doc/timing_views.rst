@@ -135,7 +135,8 @@ phase protocol. The TDPL inverter's walk has five cycles, with data after
 EVAL, data before EVAL and no data before the discharge phase. Each AND2
 and XOR2 walk has 13 cycles, which put every input that can decide the
 gate, after the clock or before it, in every state of the other input in
-which it decides. The same walk, with a
+which it decides. The SABL AND2's walk has a fourteenth, B_N and then A_N
+after CLK, which moves no output. The same walk, with a
 first vector that holds pre-charge, is the cell's ``vectors`` in
 signoff/hedgerail.toml.
 
@@ -182,29 +183,41 @@ input's and the input's 90 to 10% slew, and the driven walk lowers the
 input in a straight ramp of that delay and slew. The first walk still gives
 the capacitances, the pin energies and the leakage states.
 
-The description of the SABL XOR2 has the key ``history`` instead. A SABL
-gate has no discharge phase, so its network's inner nodes M, N, XS and ZS
+The descriptions of the SABL AND2 and XOR2 have the key ``history``
+instead. A SABL gate has no discharge phase, so its network's inner nodes
 keep the charge that earlier cycles left, and an arc's delay depends on
-the words before it. The entry names the clock, the input pairs and their
-driver, hr_sabl_inv_1. The characteriser takes the walk's cycles that carry
-a word, one rail of each pair as CLK falls, and groups them by the order in
-which they move CLK and the pairs. The XOR2's walk has three such orders,
-B before A, A before B and both before CLK, each with one cycle for every
-word.
+the words before it. The entry names the clock, the input pairs, their
+driver, hr_sabl_inv_1, and a hold of 16 cycles. The characteriser takes
+the walk's cycles that carry a word, one rail of each pair as CLK falls,
+and groups them by the order in which they move CLK and the pairs. Each
+walk has three such orders, B before A, A before B and both before CLK,
+each with one cycle for every word.
 
 For each order a history walk strings its cycles in a de Bruijn sequence of
 the four words, 17 cycles in which each word follows every word once. The
 inputs of each cycle fall after CLK as a driver's outputs did in a first
 run, in which an extracted hr_sabl_inv_1 on each pair evaluates and
-pre-charges on the same CLK with the XOR2 as its load. That run gives the
-delay from CLK's 50% point to each input's and the input's 90 to 10% slew,
-121 to 126 ps and 39 to 45 ps at typ, and 185 to 194 ps and 62 to 71 ps at
-slow.
+pre-charges on the same CLK with the gate as its load. For the XOR2 that
+run gives the delay from CLK's 50% point to each input's and the input's
+90 to 10% slew, 121 to 126 ps and 39 to 45 ps at typ, and 185 to 194 ps
+and 62 to 71 ps at slow.
 The first cycle of a history walk starts from the operating point and adds
-no side state, and every later occurrence of an arc adds one. Each data
-arc thus has four side states, one after each previous word, and the
-screening above keeps the slowest. The first walk still gives the
-capacitances, the pin energies and the leakage states.
+no side state, and every later occurrence of an arc adds one.
+
+While a word stays, the floating inner node on its high side gains charge
+in every pre-charge, and the arc that follows starts from a state that one
+previous word does not reach. Two more walks of each order therefore hold
+every word of the same sequence for half the hold and for the whole hold, 8
+and 16 cycles, and only the first cycle after each held word adds side
+states. Each data arc of the XOR2 thus has twelve side states, four after
+each of one, 8 and 16 cycles of the word before, and the screening above
+keeps the slowest. At both screening points the characteriser compares the
+slowest delay after 16 cycles with that after 8 cycles, and it fails if the
+delay grows by more than 0.5% a cycle on average. The delay grows ever more
+slowly as a word stays, so the growth in the last cycle of the hold is
+smaller still. The history walks save only side states and run with a
+largest time step of 20 ps, where the first walk takes 5 ps. The first walk
+still gives the capacitances, the pin energies and the leakage states.
 
 The internal energy of an arc is the energy drawn from VDD from the start of
 the input ramp to the end of the run, less the static power of the final
@@ -221,17 +234,15 @@ by side took 72 s instead of 10 s on this machine, so every deck sets it to 1.
 3.4 Results
 -----------
 
-``make characterise`` of commit 4a82bfa characterised the six cells at both
-corners in 206 ngspice runs, 231.1 s on 8 workers of this machine. On 2
-workers (``taskset -c 0,1``) the characteriser of commit edcbd28 took
-599.3 s, against 837 s for the whole stage in .ci/run on a clean clone of
-commit 2c08e88 on the same machine. The 3-minute stage
-budget is not met. The figures below come from the committed libraries of
-commit edcbd28, at the specify reference point. Those of hr_tdpl_xor2_1
-come from the committed libraries of commit add1c37, which characterises it
-from its driven walk, and those of hr_sabl_xor2_1 from the committed
-libraries of commit 4a82bfa, which characterises it from its history
-walks.
+``make characterise`` of commit 501bd33 characterised the six cells at
+both corners in 250 ngspice runs, 715.7 s on 8 workers of this
+machine. The 3-minute stage budget is not met, and .ci/run prints the
+stage's time on 2 workers. The figures below come from the committed
+libraries of commit edcbd28, at the specify reference point. Those of
+hr_tdpl_xor2_1 come from the committed libraries of commit add1c37, which
+characterises it from its driven walk, and those of hr_sabl_and2_1 and
+hr_sabl_xor2_1 from the committed libraries of commit 501bd33, which
+characterises them from their history walks with held words.
 
 The following table gives the delay and output slew of each arc of Y of
 the inverters. The Y_N arcs lie within 2% of them.
@@ -249,7 +260,7 @@ hr_sabl_inv_1  CLK         fall  162 ps       87 ps       248 ps       141 ps
 =============  ==========  ====  ===========  ==========  ===========  ==========
 
 The following table gives the same for the arcs of the AND2 cells. Y_N
-rises on B_N alone 16 to 18% sooner than on B, as B_N discharges the NAND
+rises on B_N alone 17 to 19% sooner than on B, as B_N discharges the NAND
 side through one device.
 
 ==============  ==========  ======  ====  ===========  ==========  ===========  ==========
@@ -266,14 +277,14 @@ hr_tdpl_and2_1  B_N         Y_N     rise  173 ps       76 ps       276 ps       
 hr_tdpl_and2_1  EVAL        Y_N     rise  216 ps       84 ps       351 ps       134 ps
 hr_tdpl_and2_1  DISCHARGE   Y_N     rise  92 ps        54 ps       139 ps       84 ps
 hr_tdpl_and2_1  DISCHARGE   Y_N     fall  82 ps        81 ps       140 ps       131 ps
-hr_sabl_and2_1  A           Y       rise  172 ps       81 ps       275 ps       127 ps
-hr_sabl_and2_1  B           Y       rise  177 ps       80 ps       281 ps       127 ps
-hr_sabl_and2_1  CLK         Y       rise  183 ps       81 ps       292 ps       127 ps
+hr_sabl_and2_1  A           Y       rise  174 ps       81 ps       278 ps       129 ps
+hr_sabl_and2_1  B           Y       rise  195 ps       82 ps       313 ps       129 ps
+hr_sabl_and2_1  CLK         Y       rise  190 ps       81 ps       307 ps       129 ps
 hr_sabl_and2_1  CLK         Y       fall  174 ps       90 ps       266 ps       145 ps
-hr_sabl_and2_1  A_N         Y_N     rise  181 ps       82 ps       289 ps       129 ps
-hr_sabl_and2_1  B           Y_N     rise  180 ps       80 ps       286 ps       127 ps
-hr_sabl_and2_1  B_N         Y_N     rise  152 ps       72 ps       239 ps       113 ps
-hr_sabl_and2_1  CLK         Y_N     rise  191 ps       81 ps       305 ps       128 ps
+hr_sabl_and2_1  A_N         Y_N     rise  177 ps       81 ps       283 ps       128 ps
+hr_sabl_and2_1  B           Y_N     rise  192 ps       81 ps       307 ps       128 ps
+hr_sabl_and2_1  B_N         Y_N     rise  159 ps       75 ps       250 ps       117 ps
+hr_sabl_and2_1  CLK         Y_N     rise  192 ps       82 ps       309 ps       129 ps
 hr_sabl_and2_1  CLK         Y_N     fall  178 ps       90 ps       273 ps       146 ps
 ==============  ==========  ======  ====  ===========  ==========  ===========  ==========
 
@@ -281,8 +292,8 @@ The following table gives the arcs of the XOR2 cells at the same point.
 Each rail of A carries two gates, so A and A_N load their drivers with
 about 2 fF. The TDPL XOR2's B_N arcs take 15% (Y) and 25% (Y_N) longer
 than its B arcs, from the unequal droop that section 3.6 gives. The SABL
-XOR2's B and B_N arcs take 9 to 27% longer than its A arcs, and section
-3.6 gives how much the word before moves them.
+XOR2's B and B_N arcs take up to 34% longer than its A and A_N arcs, and
+section 3.6 gives how much the words before move them.
 
 ==============  ==========  ======  ====  ===========  ==========  ===========  ==========
 cell            related     output  edge  delay, typ   slew, typ   delay, slow  slew, slow
@@ -301,17 +312,17 @@ hr_tdpl_xor2_1  B_N         Y_N     rise  223 ps       99 ps       356 ps       
 hr_tdpl_xor2_1  EVAL        Y_N     rise  224 ps       102 ps      364 ps       163 ps
 hr_tdpl_xor2_1  DISCHARGE   Y_N     rise  92 ps        56 ps       138 ps       86 ps
 hr_tdpl_xor2_1  DISCHARGE   Y_N     fall  107 ps       102 ps      180 ps       164 ps
-hr_sabl_xor2_1  A           Y       rise  169 ps       82 ps       269 ps       131 ps
-hr_sabl_xor2_1  A_N         Y       rise  183 ps       87 ps       293 ps       138 ps
-hr_sabl_xor2_1  B           Y       rise  215 ps       89 ps       344 ps       142 ps
-hr_sabl_xor2_1  B_N         Y       rise  200 ps       87 ps       318 ps       137 ps
-hr_sabl_xor2_1  CLK         Y       rise  203 ps       86 ps       329 ps       137 ps
+hr_sabl_xor2_1  A           Y       rise  175 ps       83 ps       280 ps       131 ps
+hr_sabl_xor2_1  A_N         Y       rise  199 ps       91 ps       327 ps       146 ps
+hr_sabl_xor2_1  B           Y       rise  234 ps       93 ps       385 ps       150 ps
+hr_sabl_xor2_1  B_N         Y       rise  200 ps       87 ps       321 ps       136 ps
+hr_sabl_xor2_1  CLK         Y       rise  213 ps       88 ps       352 ps       140 ps
 hr_sabl_xor2_1  CLK         Y       fall  174 ps       93 ps       265 ps       149 ps
-hr_sabl_xor2_1  A           Y_N     rise  170 ps       83 ps       271 ps       131 ps
-hr_sabl_xor2_1  A_N         Y_N     rise  180 ps       86 ps       285 ps       135 ps
-hr_sabl_xor2_1  B           Y_N     rise  203 ps       88 ps       322 ps       138 ps
-hr_sabl_xor2_1  B_N         Y_N     rise  204 ps       87 ps       325 ps       138 ps
-hr_sabl_xor2_1  CLK         Y_N     rise  196 ps       85 ps       317 ps       135 ps
+hr_sabl_xor2_1  A           Y_N     rise  175 ps       83 ps       281 ps       132 ps
+hr_sabl_xor2_1  A_N         Y_N     rise  195 ps       90 ps       319 ps       144 ps
+hr_sabl_xor2_1  B           Y_N     rise  204 ps       87 ps       328 ps       138 ps
+hr_sabl_xor2_1  B_N         Y_N     rise  232 ps       93 ps       379 ps       149 ps
+hr_sabl_xor2_1  CLK         Y_N     rise  208 ps       86 ps       341 ps       138 ps
 hr_sabl_xor2_1  CLK         Y_N     fall  171 ps       92 ps       262 ps       148 ps
 ==============  ==========  ======  ====  ===========  ==========  ===========  ==========
 
@@ -331,23 +342,21 @@ hr_sabl_xor2_1  1.96 fF  1.92 fF  1.24 fF  1.05 fF                              
 3.5 Sign-off
 ------------
 
-In the full ``signoff run`` of commit b31bd07, signoff's logic, liberty
-and rebuilt checks pass on the six cells at both corners, and 398 of the
-431 items of its arcs check pass. Ten of the others are energies of the
-three TDPL cells and stand in signoff/pending with two rows that start with
-'tool:'.
+In the full ``signoff run`` of the libraries of commit 501bd33, signoff's
+logic, liberty and rebuilt checks pass on the six cells at both corners,
+and 384 of the 431 items of its arcs check pass. Ten of the others are
+energies of the three TDPL cells and stand in signoff/pending with two rows
+that start with 'tool:'.
 
-Four are delays and slews of the SABL XOR2. Its tables take the slowest
-state of its history walks (section 3.3), and signoff starts each arc from
-one state of its own. At 20 ps and 10 fF the history walks give B to Y
-with A_N high 164.8 to 201.6 ps at typ and 270.0 to 330.2 ps at slow, and
-signoff reads 189.7 and 312.5 ps against the tables' 201.6 and 330.2 ps.
-At 60 ps and 2 fF they give the B_N to Y slew with A high 51.7 to 57.4 ps
-at typ, where signoff reads 54.5 ps against the table's 57.4 ps, and the
-A_N to Y slew with B high 85.1 to 92.7 ps at slow, where it reads
-86.46 ps against 92.68 ps. They stand in signoff/pending in three rows that
-start with 'tool:', and the bench history_sabl_xor2 of section 3.6 stands
-in for them.
+Eighteen are delays and slews of the SABL XOR2. Its tables hold the slowest
+state of its history walks, after a word held 16 cycles (section 3.3), and
+signoff starts each arc from one state of its own with straight input
+ramps. At its points the tables lie 5.3 to 16.6% above signoff's delays and
+slews at typ and 5.4 to 19.1% at slow. At 20 ps and 10 fF it reads B to Y
+with A_N high 189.7 ps against the table's 221.1 ps at typ and 312.5 ps
+against 370.6 ps at slow. These are misses of the cell's tables for data
+that change, as section 3.6 gives, and stand in signoff/pending in four
+rows. Every item of the SABL AND2 passes.
 
 The last 19 are delays and slews of the TDPL XOR2. signoff starts each arc
 from its vectors, which hold every input for a whole vector, so the inputs
@@ -408,22 +417,24 @@ allowances that signoff's arcs check takes.
 
 A SABL gate in a datapath takes its inputs from SABL gates on the same
 CLK, whose outputs fall shortly after CLK does. Its network has no
-discharge phase, so M, N, XS and ZS keep the charge of the cycles before.
-The bench history_sabl_xor2 checks the SABL XOR2's tables in that
-operation. It is the energy bench of the SABL XOR2 (energy datasheet,
-section 4.1), with two extracted hr_sabl_inv_1 drivers, its de Bruijn
-sequence of 17 words and its loads, 12 fF on Y and 4 fF on Y_N. It runs
-the orders a_late and b_late, in which the rising rail of one input
-arrives 1 ns after the other's, and times the late input's arc in every
-cycle after the first, 32 edges in all. Each of the eight arcs of a late
-input thus follows each of the four words once. The bench judges each arc
-as history_tdpl_xor2 does, at the edge's input slew and the output's load.
+discharge phase, so its inner nodes keep the charge of the cycles before.
+The benches history_sabl_and2 and history_sabl_xor2 check the SABL gates'
+tables in that operation. Each is the energy bench of its gate (energy
+datasheet, section 4.1), with two extracted hr_sabl_inv_1 drivers, its
+de Bruijn sequence of 17 words and its loads, 12 fF on Y and 4 fF on Y_N.
+It runs the orders a_late and b_late, in which the rising rail of one input
+arrives 1 ns after the other's, and in every cycle after the first it
+times the arc of the input that decides the gate, 32 edges in all. That is
+the late input, except where the early input decides the AND2 alone, as
+B_N does with A late. Each of the XOR2's eight late arcs thus follows each
+of the four words once. The benches judge each arc as history_tdpl_xor2
+does, at the edge's input slew and the output's load.
 
-The bench held_sabl_xor2 is the same energy bench with other words. Each
-of its two runs holds a word for eight cycles before each late arc. A word
-gives A in its upper bit and B in its lower one. In b_late the word
-changes from 1 to 0, 0 to 1, 1 to 2 and 0 to 3, and a_late swaps 0 and 1,
-66 edges in all.
+The benches held_sabl_and2 and held_sabl_xor2 run the same energy benches
+with held words. Each run plays one word for eight cycles and then another
+word, and in each order every word changes to every other word, 24 runs
+and 192 edges in all. Each change runs on its own, because one run of all
+twelve changes of an order stopped in ngspice on a time step too small.
 
 The benches' rows are the project's own, in signoff/hedgerail.toml. Each
 bounds the largest distance of one kind of arc from its tables, as the
@@ -442,11 +453,16 @@ tdpl_xor2_history_discharge_slew    every DISCHARGE arc's output slew      5%
 sabl_xor2_history_data_delay        every late data arc's delay            5%
 sabl_xor2_history_data_slew         every late data arc's output slew      5%
 sabl_xor2_held_data_delay           every late data arc's delay, held      5%
+sabl_xor2_held_data_slew            every late data arc's slew, held       5%
+sabl_and2_history_data_delay        every deciding arc's delay             5%
+sabl_and2_history_data_slew         every deciding arc's output slew       5%
+sabl_and2_held_data_delay           every deciding arc's delay, held       5%
+sabl_and2_held_data_slew            every deciding arc's slew, held        5%
 ==================================  =====================================  =====
 
 The table below gives the largest distance of each kind of arc from the
-committed tables, in the run of ``make history`` on commit caa1d1d. Every
-row but the held one holds at both corners.
+committed tables, in the run of ``make history`` on commit 501bd33. Every
+row but the two history rows of the SABL XOR2 holds at both corners.
 
 ==================================  ========  ========
 row                                 typ       slow
@@ -458,9 +474,14 @@ tdpl_xor2_history_eval_delay        3.84%     3.69%
 tdpl_xor2_history_eval_slew         2.78%     2.61%
 tdpl_xor2_history_discharge_delay   0.58%     0.53%
 tdpl_xor2_history_discharge_slew    2.04%     2.09%
-sabl_xor2_history_data_delay        3.53%     3.42%
-sabl_xor2_history_data_slew         2.37%     2.93%
-sabl_xor2_held_data_delay           16.37%    18.24%
+sabl_xor2_history_data_delay        9.98%     12.04%
+sabl_xor2_history_data_slew         7.05%     8.73%
+sabl_xor2_held_data_delay           1.54%     1.66%
+sabl_xor2_held_data_slew            1.98%     2.56%
+sabl_and2_history_data_delay        1.23%     1.82%
+sabl_and2_history_data_slew         1.17%     1.57%
+sabl_and2_held_data_delay           3.44%     3.26%
+sabl_and2_held_data_slew            1.44%     1.64%
 ==================================  ========  ========
 
 The XOR2's inner nodes M and N have no pre-charge device and float through
@@ -488,28 +509,40 @@ energy bench's overlap of 40 ps between CHARGE_N and DISCHARGE. A shorter
 overlap leaves X and Z lower when DISCHARGE falls, and no run here has
 measured the tables at the least overlap that the phase rows allow, 30 ps.
 
-In the SABL bench the word before moves each late arc by up to 24%. B to Y
-with A_N high takes 175.4 to 217.7 ps at typ over the four words before it.
-The history walks give each arc the same four words before it with the
-walk's own timing, and each arc's table lies 0.5 to 3.5% under its slowest
-edge in the bench. As for the TDPL XOR2, the tables hold for inputs that
-fall as an hr_sabl_inv_1's outputs do when it drives the XOR2 alone.
+The tables of the SABL AND2 and XOR2 hold for every word before an arc,
+whether it changed the cycle before or stayed for up to 16 cycles, and for
+inputs that fall as an hr_sabl_inv_1's outputs do when it drives the gate
+alone. A word that stays longer still slows an arc by less than 0.5% a
+cycle, as the characteriser checks. While A_N and B stay, N floats beside
+XS in every evaluation and gains charge in every pre-charge. When A_N then
+joins N to XS and M to ZS, N holds XS up while M pulls ZS down, so the
+sense node that must fall starts higher than its twin. After eight cycles
+of A_N and B, B_N to Y_N with A_N high takes 204.6 ps in held_sabl_xor2
+against the table's 202.2 ps at typ, and 344.3 ps against 342.4 ps at
+slow. Each arc's slowest delay in the held benches lies between 1.7% under
+and 3.4% over its table.
 
-A held word moves the SABL arcs further, and the held row fails. While A_N
-and B stay, N floats beside XS in every evaluation and gains charge in
-every pre-charge. When A_N then joins N to XS and M to ZS, N holds XS up
-while M pulls ZS down, so the sense node that must fall starts higher than
-its twin. B_N to Y_N with A_N high takes 204.6 ps after eight cycles of
-A_N and B against the table's 175.8 ps at typ, and 344.3 ps against
-291.2 ps at slow. The tables take one word before each arc, so they hold
-for data that change as the energy bench's do and are up to 18%
-optimistic for data that stay. The row stands in signoff/pending.
+For data that change every cycle the XOR2's tables are therefore slow by up
+to 12%, and the two history rows of the SABL XOR2 fail. In
+history_sabl_xor2 B_N to Y_N with A_N high takes at most 181.9 ps against
+the table's 202.1 ps at typ, and 301.0 ps against 342.2 ps at slow. The
+A_N arcs and B to Y lie 6.1 to 9.4% under their tables, and the other arcs
+within 3.5%. The rows stand in signoff/pending. A static timing analysis
+with these tables therefore errs on the slow side for data that change
+every cycle. The AND2's inner nodes gain less from a held word, and its
+slowest edges lie within 1.9% of its tables for data that change.
 
 The planted fault sabl_xor2_history_deleted deletes the ``history`` entry
 from the SABL XOR2's description and characterises it again, so its arcs
-start from the plain walk. On that copy the delay row of history_sabl_xor2
-reads 13.48% at typ and 13.24% at slow, and signoff's faults check counts
-the fault as caught, in the full ``signoff run`` of commit b31bd07.
+start from the plain walk. The planted fault sabl_held_walks_deleted keeps
+only the history walks in which each word lasts one cycle. signoff's faults
+check counts each as caught by the held delay row of held_sabl_xor2, in
+the full ``signoff run`` of the libraries of commit 501bd33. That row reads
+24.9% at typ and 26.1% at slow on the first copy, and 16.4% and 18.3% on
+the second. The planted fault sabl_and2_history_deleted deletes the AND2's
+entry. A run of the characteriser and the bench on the patched description
+outside signoff read the delay row of history_sabl_and2 at 8.71% at typ and
+8.99% at slow.
 
 3.7 Tests
 ---------
@@ -547,17 +580,24 @@ walk that lowers DISCHARGE without CHARGE_N falling just before fails.
 
 A fourth small cell, an ideal SABL inverter of behavioural sources, checks
 the history walks. Driving itself, it lowers each input 0.69 RC after
-CLK's 50% point with a 90 to 10% slew of 2.2 RC within 3%. Its walk gives
-two history walks, for the late and the early order, each of five cycles
-in the de Bruijn order 0, 0, 1, 1, 0 with the first one not counted, and
-each walk lowers every input at its given delay and slew after every CLK
-fall. A history walk keeps every counted side state, two for each arc
-that its order shows. Of two histories whose output starts at 0 V and at
-0.1 V, the slower sets the table in either order, within 2% of ln 2 RC. A
-whole run writes Liberty through both history walks. A ``history`` entry
-that is not a mapping, lacks its driver, names a clock that is not an
-input, repeats an input or puts the clock in a pair, names a pair that is
-not two inputs or leaves an input out fails, and so do a walk with a
+CLK's 50% point with a 90 to 10% slew of 2.2 RC within 3%. With a hold of
+four cycles its walk gives six history walks, for the late and the early
+order, each of the de Bruijn order 0, 0, 1, 1, 0 with each word lasting
+one, two or four cycles. The first cycle is not counted, a held walk counts
+only the cycle after each held word, and each walk lowers every input at
+its given delay and slew after every CLK fall. A history walk keeps every
+counted side state, two for each arc that its order shows, and a held walk
+at the largest time step of 20 ps saves every state within 1 mV of one at
+5 ps. Of two histories whose output starts at 0 V and at 0.1 V, the slower
+sets the table in either order, within 2% of ln 2 RC, also where one is
+held and the other changed. The settling check passes a growth of 0.499%
+a cycle and fails one of 0.501%, compares the slowest state of each hold
+from unequal states in both orders, and fails on states of one hold or of
+three. A whole run writes Liberty through all six history walks. A
+``history`` entry that is not a mapping, lacks its driver, names a clock
+that is not an input, repeats an input or puts the clock in a pair, names
+a pair that is not two inputs, leaves an input out, or lacks a hold of
+four cycles or more fails, and so do a walk with a
 cycle that ends with an input high, an order that lacks a word, a cell
 with both a ``driven`` and a ``history`` entry, and an arc that no history
 walk shows.
@@ -579,9 +619,11 @@ missing or doubled timing group and a missing arc each fail.
 The waves of an ideal SABL inverter drawn to the energy bench's schedule
 give the late rail's delay and slews in every cycle after the first, and
 an output that rises against the function fails with the cycle's number.
-The SABL benches run only the orders with a late input, read the tables
-at the energy bench's loads of 12 fF and 4 fF, and hold their words as
-listed. A held bench on a cell with one pair, a SABL bench given an EVAL
-edge, a raw file without the bench's vectors and a missing or garbled
-Liberty each fail, and every bench fails when signoff's environment is
-missing.
+The SABL benches run only the orders with a late input and read the tables
+at the energy bench's loads of 12 fF and 4 fF. A held bench changes every
+held word to every other word, each change in a run and folder of its own.
+Of the AND2's rails, the late one decides the gate in each word except
+where B_N arrives early, and of the XOR2's the late one always does. A
+SABL bench given an EVAL edge, a raw file without the bench's vectors and
+a missing or garbled Liberty each fail, and every bench fails when
+signoff's environment is missing.
