@@ -334,7 +334,7 @@ cell            A        A_N      B        B_N      CHARGE_N  EVAL     DISCHARGE
 hr_tdpl_inv_1   1.31 fF  1.32 fF                    3.13 fF   3.61 fF  6.67 fF
 hr_sabl_inv_1   1.30 fF  1.30 fF                                                  6.90 fF
 hr_tdpl_and2_1  1.31 fF  1.32 fF  1.22 fF  1.18 fF  3.74 fF   3.68 fF  6.66 fF
-hr_sabl_and2_1  1.20 fF  1.25 fF  1.15 fF  1.17 fF                                7.08 fF
+hr_sabl_and2_1  1.20 fF  1.27 fF  1.15 fF  1.19 fF                                7.07 fF
 hr_tdpl_xor2_1  2.27 fF  2.19 fF  1.24 fF  1.04 fF  3.36 fF   3.50 fF  7.51 fF
 hr_sabl_xor2_1  1.96 fF  1.92 fF  1.24 fF  1.05 fF                                6.09 fF
 ==============  =======  =======  =======  =======  ========  =======  =========  =======
