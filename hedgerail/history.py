@@ -39,6 +39,11 @@ PICO = 1e12
 
 QUANTITIES = ("delay", "slew")
 
+# A loaded TDPL bench puts the energy bench's Table 1 loads on the gate and
+# runs three times, with the drivers alone and with Table 1 loads on each
+# driver's outputs, the 12 fF side on the rail of a one and then of a zero.
+DRIVER_LOADS = ("alone", "true", "false")
+
 
 class HistoryError(Exception):
     pass
@@ -56,6 +61,7 @@ class Bench:
     style:  str
     named:  tuple
     held:   bool = False
+    loaded: bool = False
 
 
 @dataclass(frozen=True)
@@ -74,12 +80,13 @@ class Timing:
     delay:   float
     slew:    float
     input:   float
-    order:   str = ""
+    run:     str = ""    # SABL order or driver load
 
 
 # Each bench also prints one arc alone, by related pin, output and edge
 BENCHES = {bench.name: bench for bench in (
     Bench("history_tdpl_xor2", "hr_tdpl_xor2_1", "hr_tdpl_inv_1", "tdpl", ("B_N", "Y_N", "rise")),
+    Bench("loaded_tdpl_xor2",  "hr_tdpl_xor2_1", "hr_tdpl_inv_1", "tdpl", ("B", "Y", "rise"), loaded=True),
     Bench("history_sabl_xor2", "hr_sabl_xor2_1", "hr_sabl_inv_1", "sabl", ("B", "Y", "rise")),
     Bench("held_sabl_xor2",    "hr_sabl_xor2_1", "hr_sabl_inv_1", "sabl", ("B_N", "Y_N", "rise"), True),
     Bench("history_sabl_and2", "hr_sabl_and2_1", "hr_sabl_inv_1", "sabl", ("B_N", "Y_N", "rise")),
@@ -118,7 +125,30 @@ def saved_vectors(cell, pairs):
     return [f"v({pin.lower()})" for pin in pins]
 
 
-def build_deck(bench, cell, pairs, sequence, header, netlists):
+def load_lines(nets):
+    """Table 1 loads of the energy bench on the nets that stand for Y and Y_N."""
+    lines = []
+    for name, node, other, value in energy.LOADS:
+        rail = name.rsplit("_", 1)[1]
+        source = f"cload_{nets[node].lower()}_{rail}"
+        lines.append(f"{source:<16} {nets[node]:<4} {other:<9}  {value * 1e15:g}f")
+    return lines
+
+
+def driver_load_lines(pairs, driver_load):
+    """Table 1 loads on each driver's outputs, or none for drivers alone."""
+    if driver_load not in DRIVER_LOADS:
+        raise HistoryError(f"no driver load '{driver_load}', only {', '.join(DRIVER_LOADS)}")
+    if driver_load == "alone":
+        return []
+    lines = []
+    for pin, pin_n in pairs:
+        heavy, light = (pin, pin_n) if driver_load == "true" else (pin_n, pin)
+        lines += load_lines({"Y": heavy, "Y_N": light})
+    return lines
+
+
+def build_deck(bench, cell, pairs, sequence, header, netlists, driver_load="alone"):
     cell_ports = energy.subckt_ports(netlists[bench.cell], bench.cell)
     driver_ports = energy.subckt_ports(netlists[bench.driver], bench.driver)
     phases = energy.phase_changes("tdpl", len(sequence))
@@ -131,8 +161,12 @@ def build_deck(bench, cell, pairs, sequence, header, netlists):
     lines += energy.driver_lines(pairs, energy.STYLES["tdpl"]["phases"], driver_ports, bench.driver)
     lines.append("")
 
-    for output in cell.outputs:
-        lines.append(f"cload_{output.lower():<8} {output:<4} 0  {LOAD * 1e15:g}f")
+    if bench.loaded:
+        lines += load_lines({output: output for output in cell.outputs})
+    else:
+        for output in cell.outputs:
+            lines.append(f"cload_{output.lower():<8} {output:<4} 0  {LOAD * 1e15:g}f")
+    lines += driver_load_lines(pairs, driver_load)
     lines.append("")
 
     gate_eval = []
@@ -220,7 +254,7 @@ def levels_of(cell, pairs, cycle):
     return levels
 
 
-def measure(waves, cell, pairs, sequence, vdd, label):
+def measure(waves, cell, pairs, sequence, vdd, label, run=""):
     """Timing of every arc that each counted cycle makes."""
     time = waves["time"]
     wave = {name[2:-1].upper(): values for name, values in waves.items() if name.startswith("v(")}
@@ -239,7 +273,7 @@ def measure(waves, cell, pairs, sequence, vdd, label):
         source, related = deciding_pin(pairs, cycle)
         delay, slew, slope = edge_timing(time, wave[source], wave[rising[0]], vdd, "rise", "rise", *window,
                                          f"{where}, {related} to {rising[0]}")
-        found.append(Timing(index, related, rising[0], "rise", delay, slew, slope))
+        found.append(Timing(index, related, rising[0], "rise", delay, slew, slope, run))
         for pin in staying:
             if numpy.max(wave[pin][(time > window[0]) & (time <= window[1])]) > DELAY_LEVEL * vdd:
                 raise HistoryError(f"{where}: {pin} rises in evaluation against the function")
@@ -249,15 +283,44 @@ def measure(waves, cell, pairs, sequence, vdd, label):
         for pin in staying:
             delay, slew, slope = edge_timing(time, wave["DISCHARGE"], wave[pin], vdd, "rise", "rise", *window,
                                              f"{where}, DISCHARGE to {pin}")
-            found.append(Timing(index, "DISCHARGE", pin, "rise", delay, slew, slope))
+            found.append(Timing(index, "DISCHARGE", pin, "rise", delay, slew, slope, run))
 
         # pre-charge
         window = (start + energy.CYCLE, start + energy.CYCLE + energy.PRECHARGE)
         for pin in cell.outputs:
             delay, slew, slope = edge_timing(time, wave["DISCHARGE"], wave[pin], vdd, "fall", "fall", *window,
                                              f"{where}, DISCHARGE to {pin} fall")
-            found.append(Timing(index, "DISCHARGE", pin, "fall", delay, slew, slope))
+            found.append(Timing(index, "DISCHARGE", pin, "fall", delay, slew, slope, run))
     return found
+
+
+# ----------------------------------------------------------------------------
+# TDPL runs
+# ----------------------------------------------------------------------------
+
+def tdpl_run(bench, cell, pairs, driver_load, vdd, header, netlists, folder, label):
+    where = Path(folder)
+    where.mkdir(parents=True, exist_ok=True)
+    sequence = cycles_of(pairs)
+    deck = build_deck(bench, cell, pairs, sequence, header, netlists, driver_load)
+    (where / "history.raw").unlink(missing_ok=True)
+    spice.run(deck, where, label)
+    try:
+        waves = energy.read_raw(where / "history.raw", saved_vectors(cell, pairs))
+    except energy.MeterError as error:
+        raise HistoryError(str(error)) from None
+    return measure(waves, cell, pairs, sequence, vdd, label, driver_load if bench.loaded else "")
+
+
+def tdpl_timings(bench, cell, pairs, vdd, header, netlists, folder, label):
+    """Timings of the one run, or of each driver load of a loaded bench."""
+    if not bench.loaded:
+        return tdpl_run(bench, cell, pairs, "alone", vdd, header, netlists, folder, label)
+    with ThreadPoolExecutor(max_workers=len(DRIVER_LOADS)) as pool:
+        found = list(pool.map(lambda load: tdpl_run(bench, cell, pairs, load, vdd, header, netlists,
+                                                    Path(folder) / load, f"{label}, drivers {load}"),
+                              DRIVER_LOADS))
+    return [timing for timings in found for timing in timings]
 
 
 # ----------------------------------------------------------------------------
@@ -285,7 +348,7 @@ def sabl_vectors(cell):
     return [f"v({pin.lower()})" for pin in list(cell.inputs) + list(cell.outputs)]
 
 
-def sabl_loads(cell):
+def energy_loads(cell):
     """Each output's load in the energy bench, to either rail."""
     loads = {pin: 0.0 for pin in cell.outputs}
     for _, node, _, value in energy.LOADS:
@@ -486,8 +549,8 @@ def figures_of(rows, named_arc, groups=GROUPS["tdpl"]):
 def report_lines(rows):
     lines = []
     for timing, table_delay, table_slew in rows:
-        order = f"{timing.order:<7} " if timing.order else ""
-        lines.append(f"# {order}cycle {timing.cycle:2d}  {timing.related:>9} to {timing.pin:<3} {timing.edge:<4}  "
+        run = f"{timing.run:<7} " if timing.run else ""
+        lines.append(f"# {run}cycle {timing.cycle:2d}  {timing.related:>9} to {timing.pin:<3} {timing.edge:<4}  "
                      f"input {timing.input * PICO:6.1f} ps  delay {timing.delay * PICO:6.1f} / "
                      f"{table_delay * PICO:6.1f} ps  slew {timing.slew * PICO:6.1f} / {table_slew * PICO:6.1f} ps")
     return lines
@@ -505,17 +568,11 @@ def run_bench(bench, corner, vdd, header, netlists, library_path, folder):
 
     if bench.style == "sabl":
         timings = sabl_timings(bench, cell, pairs, vdd, header, netlists, folder, label)
-        loads = sabl_loads(cell)
     else:
-        sequence = cycles_of(pairs)
-        deck = build_deck(bench, cell, pairs, sequence, header, netlists)
-        (folder / "history.raw").unlink(missing_ok=True)
-        spice.run(deck, folder, label)
-        try:
-            waves = energy.read_raw(folder / "history.raw", saved_vectors(cell, pairs))
-        except energy.MeterError as error:
-            raise HistoryError(str(error)) from None
-        timings = measure(waves, cell, pairs, sequence, vdd, label)
+        timings = tdpl_timings(bench, cell, pairs, vdd, header, netlists, folder, label)
+    if bench.style == "sabl" or bench.loaded:
+        loads = energy_loads(cell)
+    else:
         loads = {pin: LOAD for pin in cell.outputs}
 
     try:
@@ -553,7 +610,7 @@ def own_runs(benches, netlist_folder, library_folder, runs):
         print(f"# {bench.name} at {corner.name}")
         print("\n".join(report_lines(rows)))
         energy.print_figures(figures)
-    print(f"# {len(jobs)} ngspice runs in {time.monotonic() - began:.1f} s on {workers} workers")
+    print(f"# {len(jobs)} bench and corner jobs in {time.monotonic() - began:.1f} s on {workers} workers")
 
 
 def main(argv=None):

@@ -721,7 +721,7 @@ MACRO hr_tdpl_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.62 1.8 0.82 2.6 ;
+        RECT 1.1 1.755 1.3 2.6 ;
     END
   END A
   PIN A_N
@@ -817,15 +817,25 @@ MACRO hr_tdpl_xor2_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.575 2.27 1.04 2.32 ;
-      RECT 0.575 2.32 1.945 2.48 ;
-      RECT 0.575 2.48 1.04 2.53 ;
+      RECT 0.24 0.445 0.705 0.48 ;
+      RECT 0.24 0.48 0.785 0.655 ;
+      RECT 0.24 0.655 0.4 2.93 ;
+      RECT 0.24 2.93 0.785 3.09 ;
+      RECT 0.58 2.21 0.87 2.54 ;
       RECT 0.6 1.295 0.81 1.585 ;
-      RECT 0.625 0.48 0.785 1.295 ;
+      RECT 0.625 0.655 0.785 1.295 ;
+      RECT 0.625 2.72 0.785 2.93 ;
+      RECT 0.625 3.09 0.785 3.3 ;
+      RECT 0.88 1.77 1.305 2.03 ;
+      RECT 1.055 2.295 1.345 2.32 ;
+      RECT 1.055 2.32 1.945 2.48 ;
+      RECT 1.055 2.48 1.345 2.505 ;
       RECT 1.07 0.925 1.36 1.135 ;
+      RECT 1.095 1.755 1.305 1.77 ;
+      RECT 1.095 2.03 1.305 2.045 ;
       RECT 1.135 0.48 1.295 0.925 ;
       RECT 1.34 1.32 2.455 1.48 ;
-      RECT 1.34 1.715 1.6 2.065 ;
+      RECT 1.505 1.715 1.79 2.065 ;
       RECT 1.58 0.445 1.87 0.655 ;
       RECT 1.62 2.995 1.83 3.285 ;
       RECT 1.645 0.655 1.805 1.08 ;
@@ -901,15 +911,21 @@ MACRO hr_tdpl_xor2_1
       RECT 8.72 0.515 9.01 0.725 ;
       RECT 8.785 0.48 8.945 0.515 ;
       RECT 8.785 0.725 8.945 1.08 ;
-      RECT 9.155 1.26 9.465 1.295 ;
-      RECT 9.155 1.295 9.505 1.505 ;
-      RECT 9.155 1.505 9.465 1.56 ;
-      RECT 9.23 0.445 9.52 0.655 ;
+      RECT 9.01 2.25 9.425 2.54 ;
+      RECT 9.155 1.26 9.465 1.56 ;
+      RECT 9.23 0.445 9.84 0.655 ;
+      RECT 9.255 1.56 9.465 1.565 ;
       RECT 9.295 0.655 9.455 1.08 ;
+      RECT 9.295 2.72 9.455 2.93 ;
+      RECT 9.295 2.93 9.84 3.09 ;
+      RECT 9.295 3.09 9.455 3.3 ;
+      RECT 9.68 0.655 9.84 2.93 ;
     LAYER Metal2 ;
+      RECT 0.545 2.63 0.835 2.83 ;
       RECT 0.56 1.34 7.48 1.54 ;
+      RECT 0.56 2.25 0.82 2.63 ;
       RECT 1.07 0.93 4.93 1.13 ;
-      RECT 1.22 1.75 1.72 2.04 ;
+      RECT 1.54 1.75 1.85 2.22 ;
       RECT 1.58 3.04 8.5 3.24 ;
       RECT 1.625 0.11 9.475 0.31 ;
       RECT 1.625 0.31 1.825 0.695 ;
@@ -923,6 +939,8 @@ MACRO hr_tdpl_xor2_1
       RECT 7.7 0.52 9.01 0.72 ;
       RECT 8.325 0.95 8.615 1.5 ;
       RECT 8.36 1.75 8.86 2.04 ;
+      RECT 8.975 2.63 9.265 2.83 ;
+      RECT 8.99 2.25 9.25 2.63 ;
       RECT 9.275 0.31 9.475 0.695 ;
   END
 END hr_tdpl_xor2_1

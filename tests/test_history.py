@@ -172,6 +172,72 @@ def test_output_that_rises_against_the_function_fails(inverter):
 
 
 # ----------------------------------------------------------------------------
+# Loaded bench
+# ----------------------------------------------------------------------------
+
+def loads_by_net(lines):
+    """Total load on each net, in fF, from capacitor lines."""
+    totals = {}
+    for line in lines:
+        _, net, _, value = line.split()
+        totals[net] = totals.get(net, 0.0) + float(value.rstrip("f"))
+    return totals
+
+
+def test_loaded_gate_carries_the_energy_benchs_loads():
+    lines = history.load_lines({"Y": "Y", "Y_N": "Y_N"})
+
+    assert loads_by_net(lines) == pytest.approx({"Y": 12.0, "Y_N": 4.0})
+    assert {line.split()[2] for line in lines if line.split()[1] == "Y"} == {"VDD_BENCH", "0"}
+
+
+@pytest.mark.parametrize("driver_load, heavy, light", [("true", "A", "A_N"), ("false", "A_N", "A")])
+def test_driver_loads_put_twelve_femtofarads_on_one_rail(driver_load, heavy, light, inverter):
+    _, pairs, _ = inverter
+
+    assert loads_by_net(history.driver_load_lines(pairs, driver_load)) == pytest.approx({heavy: 12.0, light: 4.0})
+
+
+def test_drivers_alone_carry_no_load(inverter):
+    _, pairs, _ = inverter
+
+    assert history.driver_load_lines(pairs, "alone") == []
+
+
+def test_unknown_driver_load_fails(inverter):
+    _, pairs, _ = inverter
+
+    with pytest.raises(history.HistoryError, match="no driver load 'sideways'"):
+        history.driver_load_lines(pairs, "sideways")
+
+
+def test_loaded_bench_runs_each_driver_load_in_its_own_folder(inverter, tmp_path, monkeypatch):
+    cell, pairs, _ = inverter
+    bench = history.Bench("loaded_tdpl_inv", "hr_tdpl_inv_1", "hr_tdpl_inv_1", "tdpl", NAMED, loaded=True)
+    seen = []
+    monkeypatch.setattr(history, "tdpl_run", lambda bench, cell, pairs, load, vdd, header, netlists, folder,
+                        label: seen.append((load, folder, label)) or [load])
+
+    timings = history.tdpl_timings(bench, cell, pairs, VDD, "* header", {}, tmp_path, "fake")
+
+    assert sorted(timings) == sorted(history.DRIVER_LOADS)
+    assert sorted(seen) == sorted((load, tmp_path / load, f"fake, drivers {load}") for load in history.DRIVER_LOADS)
+
+
+@pytest.mark.parametrize("name, loads", [("history_tdpl_xor2", {"Y": 10.0, "Y_N": 10.0}),
+                                         ("loaded_tdpl_xor2", {"Y": 12.0, "Y_N": 4.0})])
+def test_bench_compares_at_its_own_loads(name, loads, tmp_path, monkeypatch):
+    seen = {}
+    monkeypatch.setattr(history, "tdpl_timings", lambda *arguments: [])
+    monkeypatch.setattr(history, "compare", lambda library, cell, timings, bench_loads, where:
+                        seen.update(bench_loads) or [])
+
+    with pytest.raises(history.HistoryError, match="no edge was measured"):
+        history.run_bench(history.BENCHES[name], "typ", VDD, "* header", {}, CASES / "arcs.lib", tmp_path)
+    assert {pin: value * 1e15 for pin, value in seen.items()} == pytest.approx(loads)
+
+
+# ----------------------------------------------------------------------------
 # SABL cycles
 # ----------------------------------------------------------------------------
 # The fake SABL inverter's late rail arrives DRIVER_DELAY after its driver's
@@ -266,7 +332,7 @@ def test_xor2_arc_is_always_the_late_rail():
 
 
 def test_sabl_loads_are_the_energy_benchs():
-    loads = history.sabl_loads(description.load("hr_sabl_xor2_1"))
+    loads = history.energy_loads(description.load("hr_sabl_xor2_1"))
 
     assert loads["Y"] * 1e15 == pytest.approx(12.0)
     assert loads["Y_N"] * 1e15 == pytest.approx(4.0)
@@ -282,7 +348,7 @@ def test_sabl_cycles_time_the_late_rail_by_hand_calculation(sabl_inverter):
         (index, "A" if value else "A_N", "Y_N" if value else "Y")
         for index, value in enumerate(values) if index > 0]
     for timing in timings:
-        assert timing.order == "a_late"
+        assert timing.run == "a_late"
         assert timing.delay * 1e12 == pytest.approx(EVALUATE_DELAY * 1e12, abs=1.0)
         assert timing.slew * 1e12 == pytest.approx(0.8 * EVALUATE_RAMP * 1e12, abs=1.0)
         assert timing.input * 1e12 == pytest.approx(0.8 * RAMP * 1e12, abs=1.0)

@@ -18,16 +18,18 @@ XN1  X  DISCHARGE VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 XN4  Z  DISCHARGE VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 
 * Fully connected pull-down network, B and B_N at the foot and A and A_N
-* crossing above. ZS is the XOR side and XS the XNOR side. An A that arrives
-* first joins M to XS or ZS and N to the other, so one of the two shares
-* its charge with the side that wins, whatever B then reads. Neither inner
-* node is therefore pre-charged.
+* crossing above. ZS is the XOR side and XS the XNOR side.
 XN5  ZS A_N       M   VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 XN6  XS A         M   VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 XN12 ZS A         N   VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 XN13 XS A_N       N   VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 XN10 M  B         F   VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
 XN11 N  B_N       F   VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1
+
+* M and N pre-charge, so that every evaluation starts from the same charge
+* however late the inputs fell in pre-charge
+XP10 M  CHARGE_N  VDD VDD sg13_lv_pmos w=0.58u l=0.13u ng=1 m=1
+XP11 N  CHARGE_N  VDD VDD sg13_lv_pmos w=0.58u l=0.13u ng=1 m=1
 
 * footer
 XN7  F  EVAL      VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=2 m=1

@@ -14,16 +14,18 @@ module Hedgerail
   # through both rows, so that both cross links stay in the pocket between
   # them. The A pair network fills the left end and the B pair network the
   # right end. N, ZS, F and XS run in Metal2 over the NMOS row, M one lane
-  # up in the channel and VP over the PMOS row.
+  # up in the channel and VP over the PMOS row. In TDPL, P10 and P11 end the
+  # PMOS row above the M and N ends of the NMOS row, and a Metal1 leg past
+  # each row end joins the two nodes.
 
   XOR2_NMOS = "M N6 XS N13 N N12 ZS N5 M | Y_N N8 VSS N1 X N2 XS | " \
               "ZS N3 Z N4 VSS N9 Y | M N10 F N7 VSS N7 F N11 N"
-  XOR2_PMOS = "VDD P1 VP | Y_N P8 VDD P8 Y_N P8 VDD P3 X P2 VP | " \
-              "VP P4 Z P5 VDD P9 Y P9 VDD P9 Y | VP P1 VDD"
+  XOR2_PMOS = "M P10 VDD P1 VP | Y_N P8 VDD P8 Y_N P8 VDD P3 X P2 VP | " \
+              "VP P4 Z P5 VDD P9 Y P9 VDD P9 Y | VP P1 VDD P11 N"
 
   # First node of each row from the mirror axis, in um
   XOR2_NMOS_START = -4.335
-  XOR2_PMOS_START = -3.825
+  XOR2_PMOS_START = -4.335
 
   # Metal2 lanes, in um
   XOR2_N_LANE   = 0.21
@@ -36,17 +38,22 @@ module Hedgerail
   XOR2_GATE_ROW  = 1.40
   XOR2_LINK_ROW  = 1.79
   XOR2_STACK_ROW = 1.89
+  XOR2_A_LOW     = 1.90
   XOR2_PIN_ROW   = 1.95
   XOR2_CHARGE    = 2.395
   XOR2_A_ROW     = 2.40
   XOR2_BAR_ROW   = 2.45
 
+  # Return legs of M and N beyond the row ends, from the mirror axis, in um
+  XOR2_RETURN = 4.72
+
   # Pin tracks, counted out from the middle
-  XOR2_PINS = { "A" => -9, "A_N" => -6, "Y_N" => -4, "Y" => 4, "B" => 6, "B_N" => 9 }
+  XOR2_PINS      = { "A" => -9, "A_N" => -6, "Y_N" => -4, "Y" => 4, "B" => 6, "B_N" => 9 }
+  XOR2_TDPL_PINS = XOR2_PINS.merge("A" => -8)
 
   # Drop lists and renames of each style
   XOR2_TDPL_DROP   = %w[]
-  XOR2_SABL_DROP   = %w[P1 N1 N4]
+  XOR2_SABL_DROP   = %w[P1 P10 P11 N1 N4]
   XOR2_SABL_RENAME = { "VP" => "VDD" }
 
   # --------------------------------------------------------------------------
@@ -66,6 +73,47 @@ module Hedgerail
   # Metal1 span of a pad on the inner gate, widened over the supply column
   def self.xor2_outward(x, u)
     [x + 0.305 * (u <=> 0), x - 0.11 * (u <=> 0)].minmax
+  end
+
+  # Left P1 stack, its via leaning right of the contact to clear the A pin
+  def self.xor2_leaning_stack(cell, at, y)
+    cell.poly_contact(at.(-3.455), y, :y)
+    cell.via1_stack(at.(-3.355), y, m1: :y, m2: :x)
+    cell.box("Metal1", at.(-3.535), y - 0.175, at.(-3.25), y + 0.175)
+    cell.box("Metal2", at.(-3.50), y - 0.14, at.(-3.19), y + 0.33)
+    cell.via2_stack(at.(-3.355), y, m2: :x)
+  end
+
+  # P10 and P11 on CHARGE_N, with M and N returned round the row ends. The
+  # P10 contact stands outside its gate, clear of the A pin.
+  def self.xor2_inner_precharge(cell, at, charge)
+    y     = XOR2_CHARGE
+    line  = cell.phase_y(charge)
+    left  = at.(-4.35)
+    right = cell.gate(:p, 13)
+
+    cell.gate_to(:p, 0, y)
+    cell.box("GatPoly", left, y - 0.15, cell.gate(:p, 0), y + 0.15)
+    cell.gate_to(:p, 13, y)
+    [[left,  left - 0.11,  left + 0.18,   y - 0.185],
+     [right, right - 0.11, right + 0.305, y - 0.145]].each do |x, m1_left, m1_right, m1_bottom|
+      cell.poly_contact(x, y, :y)
+      cell.via1_stack(x, y, m1: :y, m2: :y)
+      cell.box("Metal1", m1_left, m1_bottom, m1_right, y + 0.145)
+      cell.box("Metal2", x - 0.13, y - 0.145, x + 0.13, line + 0.1)
+      cell.via2_stack(x, line, m2: :x)
+    end
+
+    # The low leg is as tall as the N via landing, which it runs past
+    low  = cell.template["devices.nmos_low_via_y"]
+    high = cell.template["devices.pmos_via_y"]
+    half = cell.template["devices.contact"] / 2.0
+    leg  = cell.template["devices.via"] / 2.0 + cell.template["devices.m1_via_enclosure"]
+    [[-4.335, -XOR2_RETURN], [4.335, XOR2_RETURN]].each do |node, edge|
+      outer = at.(edge) + half * (edge <=> 0)
+      cell.box("Metal1", at.(node), low - leg, outer, low + leg)
+      cell.wire("Metal1", [at.(edge), low], [at.(edge), high], [at.(node), high])
+    end
   end
 
   # Metal1 from a node strap up to a lane, with Via1 and Metal2 landing
@@ -99,10 +147,10 @@ module Hedgerail
     # ------------------------------------------------------------------------
 
     # N8/P8, N2/P2, N3/P4, N9/P9
-    [[4, 3], [6, 5], [7, 6], [9, 8]].each { |n, p| cell.gate_through(n, p) }
+    [[4, 4], [6, 6], [7, 7], [9, 9]].each { |n, p| cell.gate_through(n, p) }
 
     # output inverter fingers
-    [[1, 2, 3], [10, 9, 8]].each do |fingers|
+    [[2, 3, 4], [11, 10, 9]].each do |fingers|
       fingers.first(2).each { |p| cell.gate_to(:p, p, XOR2_BAR_ROW) }
       cell.poly_bar(cell.gate(:p, fingers[0]), cell.gate(:p, fingers[2]), XOR2_BAR_ROW)
     end
@@ -157,12 +205,21 @@ module Hedgerail
     # Inputs
     # ------------------------------------------------------------------------
 
-    # A high, A_N low
-    [0, 2].each { |k| cell.gate_to(:n, k, XOR2_A_ROW) }
-    cell.poly_contact(at.(-4.08), XOR2_A_ROW, :y)
+    # A high, A_N low. Under P10 the TDPL A contact sits low and A climbs
+    # through its pin.
+    cell.gate_to(:n, 2, XOR2_A_ROW)
     cell.poly_contact(at.(-3.175), XOR2_A_ROW, :y)
-    cell.wire("Metal1", [at.(-4.32), XOR2_A_ROW], [at.(-3.175), XOR2_A_ROW])
-    cell.box("Metal1", at.(-4.465), XOR2_A_ROW - 0.13, at.(-4.0), XOR2_A_ROW + 0.13)
+    if discharge
+      cell.gate_to(:n, 0, XOR2_A_LOW)
+      cell.poly_contact(at.(-4.08), XOR2_A_LOW, :y)
+      cell.box("Metal1", at.(-4.16), XOR2_A_LOW - 0.13, at.(-3.735), XOR2_A_LOW + 0.13)
+      cell.wire("Metal1", [at.(-3.84), XOR2_A_ROW], [at.(-3.175), XOR2_A_ROW])
+    else
+      cell.gate_to(:n, 0, XOR2_A_ROW)
+      cell.poly_contact(at.(-4.08), XOR2_A_ROW, :y)
+      cell.wire("Metal1", [at.(-4.32), XOR2_A_ROW], [at.(-3.175), XOR2_A_ROW])
+      cell.box("Metal1", at.(-4.465), XOR2_A_ROW - 0.13, at.(-4.0), XOR2_A_ROW + 0.13)
+    end
 
     [1, 3].each { |k| cell.gate_to(:n, k, XOR2_GATE_ROW) }
     cell.poly_contact(at.(-3.57), XOR2_GATE_ROW, :x)
@@ -179,17 +236,31 @@ module Hedgerail
     cell.poly_contact(at.(4.195), XOR2_GATE_ROW, :y)
     cell.box("Metal1", at.(4.115), 1.26, at.(4.425), 1.56)
 
+    pins     = discharge ? XOR2_TDPL_PINS : XOR2_PINS
     centre   = (cell.track_count - 1) / 2
-    track    = ->(net) { centre + XOR2_PINS[net] }
+    track    = ->(net) { centre + pins[net] }
     pin_low  = XOR2_PIN_ROW - 0.15
     pin_high = pin_low + 0.75
     { "A" => XOR2_A_ROW, "A_N" => XOR2_PIN_ROW, "Y_N" => XOR2_PIN_ROW + 0.1,
       "Y" => XOR2_PIN_ROW + 0.1, "B" => XOR2_PIN_ROW }.each do |net, y|
       k = track.(net)
       cell.via1_stack(cell.track_x(k), y, m1: :x, m2: :y)
+      next if discharge && net == "A"
+
       cell.pin_m2_span(net, k, [pin_high, y + 0.2].max, [pin_low, y - 0.2].min)
     end
-    cell.via1_stack(cell.track_x(track.("B_N")), XOR2_GATE_ROW, m1: :x, m2: :y)
+    if discharge
+      cell.via1_stack(cell.track_x(track.("A")), XOR2_A_LOW, m1: :y, m2: :y)
+      cell.pin_m2_span("A", track.("A"), XOR2_A_ROW + 0.2, XOR2_A_LOW - 0.145)
+    end
+
+    # The TDPL B_N via lands narrow to clear the N return, and sits 0.02 um
+    # higher so that its landing's endcap keeps off the N strap.
+    if discharge
+      cell.via1_stack(cell.track_x(track.("B_N")), XOR2_GATE_ROW + 0.02, m1: :y, m2: :y)
+    else
+      cell.via1_stack(cell.track_x(track.("B_N")), XOR2_GATE_ROW, m1: :x, m2: :y)
+    end
     cell.pin_m2_span("B_N", track.("B_N"), XOR2_GATE_ROW + 0.45, XOR2_GATE_ROW - 0.30)
 
     # ------------------------------------------------------------------------
@@ -207,7 +278,7 @@ module Hedgerail
     cell.phase_line(evaluate)
 
     # pre-charge gates P3 and P5
-    [4, 7].each { |k| cell.gate_to(:p, k, XOR2_CHARGE) }
+    [5, 8].each { |k| cell.gate_to(:p, k, XOR2_CHARGE) }
     [-1.135, 1.135].each do |u|
       cell.poly_contact(at.(u), XOR2_CHARGE, :y)
       cell.via1_stack(at.(u), XOR2_CHARGE, m1: :y, m2: :y)
@@ -220,6 +291,7 @@ module Hedgerail
         cell.box("Metal2", at.(u) - 0.13, XOR2_CHARGE - 0.145, at.(u) + 0.13, cell.phase_y(charge) + 0.1)
         cell.via2_stack(at.(u), cell.phase_y(charge), m2: :x)
       end
+      xor2_inner_precharge(cell, at, charge)
       cell.phase_line(charge)
     else
       # SABL pre-charge gates take CLK from the footer's drop, over the PMOS row
@@ -236,10 +308,14 @@ module Hedgerail
         left, right = xor2_outward(at.(u), u)
         xor2_phase_stack(cell, at.(u), XOR2_STACK_ROW, left, right, 0.14)
       end
-      header = [[0, -3.57], [11, 3.57]].select { |k, _| cell.gate_drawn?(:p, k) }
+      header = [[1, -3.57], [12, 3.57]].select { |k, _| cell.gate_drawn?(:p, k) }
       header.each do |k, u|
         cell.gate_to(:p, k, XOR2_STACK_ROW)
-        xor2_phase_stack(cell, at.(u), XOR2_STACK_ROW, at.(u) - 0.13, at.(u) + 0.13, 0.175)
+        if u < 0
+          xor2_leaning_stack(cell, at, XOR2_STACK_ROW)
+        else
+          xor2_phase_stack(cell, at.(u), XOR2_STACK_ROW, at.(u) - 0.13, at.(u) + 0.13, 0.175)
+        end
       end
       cell.phase_line("DISCHARGE")
 

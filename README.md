@@ -60,8 +60,9 @@ picture of the supply current.
 
 `make history` runs the history benches of the two XOR2s and the SABL
 AND2 alone. They compare the TDPL XOR2's arcs after a driven pre-charge,
-and the SABL gates' deciding arcs after every previous word and after
-every held word, with their Liberty tables (timing views, section 3.6).
+with drivers alone and with loaded drivers, and the SABL gates' deciding
+arcs after every previous word and after every held word, with their
+Liberty tables (timing views, section 3.6).
 signoff runs the same benches.
 
 `make test` fails when signoff fails. Only SIGNOFF PASS on the last line of
