@@ -22,9 +22,9 @@ its ngspice run count, and the R2 decks run through tests/test_r2.py. The
 energy meter hedgerail/energy.py runs through tests/test_energy.py, and
 signoff runs its benches on the six cells with eight planted faults. Two
 take P1 from the TDPL inverter, one swaps the AND2's rails, one deletes
-the AND2's P10, one characterises the TDPL XOR2 without its driven entry,
-one the SABL XOR2 without its history entry and one without its held
-words, and one the SABL AND2 without its history entry.
+the AND2's P10, one deletes the TDPL XOR2's P10 and P11, one
+characterises the SABL XOR2 without its history entry and one without its
+held words, and one the SABL AND2 without its history entry.
 The R1 deck runs through tests/test_r1.py. The balance check
 hedgerail/balance.py and the output rise check hedgerail/outputs.py
 run in .ci/run on the extracted cells and the typical Liberty, through
@@ -602,11 +602,12 @@ does not change.
      - Tables from history walks, words held 16 cycles.
      - Benches history_sabl_* and held_sabl_*, faults
        sabl_*_history_deleted and sabl_held_walks_deleted.
-   * - After a driven pre-charge, floating M and N made B_N arcs 21 to 23%
-       slower than their tables.
+   * - Floating M and N made the XOR2's delays follow its drivers' timing,
+       up to 6.6% over its tables.
      - high
-     - Tables from a driven walk. P10 and P11 exceed the energy row.
-     - The history_tdpl_xor2 bench and fault tdpl_xor2_driven_deleted.
+     - P10 and P11 pre-charge M and N. The XOR2's energy row is restated.
+     - Benches history_tdpl_xor2 and loaded_tdpl_xor2, fault
+       tdpl_xor2_precharge_deleted.
 
 2.9 Third review and the dense floorplan
 ========================================

@@ -247,44 +247,48 @@ the order ``together`` at the typical corner, TDPL above SABL.
 -----------------------
 
 The table below gives the XOR2 figures beside the XOR/XNOR columns of the
-paper's Table 2, as context only.
+paper's Table 2, as context only. The TDPL columns come from ``make energy``
+on commit 7f0577d, which adds P10 and P11, and the SABL columns from the
+signoff run of 4.3.
 
 ====================  ========  ========  ========  ========  ========  ========
 figure                TDPL typ  TDPL ss   SABL typ  SABL ss   paper     paper
                                                               TDPL      SABL
 ====================  ========  ========  ========  ========  ========  ========
-E max (fJ)            73.06     57.49     41.75     33.61     69.5      58.4
-E min (fJ)            71.12     56.08     28.49     22.90     68.0      39.4
-E mean (fJ)           71.65     56.50     35.12     28.27     68.7      48.9
-sigma (fJ)            0.616     0.421     5.91      4.79      0.4       8.5
-NED (%)               1.98      1.68      31.06     31.16     2.1       32.6
-NSD (%)               0.853     0.739     16.79     16.92     0.6       17.4
-idd_quiet_ua (uA)     0.142     0.192     0.124     0.167
-level_error_pct (%)   0.020     0.044     0.020     0.044
+E max (fJ)            84.87     67.38     41.75     33.61     69.5      58.4
+E min (fJ)            83.34     66.18     28.49     22.90     68.0      39.4
+E mean (fJ)           83.79     66.55     35.12     28.27     68.7      48.9
+sigma (fJ)            0.670     0.513     5.91      4.79      0.4       8.5
+NED (%)               1.71      1.65      31.06     31.16     2.1       32.6
+NSD (%)               0.796     0.767     16.79     16.92     0.6       17.4
+idd_quiet_ua (uA)     0.080     0.102     0.124     0.167
+level_error_pct (%)   0.020     0.042     0.020     0.044
 ====================  ========  ========  ========  ========  ========  ========
 
 Every specification row of the XOR2 holds at both corners. The table below
-gives the NED of each arrival order.
+gives the NED of each arrival order, from the same runs.
 
 ==========  ========  ========  ========  ========
 order       TDPL typ  TDPL ss   SABL typ  SABL ss
 ==========  ========  ========  ========  ========
-together    0.69%     0.68%     31.06%    31.19%
-a_late      0.61%     0.57%     31.75%    31.86%
-b_late      1.98%     1.68%     31.15%    31.16%
+together    0.51%     0.54%     31.06%    31.19%
+a_late      1.71%     1.65%     31.75%    31.86%
+b_late      0.49%     0.52%     31.15%    31.16%
 ==========  ========  ========  ========  ========
 
-The schematic of the TDPL XOR2 read 0.02 to 0.14% on the same bench, so its
-energy needs no pre-charge device on an inner node. An early A joins M to
-one sense node's side and N to the other's, and whichever B then arrives,
-one of the two shares its charge with the winning side. The floating M and
-N make its delays depend on the pre-charge before, as the timing views
-give in section 3.6. The extracted dense
-cell spreads by about 1.9 fJ and misses the NED of 0.5% with B late, at
-1.98% (typ) and 1.68% (slow), against 1.03% and 1.00% for the first
-floorplan. Its M join couples 0.966 fF to XS against 0.114 fF to ZS, and
-the design review, section 2.9, finds that M and N wired alike would bring
-B late near 0.5%.
+The TDPL XOR2 pre-charges its inner nodes M and N through P10 and P11
+(0.58 um, gate CHARGE_N), so that every evaluation starts from the same
+charge whatever its drivers did in pre-charge (timing views, section 3.6).
+Its energy needs no such device. The schematic without them read 0.02 to
+0.14% on the same bench, and the extracted dense cell without them read a
+mean of 71.65 fJ at typ. P10 and P11 add 12.14 fJ a cycle, and the own row
+tdpl_xor2_energy of signoff/hedgerail.toml holds that cost.
+
+With P10 and P11, B late reads 0.49% (typ) and 0.52% (slow) and A late is
+the worst order, at 1.71% and 1.65%, against 0.61% and 0.57% without them.
+The cause of the rise with A late was not found. The pre-charged cell
+spreads by about 1.5 fJ, and its M join still couples 0.966 fF to XS
+against 0.114 fF to ZS.
 
 The picture below overlays the supply current of the order ``together`` at
 the typical corner, TDPL above SABL.

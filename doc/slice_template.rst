@@ -122,16 +122,20 @@ AND2            NMOS ``Y_N N8 VSS N7 F N11 XS | VSS | M N6 XS N2 X N1 VSS N4 Z N
 XOR2            NMOS ``M N6 XS N13 N N12 ZS N5 M | Y_N N8 VSS N1 X N2 XS | ZS N3 Z N4
                 VSS N9 Y | M N10 F N7 VSS N7 F N11 N``
 
-                PMOS ``VDD P1 VP | Y_N P8 VDD P8 Y_N P8 VDD P3 X P2 VP | VP P4 Z P5
-                VDD P9 Y P9 VDD P9 Y | VP P1 VDD``
+                PMOS ``M P10 VDD P1 VP | Y_N P8 VDD P8 Y_N P8 VDD P3 X P2 VP | VP P4
+                Z P5 VDD P9 Y P9 VDD P9 Y | VP P1 VDD P11 N``
 ==============  =====================================================================
 
-The SABL twins draw the same rows without P1, N1, N4 and P10, with VP
-renamed VDD. A node between two breaks, such as the AND2's ``| VSS |``,
+The SABL twins draw the same rows without P1, N1, N4, P10 and P11, with
+VP renamed VDD. A node between two breaks, such as the AND2's ``| VSS |``,
 draws nothing and keeps a column free for a wire. The AND2 places its
 network as mirror pairs, N6 and N5 on A_N and A, N11 and N10 on B_N and B,
 and one footer finger on each side. P10 stands between breaks of its own,
 because beside the wider P5 its poly would end 0.04 um from P5's Activ.
+The XOR2's P10 and P11 share P1's VDD nodes at the row's ends, at P1's
+width, and M and N climb to them in Metal1 legs just inside the edge
+strips. The TDPL XOR2's A pin takes track 2, where the SABL twin's takes
+track 1, because P10's gate contact stands over track 1.
 
 1.4 Pins and phase lines
 ------------------------

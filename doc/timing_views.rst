@@ -136,9 +136,11 @@ EVAL, data before EVAL and no data before the discharge phase. Each AND2
 and XOR2 walk has 13 cycles, which put every input that can decide the
 gate, after the clock or before it, in every state of the other input in
 which it decides. The SABL AND2's walk has a fourteenth, B_N and then A_N
-after CLK, which moves no output. The same walk, with a
-first vector that holds pre-charge, is the cell's ``vectors`` in
-signoff/hedgerail.toml.
+after CLK, which moves no output. The TDPL XOR2's walk starts with its
+cycle without data, because a walk starts from a DC operating point, where
+the XOR2's XS and ZS stand higher than any cycle leaves them. The same
+walk, with a first vector that holds pre-charge, is the cell's ``vectors``
+in signoff/hedgerail.toml.
 
 The characteriser first simulates the walk, 1 ns a step. At the end of each
 step it checks every output against its function and saves the voltage of
@@ -158,8 +160,7 @@ each point keeps the one with the longest delay, with its slew and energy.
 The DISCHARGE rise of the TDPL inverter has two side states, with A high
 and with neither rail high, and that of the AND2 to Y has ten.
 
-The description of the TDPL XOR2 also has the key ``driven``, because the
-XOR2's delays depend on how its inputs fell in the pre-charge before. In a
+The description of the TDPL XOR2 also has the key ``driven``. In a
 datapath its inputs come from TDPL gates on the same phases, whose outputs
 fall with the XOR2's own once DISCHARGE falls. Its arcs therefore start from
 the phase protocol in two ways.
@@ -234,13 +235,13 @@ by side took 72 s instead of 10 s on this machine, so every deck sets it to 1.
 3.4 Results
 -----------
 
-``make characterise`` of commit 501bd33 characterised the six cells at
-both corners in 250 ngspice runs, 715.7 s on 8 workers of this
-machine. The 3-minute stage budget is not met, and .ci/run prints the
+``make characterise`` of commit 7f0577d characterised the six cells at
+both corners in 250 ngspice runs, 874.1 s on 8 workers of this machine
+while other runs shared it. The 3-minute stage budget is not met, and .ci/run prints the
 stage's time on 2 workers. The figures below come from the committed
 libraries of commit edcbd28, at the specify reference point. Those of
-hr_tdpl_xor2_1 come from the committed libraries of commit add1c37, which
-characterises it from its driven walk, and those of hr_sabl_and2_1 and
+hr_tdpl_xor2_1 come from the committed libraries of commit 7f0577d, which
+characterises it with P10 and P11, and those of hr_sabl_and2_1 and
 hr_sabl_xor2_1 from the committed libraries of commit 501bd33, which
 characterises them from their history walks with held words.
 
@@ -290,28 +291,28 @@ hr_sabl_and2_1  CLK         Y_N     fall  178 ps       90 ps       273 ps       
 
 The following table gives the arcs of the XOR2 cells at the same point.
 Each rail of A carries two gates, so A and A_N load their drivers with
-about 2 fF. The TDPL XOR2's B_N arcs take 15% (Y) and 25% (Y_N) longer
-than its B arcs, from the unequal droop that section 3.6 gives. The SABL
+about 2 fF. The TDPL XOR2's A arcs are its fastest, and its A_N, B and B_N
+arcs take 23 to 38% longer at typ. The SABL
 XOR2's B and B_N arcs take up to 34% longer than its A and A_N arcs, and
 section 3.6 gives how much the words before move them.
 
 ==============  ==========  ======  ====  ===========  ==========  ===========  ==========
 cell            related     output  edge  delay, typ   slew, typ   delay, slow  slew, slow
 ==============  ==========  ======  ====  ===========  ==========  ===========  ==========
-hr_tdpl_xor2_1  A           Y       rise  175 ps       86 ps       282 ps       136 ps
-hr_tdpl_xor2_1  A_N         Y       rise  180 ps       86 ps       288 ps       137 ps
-hr_tdpl_xor2_1  B           Y       rise  179 ps       88 ps       288 ps       140 ps
-hr_tdpl_xor2_1  B_N         Y       rise  206 ps       96 ps       331 ps       152 ps
-hr_tdpl_xor2_1  EVAL        Y       rise  205 ps       99 ps       337 ps       159 ps
+hr_tdpl_xor2_1  A           Y       rise  163 ps       85 ps       261 ps       134 ps
+hr_tdpl_xor2_1  A_N         Y       rise  204 ps       93 ps       327 ps       148 ps
+hr_tdpl_xor2_1  B           Y       rise  225 ps       87 ps       365 ps       138 ps
+hr_tdpl_xor2_1  B_N         Y       rise  207 ps       85 ps       333 ps       134 ps
+hr_tdpl_xor2_1  EVAL        Y       rise  228 ps       87 ps       371 ps       138 ps
 hr_tdpl_xor2_1  DISCHARGE   Y       rise  91 ps        55 ps       137 ps       86 ps
-hr_tdpl_xor2_1  DISCHARGE   Y       fall  106 ps       101 ps      178 ps       163 ps
-hr_tdpl_xor2_1  A           Y_N     rise  179 ps       85 ps       287 ps       135 ps
-hr_tdpl_xor2_1  A_N         Y_N     rise  182 ps       87 ps       294 ps       138 ps
-hr_tdpl_xor2_1  B           Y_N     rise  179 ps       89 ps       287 ps       142 ps
-hr_tdpl_xor2_1  B_N         Y_N     rise  223 ps       99 ps       356 ps       157 ps
-hr_tdpl_xor2_1  EVAL        Y_N     rise  224 ps       102 ps      364 ps       163 ps
+hr_tdpl_xor2_1  DISCHARGE   Y       fall  81 ps        81 ps       140 ps       132 ps
+hr_tdpl_xor2_1  A           Y_N     rise  163 ps       86 ps       261 ps       136 ps
+hr_tdpl_xor2_1  A_N         Y_N     rise  201 ps       92 ps       323 ps       146 ps
+hr_tdpl_xor2_1  B           Y_N     rise  213 ps       85 ps       344 ps       135 ps
+hr_tdpl_xor2_1  B_N         Y_N     rise  219 ps       86 ps       353 ps       136 ps
+hr_tdpl_xor2_1  EVAL        Y_N     rise  220 ps       86 ps       358 ps       136 ps
 hr_tdpl_xor2_1  DISCHARGE   Y_N     rise  92 ps        56 ps       138 ps       86 ps
-hr_tdpl_xor2_1  DISCHARGE   Y_N     fall  107 ps       102 ps      180 ps       164 ps
+hr_tdpl_xor2_1  DISCHARGE   Y_N     fall  81 ps        81 ps       140 ps       132 ps
 hr_sabl_xor2_1  A           Y       rise  175 ps       83 ps       280 ps       131 ps
 hr_sabl_xor2_1  A_N         Y       rise  199 ps       91 ps       327 ps       146 ps
 hr_sabl_xor2_1  B           Y       rise  234 ps       93 ps       385 ps       150 ps
@@ -335,16 +336,16 @@ hr_tdpl_inv_1   1.31 fF  1.32 fF                    3.13 fF   3.61 fF  6.67 fF
 hr_sabl_inv_1   1.30 fF  1.30 fF                                                  6.90 fF
 hr_tdpl_and2_1  1.31 fF  1.32 fF  1.22 fF  1.18 fF  3.74 fF   3.68 fF  6.66 fF
 hr_sabl_and2_1  1.20 fF  1.27 fF  1.15 fF  1.19 fF                                7.07 fF
-hr_tdpl_xor2_1  2.27 fF  2.19 fF  1.24 fF  1.04 fF  3.36 fF   3.50 fF  7.51 fF
+hr_tdpl_xor2_1  2.42 fF  2.29 fF  1.31 fF  1.16 fF  5.53 fF   3.58 fF  7.57 fF
 hr_sabl_xor2_1  1.96 fF  1.92 fF  1.24 fF  1.05 fF                                6.09 fF
 ==============  =======  =======  =======  =======  ========  =======  =========  =======
 
 3.5 Sign-off
 ------------
 
-In the full ``signoff run`` of the libraries of commit 501bd33, signoff's
+In the full ``signoff run`` of the libraries of commit 7f0577d, signoff's
 logic, liberty and rebuilt checks pass on the six cells at both corners,
-and 384 of the 431 items of its arcs check pass. Ten of the others are
+and 403 of the 431 items of its arcs check pass. Ten of the others are
 energies of the three TDPL cells and stand in signoff/pending with two rows
 that start with 'tool:'.
 
@@ -358,16 +359,11 @@ against 370.6 ps at slow. These are misses of the cell's tables for data
 that change, as section 3.6 gives, and stand in signoff/pending in four
 rows. Every item of the SABL AND2 passes.
 
-The last 19 are delays and slews of the TDPL XOR2. signoff starts each arc
-from its vectors, which hold every input for a whole vector, so the inputs
-stay high far into pre-charge and charge M and N through the network. The
-XOR2's tables come from its driven walk and driven arcs (section 3.3),
-where the inputs fall within about 110 ps of DISCHARGE. At one grid point
-each, signoff reads the B_N arcs 11.5 to 27.8% faster than the tables and
-the B arcs 6.1 to 11.4% slower, the EVAL delays 11.2 to 14.7% and slews
-14.0 to 18.5% faster, and the DISCHARGE fall delays 5.1 to 7.7% faster.
-They stand in signoff/pending in three rows that start with 'tool:', and
-the bench of section 3.6 stands in for them.
+Every delay and slew item of the TDPL XOR2 passes. signoff starts each arc
+from its vectors, which hold every input for a whole vector and so far into
+pre-charge, where the XOR2's tables come from its driven walk and driven
+arcs (section 3.3). With M and N pre-charged (section 3.6) that difference
+no longer moves the arcs past the allowance.
 
 signoff measures an edge's energy over a window that opens before the edge
 and subtracts the static power of the state after it. A TDPL cell draws a
@@ -376,9 +372,9 @@ typical corner and 135 uA at the slow one in an operating point of each
 extracted cell. For the CHARGE_N fall, which starts the overlap, signoff
 therefore subtracts that current over a part of the window in which it did
 not flow. It reads -28.21 fJ for the inverter at typ against the table's
--12.39 fJ, -16.37 fJ for the AND2 against -2.19 fJ, and -33.85 fJ for the
-XOR2 against -12.48 fJ, and at slow -21.21, -10.64 and -19.25 fJ against
--6.871, 1.277 and -6.946 fJ. For the DISCHARGE fall, which ends the
+-12.39 fJ, -16.37 fJ for the AND2 against -2.19 fJ, and -18.4 fJ for the
+XOR2 against 3.952 fJ, and at slow -21.21, -10.64 and -6.089 fJ against
+-6.871, 1.277 and 6.337 fJ. For the DISCHARGE fall, which ends the
 overlap, its window counts a share of that current that follows ngspice's
 time steps. At typ it reads 57.51 to 65.3 fJ for the rise and fall of the
 inverter's outputs against the table's 29.25 and 29.29 fJ, and 50.62 to
@@ -415,6 +411,17 @@ prints each one's distance from the table as a share of the table. Every
 delay and slew here is longer than 40 ps, so 5% is the larger of the two
 allowances that signoff's arcs check takes.
 
+The bench loaded_tdpl_xor2 runs the same cycles with the energy bench's
+Table 1 loads on the XOR2, 8 fF to VDD and 4 fF to VSS on Y and 1 fF and
+3 fF on Y_N. It runs three times at each corner. In the first the drivers
+drive the XOR2 alone. In the second and third each driver's outputs carry
+Table 1 loads as well, the 12 fF on the rail that carries a one and then on
+the other, so that the inputs rise and fall later and more slowly. The
+bench reads each table at the output's 12 fF or 4 fF and judges each data
+arc by its slowest edge over the three runs. Some output slews at 4 fF lie
+near 35 ps, where 5% is stricter than the 2 ps that signoff's arcs check
+also allows.
+
 A SABL gate in a datapath takes its inputs from SABL gates on the same
 CLK, whose outputs fall shortly after CLK does. Its network has no
 discharge phase, so its inner nodes keep the charge of the cycles before.
@@ -450,6 +457,8 @@ tdpl_xor2_history_eval_delay        every EVAL arc's delay                 5%
 tdpl_xor2_history_eval_slew         every EVAL arc's output slew           5%
 tdpl_xor2_history_discharge_delay   every DISCHARGE arc's delay            5%
 tdpl_xor2_history_discharge_slew    every DISCHARGE arc's output slew      5%
+tdpl_xor2_loaded_data_delay         every data arc's delay, any driver     5%
+tdpl_xor2_loaded_data_slew          every data arc's slew, any driver      5%
 sabl_xor2_history_data_delay        every late data arc's delay            5%
 sabl_xor2_history_data_slew         every late data arc's output slew      5%
 sabl_xor2_held_data_delay           every late data arc's delay, held      5%
@@ -461,19 +470,23 @@ sabl_and2_held_data_slew            every deciding arc's slew, held        5%
 ==================================  =====================================  =====
 
 The table below gives the largest distance of each kind of arc from the
-committed tables, in the run of ``make history`` on commit 501bd33. Every
-row but the two history rows of the SABL XOR2 holds at both corners.
+committed tables, in the runs of ``make history`` on commit 7f0577d for the
+TDPL XOR2 and on commit 501bd33 for the SABL gates, whose cells and tables
+have not changed since. Every row but the two history rows of the SABL XOR2
+holds at both corners.
 
 ==================================  ========  ========
 row                                 typ       slow
 ==================================  ========  ========
-tdpl_xor2_history_b_n_y_n           4.82%     3.86%
-tdpl_xor2_history_data_delay        4.82%     3.86%
-tdpl_xor2_history_data_slew         2.75%     2.66%
-tdpl_xor2_history_eval_delay        3.84%     3.69%
-tdpl_xor2_history_eval_slew         2.78%     2.61%
-tdpl_xor2_history_discharge_delay   0.58%     0.53%
-tdpl_xor2_history_discharge_slew    2.04%     2.09%
+tdpl_xor2_history_b_n_y_n           1.07%     1.02%
+tdpl_xor2_history_data_delay        2.23%     2.92%
+tdpl_xor2_history_data_slew         1.45%     2.24%
+tdpl_xor2_history_eval_delay        1.40%     1.41%
+tdpl_xor2_history_eval_slew         0.09%     0.42%
+tdpl_xor2_history_discharge_delay   1.11%     0.72%
+tdpl_xor2_history_discharge_slew    0.95%     1.27%
+tdpl_xor2_loaded_data_delay         3.31%     3.94%
+tdpl_xor2_loaded_data_slew          3.10%     4.29%
 sabl_xor2_history_data_delay        9.98%     12.04%
 sabl_xor2_history_data_slew         7.05%     8.73%
 sabl_xor2_held_data_delay           1.54%     1.66%
@@ -484,30 +497,36 @@ sabl_and2_held_data_delay           3.44%     3.26%
 sabl_and2_held_data_slew            1.44%     1.64%
 ==================================  ========  ========
 
-The XOR2's inner nodes M and N have no pre-charge device and float through
-pre-charge. When the inputs fall just after DISCHARGE, as a driver's
-outputs do, M and N start the next evaluation low, and the first input
-joins each to one sense node's side. In the extracted cell M's wiring
-carries 2.87 fF and N's 2.38 fF, and M has three diffusion ends to N's
-one. The two sense nodes therefore droop unequally, and an evaluation
-through N must first undo the difference. The driven walk reproduces that
-history, so the tables carry it. B_N to Y_N with A_N high takes 226.5 ps in
-the bench against the table's 216.1 ps at typ, and 370.8 ps against
-357.0 ps at slow.
+The XOR2's inner nodes M and N each have a pre-charge device, P10 and P11
+(0.58 um, gate CHARGE_N). Without them M and N float through pre-charge,
+and the charge they hold when evaluation starts follows how long the inputs
+stay high after DISCHARGE falls, so no one table holds for every driver.
+With them both stand at VDD at every evaluation, and each run's delays
+follow its own input slews. B to Y with A low takes 226.7, 241.9 and
+231.9 ps at typ in loaded_tdpl_xor2, with the drivers alone, with 12 fF on
+the true rails and with 12 fF on the false rails, against the tables'
+223.4, 237.5 and 228.5 ps at those input slews. B_N to Y_N with A_N high
+takes 214.4 ps in history_tdpl_xor2 against the table's 212.1 ps at typ,
+and 357.9 ps against 354.3 ps at slow.
 
-The planted fault tdpl_xor2_driven_deleted deletes the ``driven`` entry
-from the XOR2's description and characterises the XOR2 again, so its arcs
-start from the plain walk. On that copy the B_N to Y_N row reads 22.5% at
-typ and 20.7% at slow, and signoff's faults check counts the fault as
-caught, in the full ``signoff run`` of commit c099f13.
+The A_N arcs lie furthest over their tables. In loaded_tdpl_xor2
+their slowest delays read up to 3.3% (typ) and 4.0% (slow) over the
+tables, and A_N to Y_N's slowest slew 4.3% at slow. The tables hold within
+the allowance there but are not an upper bound.
 
-The TDPL XOR2's tables hold for inputs that fall as a TDPL inverter's
-outputs do when it drives the XOR2 alone. A driver that lowers its outputs
-later leaves M and N more charge and makes the B_N arcs faster than their
-tables, and one that lowers them sooner makes them slower. The driven arcs hold for the
-energy bench's overlap of 40 ps between CHARGE_N and DISCHARGE. A shorter
-overlap leaves X and Z lower when DISCHARGE falls, and no run here has
-measured the tables at the least overlap that the phase rows allow, 30 ps.
+The planted fault tdpl_xor2_precharge_deleted deletes P10 and P11 from the
+XOR2's schematic and layout and keeps the committed tables. signoff's
+faults check counts it as caught by the delay row of loaded_tdpl_xor2, in
+the full ``signoff run`` of the libraries of commit 7f0577d. A run of the
+bench on the patched cell's extraction outside signoff read that row at
+14.99% at typ and 15.33% at slow, where B to Y runs 15% faster and A to
+Y_N 10% slower than the tables.
+
+The TDPL XOR2's tables hold for drivers alone and for drivers that carry
+Table 1 loads. The driven arcs hold for the energy bench's overlap of 40 ps
+between CHARGE_N and DISCHARGE. A shorter overlap leaves X and Z lower when
+DISCHARGE falls, and no run here has measured the tables at the least
+overlap that the phase rows allow, 30 ps.
 
 The tables of the SABL AND2 and XOR2 hold for every word before an arc,
 whether it changed the cycle before or stayed for up to 16 cycles, and for
