@@ -602,10 +602,10 @@ does not change.
      - Tables from history walks, words held 16 cycles.
      - Benches history_sabl_* and held_sabl_*, faults
        sabl_*_history_deleted and sabl_held_walks_deleted.
-   * - Floating M and N made the XOR2's delays follow its drivers' timing,
-       up to 6.6% over its tables.
+   * - Floating M and N made the XOR2's delays follow its drivers, 21 to
+       23% over plain-walk tables, 6.7% over driven-walk ones.
      - high
-     - P10 and P11 pre-charge M and N. The XOR2's energy row is restated.
+     - P10 and P11 pre-charge M and N. Its energy row is restated.
      - Benches history_tdpl_xor2 and loaded_tdpl_xor2, fault
        tdpl_xor2_precharge_deleted.
 

@@ -129,8 +129,8 @@ energy, beside its deck in its run folder, BENCH/CORNER/ORDER.
 4.3 Results of the inverters
 ----------------------------
 
-The figures of this section and the next two come from ``signoff run
-signoff/hedgerail.toml`` on commit edcbd28, which draws the dense
+The figures of this section, section 4.4 and the SABL columns of section
+4.5 come from ``signoff run signoff/hedgerail.toml`` on commit edcbd28, which draws the dense
 floorplan. signoff ran every bench on its own extraction of the cells at
 both corners. Its report.json and
 spec/values.csv record NED, idd_quiet_ua and level_error_pct, the figures
@@ -249,7 +249,7 @@ the order ``together`` at the typical corner, TDPL above SABL.
 The table below gives the XOR2 figures beside the XOR/XNOR columns of the
 paper's Table 2, as context only. The TDPL columns come from ``make energy``
 on commit 7f0577d, which adds P10 and P11, and the SABL columns from the
-signoff run of 4.3.
+signoff run of section 4.3.
 
 ====================  ========  ========  ========  ========  ========  ========
 figure                TDPL typ  TDPL ss   SABL typ  SABL ss   paper     paper

@@ -133,7 +133,7 @@ network as mirror pairs, N6 and N5 on A_N and A, N11 and N10 on B_N and B,
 and one footer finger on each side. P10 stands between breaks of its own,
 because beside the wider P5 its poly would end 0.04 um from P5's Activ.
 The XOR2's P10 and P11 share P1's VDD nodes at the row's ends, at P1's
-width, and M and N climb to them in Metal1 legs just inside the edge
+finger width of 0.58 um, and M and N climb to them in Metal1 legs just inside the edge
 strips. The TDPL XOR2's A pin takes track 2, where the SABL twin's takes
 track 1, because P10's gate contact stands over track 1.
 

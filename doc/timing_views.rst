@@ -236,8 +236,8 @@ by side took 72 s instead of 10 s on this machine, so every deck sets it to 1.
 -----------
 
 ``make characterise`` of commit 7f0577d characterised the six cells at
-both corners in 250 ngspice runs, 874.1 s on 8 workers of this machine
-while other runs shared it. The 3-minute stage budget is not met, and .ci/run prints the
+both corners in 250 ngspice runs, 874.1 s on 8 workers of this machine,
+with other runs beside it. The 3-minute stage budget is not met, and .ci/run prints the
 stage's time on 2 workers. The figures below come from the committed
 libraries of commit edcbd28, at the specify reference point. Those of
 hr_tdpl_xor2_1 come from the committed libraries of commit 7f0577d, which
@@ -291,10 +291,10 @@ hr_sabl_and2_1  CLK         Y_N     fall  178 ps       90 ps       273 ps       
 
 The following table gives the arcs of the XOR2 cells at the same point.
 Each rail of A carries two gates, so A and A_N load their drivers with
-about 2 fF. The TDPL XOR2's A arcs are its fastest, and its A_N, B and B_N
-arcs take 23 to 38% longer at typ. The SABL
-XOR2's B and B_N arcs take up to 34% longer than its A and A_N arcs, and
-section 3.6 gives how much the words before move them.
+1.9 to 2.4 fF. The TDPL XOR2's A arcs are its fastest, and its A_N, B and
+B_N arcs take 23 to 38% longer at typ. The SABL XOR2's B and B_N arcs take
+up to 34% longer than its A and A_N arcs, and section 3.6 gives how much
+the words before move them.
 
 ==============  ==========  ======  ====  ===========  ==========  ===========  ==========
 cell            related     output  edge  delay, typ   slew, typ   delay, slow  slew, slow
@@ -418,9 +418,8 @@ drive the XOR2 alone. In the second and third each driver's outputs carry
 Table 1 loads as well, the 12 fF on the rail that carries a one and then on
 the other, so that the inputs rise and fall later and more slowly. The
 bench reads each table at the output's 12 fF or 4 fF and judges each data
-arc by its slowest edge over the three runs. Some output slews at 4 fF lie
-near 35 ps, where 5% is stricter than the 2 ps that signoff's arcs check
-also allows.
+arc by its slowest edge over the three runs. Every data arc's delay and
+slew here is over 60 ps, so 5% is again the larger allowance.
 
 A SABL gate in a datapath takes its inputs from SABL gates on the same
 CLK, whose outputs fall shortly after CLK does. Its network has no
@@ -509,10 +508,10 @@ the true rails and with 12 fF on the false rails, against the tables'
 takes 214.4 ps in history_tdpl_xor2 against the table's 212.1 ps at typ,
 and 357.9 ps against 354.3 ps at slow.
 
-The A_N arcs lie furthest over their tables. In loaded_tdpl_xor2
-their slowest delays read up to 3.3% (typ) and 4.0% (slow) over the
-tables, and A_N to Y_N's slowest slew 4.3% at slow. The tables hold within
-the allowance there but are not an upper bound.
+The A_N arcs lie furthest over their tables. In loaded_tdpl_xor2 their
+slowest delays read up to 3.3% (typ) and 3.9% (slow) over the tables, and
+A_N to Y_N's slowest slew 4.3% at slow. The tables hold within the
+allowance there but are not an upper bound.
 
 The planted fault tdpl_xor2_precharge_deleted deletes P10 and P11 from the
 XOR2's schematic and layout and keeps the committed tables. signoff's
@@ -521,6 +520,13 @@ the full ``signoff run`` of the libraries of commit 7f0577d. A run of the
 bench on the patched cell's extraction outside signoff read that row at
 14.99% at typ and 15.33% at slow, where B to Y runs 15% faster and A to
 Y_N 10% slower than the tables.
+
+The ``driven`` entry (section 3.3) now moves no row past its limit. A
+scratch run characterised the extracted XOR2 of commit 7f0577d without it
+and ran both benches against those tables. Its DISCHARGE fall delays read
+up to 3.4% over the tables in history_tdpl_xor2 and 4.8% in
+loaded_tdpl_xor2, whose rows judge only data arcs. Every row of both
+benches read at most 3.4%. No planted fault covers the entry.
 
 The TDPL XOR2's tables hold for drivers alone and for drivers that carry
 Table 1 loads. The driven arcs hold for the energy bench's overlap of 40 ps
@@ -646,3 +652,11 @@ where B_N arrives early, and of the XOR2's the late one always does. A
 SABL bench given an EVAL edge, a raw file without the bench's vectors and
 a missing or garbled Liberty each fail, and every bench fails when
 signoff's environment is missing.
+
+The loaded TDPL bench's deck carries the Table 1 loads on the XOR2's
+outputs with every driver load, and on every driver's outputs with the
+12 fF on the true rails or on the false rails, each capacitor once and
+under a name of its own. Each driver load runs in its own folder, builds
+its own deck and tags its edges, the bench reads the tables at its own
+loads, and an unknown driver load or a SABL bench given loaded drivers
+fails.

@@ -565,6 +565,8 @@ def run_bench(bench, corner, vdd, header, netlists, library_path, folder):
     pairs = energy.data_pins(cell)
     label = f"{bench.name} on {bench.cell} at {corner}"
     folder = Path(folder)
+    if bench.loaded and bench.style != "tdpl":
+        raise HistoryError(f"{label}: only a TDPL bench takes loaded drivers")
 
     if bench.style == "sabl":
         timings = sabl_timings(bench, cell, pairs, vdd, header, netlists, folder, label)

@@ -10,6 +10,7 @@ import pytest
 from hedgerail import description, energy, history, liberty
 
 CASES   = Path(__file__).resolve().parent / "cases" / "history"
+CELLS   = Path(__file__).resolve().parents[1] / "cells"
 VDD     = 1.2
 STEP    = 1e-12
 RAMP    = 50e-12
@@ -146,7 +147,7 @@ def test_sequence_puts_each_value_late_and_early_once(inverter):
 
 def test_every_cycle_times_its_arcs_by_hand_calculation(inverter):
     cell, pairs, sequence = inverter
-    timings = history.measure(fake_waves(cell, pairs, sequence), cell, pairs, sequence, VDD, "fake")
+    timings = history.measure(fake_waves(cell, pairs, sequence), cell, pairs, sequence, VDD, "fake", "true")
 
     expected = {("A", "Y_N", "rise"): EVALUATE_DELAY, ("A_N", "Y", "rise"): EVALUATE_DELAY,
                 ("EVAL", "Y", "rise"): EVALUATE_DELAY, ("EVAL", "Y_N", "rise"): EVALUATE_DELAY,
@@ -158,6 +159,7 @@ def test_every_cycle_times_its_arcs_by_hand_calculation(inverter):
     assert {(timing.related, timing.pin, timing.edge) for timing in timings} == set(expected)
     for timing in timings:
         delay = expected[(timing.related, timing.pin, timing.edge)]
+        assert timing.run == "true"
         assert timing.delay * 1e12 == pytest.approx(delay * 1e12, abs=1.0)
         assert timing.slew * 1e12 == pytest.approx(0.8 * slews[delay] * 1e12, abs=1.0)
         assert timing.input * 1e12 == pytest.approx(0.8 * RAMP * 1e12, abs=1.0)
@@ -176,7 +178,9 @@ def test_output_that_rises_against_the_function_fails(inverter):
 # ----------------------------------------------------------------------------
 
 def loads_by_net(lines):
-    """Total load on each net, in fF, from capacitor lines."""
+    """Total load on each net, in fF, from capacitor lines with names of their own."""
+    names = [line.split()[0] for line in lines]
+    assert len(set(names)) == len(names)
     totals = {}
     for line in lines:
         _, net, _, value = line.split()
@@ -196,6 +200,41 @@ def test_driver_loads_put_twelve_femtofarads_on_one_rail(driver_load, heavy, lig
     _, pairs, _ = inverter
 
     assert loads_by_net(history.driver_load_lines(pairs, driver_load)) == pytest.approx({heavy: 12.0, light: 4.0})
+
+
+@pytest.mark.parametrize("driver_load, loads", [
+    ("alone", {"Y": 12.0, "Y_N": 4.0}),
+    ("true",  {"Y": 12.0, "Y_N": 4.0, "A": 12.0, "A_N": 4.0, "B": 12.0, "B_N": 4.0}),
+    ("false", {"Y": 12.0, "Y_N": 4.0, "A": 4.0, "A_N": 12.0, "B": 4.0, "B_N": 12.0})])
+def test_loaded_deck_carries_every_load_once(driver_load, loads):
+    bench = history.BENCHES["loaded_tdpl_xor2"]
+    cell = description.load(bench.cell)
+    pairs = energy.data_pins(cell)
+    netlists = {name: CELLS / name / f"{name}.spice" for name in (bench.cell, bench.driver)}
+    deck = history.build_deck(bench, cell, pairs, history.cycles_of(pairs), "* header", netlists, driver_load)
+
+    assert loads_by_net([line for line in deck.splitlines() if line.startswith("cload_")]) == pytest.approx(loads)
+
+
+def test_loaded_run_builds_its_deck_with_its_driver_load(inverter, tmp_path, monkeypatch):
+    cell, pairs, _ = inverter
+    bench = history.Bench("loaded_tdpl_inv", "hr_tdpl_inv_1", "hr_tdpl_inv_1", "tdpl", NAMED, loaded=True)
+    seen = []
+    monkeypatch.setattr(history, "build_deck", lambda bench, cell, pairs, sequence, header, netlists, load:
+                        seen.append(load) or "* deck")
+    monkeypatch.setattr(history.spice, "run", lambda deck, folder, label: "")
+    monkeypatch.setattr(history.energy, "read_raw", lambda path, names: {})
+    monkeypatch.setattr(history, "measure", lambda waves, cell, pairs, sequence, vdd, label, run: [run])
+
+    assert history.tdpl_run(bench, cell, pairs, "false", VDD, "* header", {}, tmp_path, "fake") == ["false"]
+    assert seen == ["false"]
+
+
+def test_sabl_bench_refuses_loaded_drivers(tmp_path):
+    bench = history.Bench("loaded_sabl_xor2", "hr_sabl_xor2_1", "hr_sabl_inv_1", "sabl", NAMED, loaded=True)
+
+    with pytest.raises(history.HistoryError, match="only a TDPL bench takes loaded drivers"):
+        history.run_bench(bench, "typ", VDD, "* header", {}, CASES / "arcs.lib", tmp_path)
 
 
 def test_drivers_alone_carry_no_load(inverter):
@@ -331,7 +370,7 @@ def test_xor2_arc_is_always_the_late_rail():
         assert history.deciding_rail(cell, pairs, levels, "A") == ("A" if levels["A"] else "A_N")
 
 
-def test_sabl_loads_are_the_energy_benchs():
+def test_energy_loads_are_the_energy_benchs():
     loads = history.energy_loads(description.load("hr_sabl_xor2_1"))
 
     assert loads["Y"] * 1e15 == pytest.approx(12.0)

@@ -29,7 +29,8 @@ twins runs from a phase generator's EVAL output. The AND2 cells use a fully
 connected pull-down network, whose NAND side fires on A_N only once B has
 arrived, and the TDPL AND2 pre-charges the network's inner node in every
 cycle. The XOR2 cells use the six-device network with B and B_N at the foot
-and A and A_N crossing above.
+and A and A_N crossing above, and the TDPL XOR2 pre-charges its inner
+nodes M and N.
 
 The devices are the kit's thin-oxide sg13_lv_nmos and sg13_lv_pmos at
 L = 0.13 um and VDD = 1.2 V. Neighbouring devices share diffusion at the
