@@ -298,17 +298,22 @@ def measure(waves, cell, pairs, sequence, vdd, label, run=""):
 # TDPL runs
 # ----------------------------------------------------------------------------
 
-def tdpl_run(bench, cell, pairs, driver_load, vdd, header, netlists, folder, label):
+def simulate(deck, folder, raw, vectors, label):
+    """Waves of one ngspice run of a deck that writes raw into its folder."""
     where = Path(folder)
     where.mkdir(parents=True, exist_ok=True)
-    sequence = cycles_of(pairs)
-    deck = build_deck(bench, cell, pairs, sequence, header, netlists, driver_load)
-    (where / "history.raw").unlink(missing_ok=True)
+    (where / raw).unlink(missing_ok=True)
     spice.run(deck, where, label)
     try:
-        waves = energy.read_raw(where / "history.raw", saved_vectors(cell, pairs))
+        return energy.read_raw(where / raw, vectors)
     except energy.MeterError as error:
         raise HistoryError(str(error)) from None
+
+
+def tdpl_run(bench, cell, pairs, driver_load, vdd, header, netlists, folder, label):
+    sequence = cycles_of(pairs)
+    deck = build_deck(bench, cell, pairs, sequence, header, netlists, driver_load)
+    waves = simulate(deck, folder, "history.raw", saved_vectors(cell, pairs), label)
     return measure(waves, cell, pairs, sequence, vdd, label, driver_load if bench.loaded else "")
 
 
@@ -412,14 +417,8 @@ def sabl_runs(bench, pairs):
 
 
 def sabl_run(bench, cell, pairs, order, values, vdd, header, netlists, folder, label):
-    where = Path(folder)
-    where.mkdir(parents=True, exist_ok=True)
-    (where / "energy.raw").unlink(missing_ok=True)
-    spice.run(sabl_deck(bench, cell, values, order, header, netlists), where, label)
-    try:
-        waves = energy.read_raw(where / "energy.raw", sabl_vectors(cell))
-    except energy.MeterError as error:
-        raise HistoryError(str(error)) from None
+    deck = sabl_deck(bench, cell, values, order, header, netlists)
+    waves = simulate(deck, folder, "energy.raw", sabl_vectors(cell), label)
     return sabl_measure(waves, cell, pairs, values, order, vdd, label)
 
 
