@@ -547,11 +547,13 @@ against the table's 202.2 ps at typ, and 344.3 ps against 342.4 ps at
 slow. Each arc's slowest delay in the held benches lies between 1.7% under
 and 3.4% over its table.
 
-For data that change every cycle the XOR2's tables are therefore slow by up
-to 12%, and the two history rows of the SABL XOR2 fail. In
-history_sabl_xor2 B_N to Y_N with A_N high takes at most 181.9 ps against
-the table's 202.1 ps at typ, and 301.0 ps against 342.2 ps at slow. The
-A_N arcs and B to Y lie 6.1 to 9.4% under their tables, and the other arcs
+For data that change every cycle the XOR2's tables are therefore slower
+than the cell. Each arc's slowest edge lies up to 12% under its table, and
+its faster edges and a held word's own arcs lie further under it. The two
+history rows of the SABL XOR2 fail. In history_sabl_xor2 B_N to Y_N with
+A_N high takes at most 181.9 ps against the table's 202.1 ps at typ, and
+301.0 ps against 342.2 ps at slow. The slowest edges of the A_N arcs and
+B to Y lie 6.1 to 9.4% under their tables, and those of the other arcs
 within 3.5%. The rows stand in signoff/pending. A static timing analysis
 with these tables therefore errs on the slow side for data that change
 every cycle. The AND2's inner nodes gain less from a held word, and its
