@@ -295,7 +295,7 @@ def measure(waves, cell, pairs, sequence, vdd, label, run=""):
 
 
 # ----------------------------------------------------------------------------
-# TDPL runs
+# One ngspice run
 # ----------------------------------------------------------------------------
 
 def simulate(deck, folder, raw, vectors, label):
@@ -309,6 +309,10 @@ def simulate(deck, folder, raw, vectors, label):
     except energy.MeterError as error:
         raise HistoryError(str(error)) from None
 
+
+# ----------------------------------------------------------------------------
+# TDPL runs
+# ----------------------------------------------------------------------------
 
 def tdpl_run(bench, cell, pairs, driver_load, vdd, header, netlists, folder, label):
     sequence = cycles_of(pairs)
